@@ -1,0 +1,273 @@
+BILT sampler core on its own: SNDR at the hold nodes, device stress and DC pedestal
+.include ../../cells/bilt_core.spice
+
+.param per={641/(64*0.95e9)} fin=0.95e9
+
+* SUPPLY
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 0.5
+
+* INPUT
+* 50 ohm source and 50 ohm termination seen as 25 ohm per side around vdd/2
+VLEVEL level 0 dc 0
+VSIZE size 0 dc 0
+VAMP amp 0 dc 0
+VSTEP shape 0 pwl(0 -0.8 7.17n -0.8 7.5n 0.8
++ {2*per-1.333n} 0.8 {2*per-1n} -0.8
++ {3*per-1.333n} -0.8 {3*per-1n} 0.8
++ {3*per+7.17n} 0.8 {3*per+7.5n} -0.8)
+BSP sp 0 v = {vdd/2} + (v(level) + v(size)*v(shape))/2 + v(amp)*sin(2*pi*{fin}*time)
+BSN sn 0 v = {vdd/2} - (v(level) + v(size)*v(shape))/2 - v(amp)*sin(2*pi*{fin}*time)
+RSP sp inp 25
+RSN sn inn 25
+
+* PHASES
+* time zero is 1 ns into hold; each TRK fall at k*per-1n is a sampling instant
+VTRK trk_s 0 pulse(0 {vdd} 6.1n 100p 100p {per-7.2n} {per})
+VTRKB trkb_s 0 pulse({vdd} 0 6.1n 100p 100p {per-7.2n} {per})
+VBLK blk_s 0 pulse(0 {vdd} 5.6n 100p 100p {per-6.55n} {per})
+VBLKB blkb_s 0 pulse({vdd} 0 5.6n 100p 100p {per-6.55n} {per})
+VBGND bgnd_s 0 pulse({vdd} 0 5.35n 100p 100p {per-6.05n} {per})
+VPREB preb_s 0 pulse({vdd} 0 4.2n 100p 100p 0.9n {per})
+RTRK trk_s trk 50
+RTRKB trkb_s trkb 50
+RBLK blk_s blk 50
+RBLKB blkb_s blkb 50
+RBGND bgnd_s bgnd 50
+RPREB preb_s preb 50
+
+XCORE inp inn hp hn trk trkb blk blkb bgnd preb vdd 0 bilt_core
+CBUFP hp 0 30f   $ estimate: buffer input
+CBUFN hn 0 30f   $ estimate: buffer input
+
+.save v(bgnd) v(blk) v(blkb) v(hn) v(hp) v(inn) v(inp) v(preb) v(trk) v(trkb) v(vdd)
++ v(xcore.xhold.welln) v(xcore.xhold.wellp) v(xcore.xsn.bottom) v(xcore.xsn.gate) v(xcore.xsn.guard)
++ v(xcore.xsn.pgate) v(xcore.xsn.top) v(xcore.xsn.well) v(xcore.xsp.bottom) v(xcore.xsp.gate)
++ v(xcore.xsp.guard) v(xcore.xsp.pgate) v(xcore.xsp.top) v(xcore.xsp.well)
+
+.control
+* TUB DIODE SERIES RESISTANCE
+* The kit gives the p-well diodes rs = 9e-10 ohm per um2, which leaves the solver
+* with a branch of about 3e10 S at the p-well's potential and stalls the transient.
+* We raise it to 1 ohm um2, far below any real well resistance.
+altermod xcore.xsp.xdwell:diodeint rs=1
+altermod xcore.xsp.xdbot:diodeint rs=1
+altermod xcore.xsp.xdguard:diodeint rs=1
+altermod xcore.xsn.xdwell:diodeint rs=1
+altermod xcore.xsn.xdbot:diodeint rs=1
+altermod xcore.xsn.xdguard:diodeint rs=1
+altermod xcore.xhold.xdwellp:diodeint rs=1
+altermod xcore.xhold.xdwelln:diodeint rs=1
+
+* DC LEVELS
+* one sample each, read at the end of the first hold
+set dcruns = ( )
+foreach level -0.8 0 0.8
+  alter vlevel dc = $level
+  tran 10p 14.8n 0 10p
+  set dcruns = ( $dcruns $curplot )
+end
+
+* STEPS
+* full-scale steps at 2.4 V/ns a side, in track and ending at the sampling instant
+alter vlevel dc = 0
+alter vsize dc = 1
+tran 10p 45n 0 10p
+set steprun = $curplot
+
+* SINE
+* 4 settling periods, then 64 coherent samples
+alter vsize dc = 0
+alter vamp dc = 0.4
+tran 10p 721.1n 0 10p
+set sinerun = $curplot
+
+* PEDESTAL
+* held difference at the end of the first hold against the pins at the sampling instant
+set pedestal = 0
+foreach run $dcruns
+  setplot $run
+  let per = 641/(64*0.95e9)
+  let held = v(hp) - v(hn)
+  let pins = v(inp) - v(inn)
+  let tread = per + 4.15e-9
+  let sample = held
+  let at = tread
+  let after = time gt at
+  let stop = length(time) - mean(after)*length(time)
+  let start = stop - 1
+  if stop >= length(time) or start < 0
+    echo "sampling instant outside the record"
+    quit 1
+  end
+  let low = sample[start]
+  let high = sample[stop]
+  let value = low + (high - low)*(at - time[start])/(time[stop] - time[start])
+  let error = value
+  let at = per - 0.95e-9
+  let sample = pins
+  let after = time gt at
+  let stop = length(time) - mean(after)*length(time)
+  let start = stop - 1
+  if stop >= length(time) or start < 0
+    echo "sampling instant outside the record"
+    quit 1
+  end
+  let low = sample[start]
+  let high = sample[stop]
+  let value = low + (high - low)*(at - time[start])/(time[stop] - time[start])
+  let error = 1000*abs(error - value)
+  if error > $pedestal
+    set pedestal = "$&error"
+  end
+end
+
+* SNDR
+setplot $sinerun
+let per = 641/(64*0.95e9)
+let held = v(hp) - v(hn)
+let samples = vector(64)
+let index = 0
+while index < 64
+  let at = (index + 5)*per + 4.15e-9
+  let sample = held
+  let after = time gt at
+  let stop = length(time) - mean(after)*length(time)
+  let start = stop - 1
+  if stop >= length(time) or start < 0
+    echo "sampling instant outside the record"
+    quit 1
+  end
+  let low = sample[start]
+  let high = sample[stop]
+  let value = low + (high - low)*(at - time[start])/(time[stop] - time[start])
+  let samples[index] = value
+  let index = index + 1
+end
+let bin = vector(64)
+let cosine = mean(samples*cos(2*pi*bin/64))*64
+let sine = mean(samples*sin(2*pi*bin/64))*64
+let signal = 2*(cosine^2 + sine^2)/64
+let spread = samples - mean(samples)
+let rest = mean(spread*spread)*64 - signal
+let sndr = 10*log10(signal/rest)
+
+* STRESS
+* every terminal pair of every MOSFET in the core, and every junction to its well
+set vworst = 0
+set fworst = -10
+foreach run $dcruns $steprun $sinerun
+  setplot $run
+  let vmax = 0
+  let vfwd = -10
+  foreach pair v(hp)-v(xcore.xsp.gate) v(hp)-v(inp) v(hp)-v(xcore.xsp.well) v(inp)-v(xcore.xsp.gate) v(xcore.xsp.gate)-v(xcore.xsp.well) v(inp)-v(xcore.xsp.well) v(blk)-v(inp) 0-v(inp)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(blk)-v(xcore.xsp.well) 0-v(blk) 0-v(xcore.xsp.well) v(blkb)-v(inp) v(blkb)-v(xcore.xsp.well) v(bgnd)-v(xcore.xsp.well) 0-v(bgnd) v(vdd)-v(xcore.xsp.gate)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(vdd)-v(xcore.xsp.top) v(xcore.xsp.gate)-v(xcore.xsp.top) v(trkb)-v(xcore.xsp.bottom) 0-v(xcore.xsp.bottom) 0-v(trkb) v(xcore.xsp.gate)-v(xcore.xsp.pgate) v(xcore.xsp.pgate)-v(xcore.xsp.top) v(trk)-v(xcore.xsp.pgate)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(vdd)-v(xcore.xsp.pgate) v(trk)-v(vdd) v(xcore.xsp.bottom)-v(xcore.xsp.pgate) 0-v(xcore.xsp.pgate) v(trk)-v(xcore.xsp.bottom) 0-v(trk) v(inp)-v(xcore.xsp.bottom) v(xcore.xsp.bottom)-v(xcore.xsp.gate)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(xcore.xsp.gate)-v(xcore.xsp.guard) v(vdd)-v(xcore.xsp.guard) v(trkb)-v(xcore.xsp.guard) 0-v(xcore.xsp.guard) v(trkb)-v(vdd) v(hn)-v(xcore.xsn.gate) v(hn)-v(inn) v(hn)-v(xcore.xsn.well)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(inn)-v(xcore.xsn.gate) v(xcore.xsn.gate)-v(xcore.xsn.well) v(inn)-v(xcore.xsn.well) v(blk)-v(inn) 0-v(inn) v(blk)-v(xcore.xsn.well) 0-v(xcore.xsn.well) v(blkb)-v(inn)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(blkb)-v(xcore.xsn.well) v(bgnd)-v(xcore.xsn.well) v(vdd)-v(xcore.xsn.gate) v(vdd)-v(xcore.xsn.top) v(xcore.xsn.gate)-v(xcore.xsn.top) v(trkb)-v(xcore.xsn.bottom) 0-v(xcore.xsn.bottom) v(xcore.xsn.gate)-v(xcore.xsn.pgate)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(xcore.xsn.pgate)-v(xcore.xsn.top) v(trk)-v(xcore.xsn.pgate) v(vdd)-v(xcore.xsn.pgate) v(xcore.xsn.bottom)-v(xcore.xsn.pgate) 0-v(xcore.xsn.pgate) v(trk)-v(xcore.xsn.bottom) v(inn)-v(xcore.xsn.bottom) v(xcore.xsn.bottom)-v(xcore.xsn.gate)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(xcore.xsn.gate)-v(xcore.xsn.guard) v(vdd)-v(xcore.xsn.guard) v(trkb)-v(xcore.xsn.guard) 0-v(xcore.xsn.guard) v(hp)-v(preb) v(hp)-v(vdd) v(preb)-v(vdd) v(hn)-v(preb)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(hn)-v(vdd) 0-v(hp) v(hp)-v(inn) v(hp)-v(xcore.xhold.wellp) 0-v(xcore.xhold.wellp) v(inn)-v(xcore.xhold.wellp) v(vdd)-v(xcore.xhold.wellp) 0-v(vdd)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair 0-v(hn) v(hn)-v(inp) v(hn)-v(xcore.xhold.welln) 0-v(xcore.xhold.welln) v(inp)-v(xcore.xhold.welln) v(vdd)-v(xcore.xhold.welln)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(xcore.xsp.well)-v(hp) v(xcore.xsp.well)-v(inp) 0-v(inp) 0-v(xcore.xsp.well) v(vdd)-v(xcore.xsp.top) 0-v(xcore.xsp.bottom) v(xcore.xsp.gate)-v(xcore.xsp.top) v(xcore.xsp.pgate)-v(vdd)
+    let peak = vecmax($pair)
+    if peak > vfwd
+      let vfwd = peak
+    end
+  end
+  foreach pair 0-v(xcore.xsp.pgate) v(xcore.xsp.bottom)-v(inp) v(xcore.xsp.bottom)-v(xcore.xsp.pgate) v(xcore.xsp.guard)-v(xcore.xsp.gate) 0-v(xcore.xsp.guard) v(xcore.xsp.guard)-v(vdd) v(xcore.xsn.well)-v(hn) v(xcore.xsn.well)-v(inn)
+    let peak = vecmax($pair)
+    if peak > vfwd
+      let vfwd = peak
+    end
+  end
+  foreach pair 0-v(inn) 0-v(xcore.xsn.well) v(vdd)-v(xcore.xsn.top) 0-v(xcore.xsn.bottom) v(xcore.xsn.gate)-v(xcore.xsn.top) v(xcore.xsn.pgate)-v(vdd) 0-v(xcore.xsn.pgate) v(xcore.xsn.bottom)-v(inn)
+    let peak = vecmax($pair)
+    if peak > vfwd
+      let vfwd = peak
+    end
+  end
+  foreach pair v(xcore.xsn.bottom)-v(xcore.xsn.pgate) v(xcore.xsn.guard)-v(xcore.xsn.gate) 0-v(xcore.xsn.guard) v(xcore.xsn.guard)-v(vdd) v(hp)-v(vdd) v(hn)-v(vdd) v(xcore.xhold.wellp)-v(hp) v(xcore.xhold.wellp)-v(inn)
+    let peak = vecmax($pair)
+    if peak > vfwd
+      let vfwd = peak
+    end
+  end
+  foreach pair 0-v(xcore.xhold.wellp) v(xcore.xhold.welln)-v(hn) v(xcore.xhold.welln)-v(inp) 0-v(xcore.xhold.welln)
+    let peak = vecmax($pair)
+    if peak > vfwd
+      let vfwd = peak
+    end
+  end
+  if vmax > $vworst
+    set vworst = "$&vmax"
+  end
+  if vfwd > $fworst
+    set fworst = "$&vfwd"
+  end
+end
+
+echo "core_sndr_db = $&sndr"
+echo "core_vmax_v = $vworst"
+echo "core_fwd_v = $fworst"
+echo "core_ped_mv = $pedestal"
+.endc
+
+.end

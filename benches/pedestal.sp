@@ -1,0 +1,57 @@
+BILT pedestal error at five DC levels across the range, three samples each
+.include ../cells/bilt_core.spice
+.include ../cells/bilt_top.spice
+
+.param fin=0.95e9 per={641/(64*fin)} td=0.5n
+
+* SUPPLY
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 0.5
+
+* INPUT PLAN
+* differential level meant at the pins, changed in the middle of a hold;
+* period 0 settles at the first level, then three samples a level
+VLEV level 0 pwl(0 -0.8
++ {td+4*per-0.25*per} -0.8 {td+4*per-0.25*per+100p} -0.4
++ {td+7*per-0.25*per} -0.4 {td+7*per-0.25*per+100p} 0
++ {td+10*per-0.25*per} 0 {td+10*per-0.25*per+100p} 0.4
++ {td+13*per-0.25*per} 0.4 {td+13*per-0.25*per+100p} 0.8)
+
+* INPUT SOURCE
+VGAIN gain 0 dc 2
+VOFFSET offset 0 dc 0
+BSP sp 0 v = {vdd/2} + v(gain)*(v(level)+v(offset))/2
+BSN sn 0 v = {vdd/2} - v(gain)*(v(level)+v(offset))/2
+RSP sp inp 50
+RSN sn inn 50
+
+* CLOCK
+VCK ck 0 pulse(0 {vdd} {td} 100p 100p {per/2-100p} {per})
+RCK ck clk 50
+
+X1 inp inn clk outp outn vcmt vdd 0 bilt_top
+COP outp 0 0.5p
+CON outn 0 0.5p
+
+.control
+* TUB DIODES
+* The kit's p-well diodes carry rs = 9e-10 ohm, a branch the solver can't resolve,
+* so each gets 1 ohm, far below any real well resistance.
+foreach tub xsp.xdwell xsp.xdbot xsp.xdguard xsn.xdwell xsn.xdbot xsn.xdguard xhold.xdwellp xhold.xdwelln
+  altermod x1.xcore.$tub:diodeint rs=1
+end
+
+* DC GAIN TO THE PINS
+* with offset 1.6 the plan's first level becomes +0.8 V
+alter voffset dc = 1.6
+op
+let gain_trim = 2*0.8/(v(inp)-v(inn))
+alter voffset dc = 0
+alter vgain dc = $&gain_trim
+
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(x1.hp) v(x1.hn) v(x1.trk)
+tran 10p 169.484n 0 10p
+set filetype=binary
+write pedestal.raw
+.endc
+.end

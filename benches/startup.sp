@@ -1,0 +1,103 @@
+* BILT reference start-up and buffer recovery from either rail
+
+.param rampfrom=0 clampat=0 biason=0
+
+* SUPPLY
+* The ramp starts at rampfrom x vdd, so the recovery runs reuse the deck at a steady supply.
+vsup vsrc 0 dc {vdd} pwl(0 {rampfrom*vdd} 1u {vdd})
+rsup vsrc vdd 0.5
+vref vdd vddref dc 0 ; senses the reference current
+
+* BIAS AND BUFFER IN UNITY-GAIN DIFFERENCE FEEDBACK
+xbias nb pb vddref 0 bilt_bias
+xdut ap an outp outn outp outn vcm nb pb vdd 0 bilt_fdda
+
+* STATIC INPUTS
+vcms cms 0 {vdd/2}
+rap cms ap 100
+ran cms an 100
+chp ap 0 0.85p ; hold capacitor estimate
+chn an 0 0.85p ; hold capacitor estimate
+rvcm cms vcm 20k
+cvcm vcm 0 10p ; low-pass capacitor estimate
+
+* LOADS
+clp outp 0 0.5p
+cln outn 0 0.5p
+
+* RUNNING STATE AND OUTPUT CLAMP
+* With uic these are the start values, so the ramp run sets them all to zero.
+* Without uic they hold the nodes through the operating point and free them
+* at zero time, which puts the reference in its running state and the
+* outputs at a rail.
+.ic v(nb)={biason*0.82} v(pb)={biason*(vdd-1.2)}
+.ic v(outp)={clampat*vdd} v(outn)={clampat*vdd}
+
+.control
+set noaskquit
+let failed = 0
+
+* SUPPLY RAMP FROM ZERO
+tran 2n 6u uic
+let iref = i(vref)
+let late = time gt 5.5u
+let ifinal = mean(iref*late)/mean(late)
+let outside = abs(iref-ifinal) gt (0.05*abs(ifinal))
+let settle_us = vecmax(outside*time)/1u
+set spl = $curplot
+
+* INTENDED RUNNING CURRENT
+* The zero-current state is also stable, so the ramp result is compared with
+* the current reached from a forced running state at a steady supply.
+alterparam rampfrom = 1
+alterparam biason = 1
+alterparam clampat = 0.5
+reset
+tran 1n 200n
+let late = time gt 150n
+let irun = mean(i(vref)*late)/mean(late)
+let ref_ratio = {$spl}.ifinal/irun
+if (ref_ratio < 0.9) | (ref_ratio > 1.1)
+  let failed = 1
+end
+set rpl = $curplot
+
+* RELEASE FROM BOTH OUTPUTS AT VDD
+* Without uic the .ic holds the outputs during the operating point and frees them at zero time.
+alterparam clampat = 1
+reset
+tran 10p 300n
+let cm = (v(outp)+v(outn))/2-v(vcm)
+let off = abs(cm) gt 0.01
+let recover_high_ns = vecmax(off*time)/1n
+if off[length(off)-1] > 0
+  let failed = 1
+end
+set hpl = $curplot
+
+* RELEASE FROM BOTH OUTPUTS AT VSS
+alterparam clampat = 0
+reset
+tran 10p 300n
+let cm = (v(outp)+v(outn))/2-v(vcm)
+let off = abs(cm) gt 0.01
+let recover_low_ns = vecmax(off*time)/1n
+if off[length(off)-1] > 0
+  let failed = 1
+end
+
+if failed = 0
+  let ref_ratio = {$rpl}.ref_ratio
+  let settle_us = {$spl}.settle_us
+  let recover_ns = {$hpl}.recover_high_ns
+  print ref_ratio
+  print settle_us
+  print recover_ns
+  let recover_ns = recover_low_ns
+  print recover_ns
+else
+  echo "ERROR: reference off its running state or buffer not recovered"
+  quit 1
+end
+.endc
+.end

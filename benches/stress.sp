@@ -1,0 +1,92 @@
+BILT stress of the sampler core: sine, DC levels across the range and full-scale steps
+.include ../cells/bilt_core.spice
+.include ../cells/bilt_top.spice
+
+* 81/8 input cycles a period, so eight samples step the sine by 45 degrees each
+.param fin=0.95e9 per={81/(8*fin)} td=0.5n
+
+* SUPPLY
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 0.5
+
+* INPUT PLAN
+* level is the differential level meant at the pins; gain maps it to the source
+* sine for periods 0 to 8, then DC every 0.1 V for periods 9 to 25, then steps in track
+VLEV level 0 pwl(0 0
++ {td+9*per-0.25*per} 0 {td+9*per-0.25*per+50p} -0.8
++ {td+10*per-0.25*per} -0.8 {td+10*per-0.25*per+50p} -0.7
++ {td+11*per-0.25*per} -0.7 {td+11*per-0.25*per+50p} -0.6
++ {td+12*per-0.25*per} -0.6 {td+12*per-0.25*per+50p} -0.5
++ {td+13*per-0.25*per} -0.5 {td+13*per-0.25*per+50p} -0.4
++ {td+14*per-0.25*per} -0.4 {td+14*per-0.25*per+50p} -0.3
++ {td+15*per-0.25*per} -0.3 {td+15*per-0.25*per+50p} -0.2
++ {td+16*per-0.25*per} -0.2 {td+16*per-0.25*per+50p} -0.1
++ {td+17*per-0.25*per} -0.1 {td+17*per-0.25*per+50p} 0.0
++ {td+18*per-0.25*per} 0.0 {td+18*per-0.25*per+50p} 0.1
++ {td+19*per-0.25*per} 0.1 {td+19*per-0.25*per+50p} 0.2
++ {td+20*per-0.25*per} 0.2 {td+20*per-0.25*per+50p} 0.3
++ {td+21*per-0.25*per} 0.3 {td+21*per-0.25*per+50p} 0.4
++ {td+22*per-0.25*per} 0.4 {td+22*per-0.25*per+50p} 0.5
++ {td+23*per-0.25*per} 0.5 {td+23*per-0.25*per+50p} 0.6
++ {td+24*per-0.25*per} 0.6 {td+24*per-0.25*per+50p} 0.7
++ {td+25*per-0.25*per} 0.7 {td+25*per-0.25*per+50p} 0.8
++ {td+26*per-0.25*per} 0.8 {td+26*per-0.25*per+333p} -0.8
++ {td+26*per+1.6n} -0.8 {td+26*per+1.6n+333p} 0.8
++ {td+27*per+2.3n} 0.8 {td+27*per+2.3n+333p} -0.8
++ {td+28*per+3.8n} -0.8 {td+28*per+3.8n+333p} 0.8
++ {td+29*per+5.1n} 0.8 {td+29*per+5.1n+333p} -0.8)
+VGATE sine_on 0 pwl(0 1 {td+8.75*per} 1 {td+8.75*per+1n} 0)
+
+* INPUT SOURCE
+* 50 ohm per side around vdd/2; gain, offset and amplitude are trimmed below
+VGAIN gain 0 dc 2
+VOFFSET offset 0 dc 0
+VAMP amp 0 dc 0.8
+BSP sp 0 v = {vdd/2} + v(gain)*(v(level)+v(offset))/2 + v(amp)*sin(2*pi*{fin}*time)*v(sine_on)
+BSN sn 0 v = {vdd/2} - v(gain)*(v(level)+v(offset))/2 - v(amp)*sin(2*pi*{fin}*time)*v(sine_on)
+RSP sp inp 50
+RSN sn inn 50
+
+* CLOCK
+VCK ck 0 pulse(0 {vdd} {td} 100p 100p {per/2-100p} {per})
+RCK ck clk 50
+
+X1 inp inn clk outp outn vcmt vdd 0 bilt_top
+COP outp 0 0.5p
+CON outn 0 0.5p
+
+.control
+* TUB DIODES
+* The kit's p-well diodes carry rs = 9e-10 ohm, a branch the solver can't resolve,
+* so each gets 1 ohm, far below any real well resistance.
+foreach tub xsp.xdwell xsp.xdbot xsp.xdguard xsn.xdwell xsn.xdbot xsn.xdguard xhold.xdwellp xhold.xdwelln
+  altermod x1.xcore.$tub:diodeint rs=1
+end
+
+* DC GAIN TO THE PINS
+alter voffset dc = 0.8
+op
+let gain_trim = 2*0.8/(v(inp)-v(inn))
+alter voffset dc = 0
+alter vgain dc = $&gain_trim
+
+* SINE TRIM
+* the pin tone over exactly 20 input cycles
+save v(inp) v(inn)
+tran 10p 33n 0 10p
+let pin_cos = (v(inp)-v(inn))*cos(2*pi*0.95e9*time)
+let pin_sin = (v(inp)-v(inn))*sin(2*pi*0.95e9*time)
+meas tran fit_cos integ pin_cos from=11.1579n to=32.2105n
+meas tran fit_sin integ pin_sin from=11.1579n to=32.2105n
+let pin_trial = 2*2*sqrt(fit_cos^2+fit_sin^2)/21.0526e-9
+let amp_trim = 0.8*1.6/pin_trial
+alter vamp dc = $&amp_trim
+
+* STRESS RUN
+delete all
+save all
+tran 10p 320.5n 0 10p
+set filetype=binary
+write stress.raw
+.endc
+.end

@@ -1,0 +1,169 @@
+"""Figures of BILT's whole-circuit benches, read from the raw files that their decks write.
+
+Run as `python3 -m bilt.post BENCH` after a deck; it reads $SIGNOFF_DIR and prints "name = number" lines.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bilt import measure
+from bilt.measure import MeasureError, vector
+
+# CAPTURE PLAN
+INPUT_HZ = 0.95e9
+CYCLES = 641                                 # input periods over the record
+SAMPLES = 64                                 # coherent samples, one per clock period
+SETTLING = 4                                 # clock periods before the record
+PERIOD = CYCLES / (SAMPLES * INPUT_HZ)       # 10.5428 ns, 94.85 MS/s
+PSRR_SAMPLES = 24
+RIPPLE_HZ = 10e6
+FEEDTHROUGH_HZ = 1e9
+FEEDTHROUGH_WINDOW = 10e-9                   # the last ten 1 GHz periods of the record
+PIN_VPP = 1.6
+
+
+def _difference(vectors, positive, negative):
+    return vector(vectors, f"v({positive})") - vector(vectors, f"v({negative})")
+
+
+def _read_instants(vectors, vdd, count):
+    """The last count rising CLK crossings: each is the end of a hold, where the output is read."""
+    time = vector(vectors, "time")
+    edges = measure.crossings(time, vector(vectors, "v(clk)"), vdd / 2, rising=True)
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} clock edges in the record, {count} needed")
+    return edges[-count:]
+
+
+def capture(vectors, vdd, folder):
+    time = vector(vectors, "time")
+    reads = _read_instants(vectors, vdd, SAMPLES + SETTLING)[SETTLING:]
+    bin_index = measure.alias_bin(CYCLES, SAMPLES)
+
+    output = measure.sample(time, _difference(vectors, "outp", "outn"), reads)
+    hold = measure.sample(time, _difference(vectors, "x1.hp", "x1.hn"), reads)
+    sndr = measure.sndr_db(output, bin_index)
+    figures = {
+        "sndr_db": sndr,
+        "sfdr_db": measure.sfdr_db(output, bin_index),
+        "enob": measure.enob(sndr),
+        "sndr_hold_db": measure.sndr_db(hold, bin_index),
+    }
+
+    start, stop = reads[0] - PERIOD, reads[-1]
+    window = (time >= start) & (time <= stop)
+    amplitude, _, _ = measure.tone_fit(time[window], _difference(vectors, "inp", "inn")[window], INPUT_HZ)
+    figures["pin_vpp"] = 2 * amplitude
+    figures["vcmt_mean_v"] = measure.time_mean(time, vector(vectors, "v(vcmt)"), start, stop)
+    return figures
+
+
+def stress(vectors, vdd, folder):
+    devices = measure.mosfets([folder / "run.sp", folder / "cells.spice"], "x1.xcore")
+    vmax, vmax_device, forward, forward_device = measure.stress(vectors, devices)
+    print(f"largest terminal pair: {vmax:.4f} V at {vmax_device}", file=sys.stderr)
+    print(f"largest forward bias: {forward:.4f} V at {forward_device}", file=sys.stderr)
+    return {
+        "headroom_mv": 1000 * (vdd + 0.05 - vmax),
+        "forward_mv": 1000 * forward,
+        "mosfets": len(devices),
+    }
+
+
+def feedthrough(vectors, vdd, folder):
+    time = vector(vectors, "time")
+    window = time >= time[-1] - FEEDTHROUGH_WINDOW
+    if np.count_nonzero(window) < 20:
+        raise MeasureError("feedthrough window holds too few points")
+
+    def amplitude(positive, negative):
+        return measure.tone_fit(time[window], _difference(vectors, positive, negative)[window],
+                                FEEDTHROUGH_HZ)[0]
+
+    pins = amplitude("inp", "inn")
+    return {
+        "ft_db": 20 * math.log10(amplitude("x1.hp", "x1.hn") / pins),
+        "ft_out_db": 20 * math.log10(amplitude("outp", "outn") / pins),
+        "ft_pin_vpp": 2 * pins,
+    }
+
+
+def pedestal(vectors, vdd, folder):
+    time = vector(vectors, "time")
+    instants = measure.crossings(time, vector(vectors, "v(x1.trk)"), vdd / 2, rising=False)
+    reads = measure.crossings(time, vector(vectors, "v(clk)"), vdd / 2, rising=True)
+    pins = _difference(vectors, "inp", "inn")
+    hold = _difference(vectors, "x1.hp", "x1.hn")
+    output = _difference(vectors, "outp", "outn")
+
+    pairs = []
+    for instant in instants:
+        later = reads[reads > instant]
+        if later.size:
+            pairs.append((instant, later[0]))
+    if len(pairs) < 15:
+        raise MeasureError(f"{len(pairs)} complete samples in the record, 15 needed")
+    instants, reads = np.array(pairs).T
+    applied = measure.sample(time, pins, instants)
+    hold_error = measure.sample(time, hold, reads) - applied
+    output_error = measure.sample(time, output, reads) - applied
+    for level, held, out in zip(applied, hold_error, output_error):
+        print(f"pins {level:+.4f} V: hold error {1000 * held:+.3f} mV, output error {1000 * out:+.3f} mV",
+              file=sys.stderr)
+    return {
+        "error_mv": 1000 * float(np.max(np.abs(hold_error))),
+        "out_error_mv": 1000 * float(np.max(np.abs(output_error))),
+        "pin_span_v": float(applied.max() - applied.min()),
+    }
+
+
+def psrr(vectors, vdd, folder):
+    time = vector(vectors, "time")
+    reads = _read_instants(vectors, vdd, PSRR_SAMPLES)
+    output = measure.sample(time, _difference(vectors, "outp", "outn"), reads)
+    ripple, _, _ = measure.tone_fit(reads, output, RIPPLE_HZ)
+    window = (time >= reads[0]) & (time <= reads[-1])
+    supply, _, _ = measure.tone_fit(time[window], vector(vectors, "v(vdd)")[window], RIPPLE_HZ)
+    return {"psrr_db": 20 * math.log10(supply / ripple), "ripple_mv": 1000 * supply}
+
+
+BENCHES = {
+    "capture": capture,
+    "stress": stress,
+    "feedthrough": feedthrough,
+    "pedestal": pedestal,
+    "psrr": psrr,
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m bilt.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 1
+    try:
+        vectors = measure.read_raw(folder / f"{bench}.raw")
+        figures = BENCHES[bench](vectors, vdd, folder)
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{bench}: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

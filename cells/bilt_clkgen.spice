@@ -1,0 +1,97 @@
+* GATES
+.subckt bilt_clkgen_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends bilt_clkgen_inv
+
+.subckt bilt_clkgen_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+XMNA Y A S1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB S1 B S2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNC S2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends bilt_clkgen_nand3
+
+.subckt bilt_clkgen_nor2 A B Y VDD VSS wn=0.42 wp=1.68
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA S A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB Y B S VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends bilt_clkgen_nor2
+
+* Y = NOT (A AND B OR C)
+.subckt bilt_clkgen_aoi21 A B C Y VDD VSS wn=0.84 wp=1.68
+XMNA Y A S1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB S1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA S2 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB S2 B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPC Y C S2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends bilt_clkgen_aoi21
+
+* Always-on transmission gate, about one inverter delay
+.subckt bilt_clkgen_pass A Y VDD VSS wn=0.42 wp=0.84
+XMN A VDD Y VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP A VSS Y VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends bilt_clkgen_pass
+
+* Y follows A and YB is its complement. The pass gate matches the inverter delay and the
+* weak cross-coupled pair pulls the two inner edges together, so both outputs switch together.
+.subckt bilt_clkgen_split A Y YB VDD VSS wn=1 wp=2 wnd=2 wpd=4
+XINV A NB VDD VSS bilt_clkgen_inv wn={wn} wp={wp}
+XPASS A NT VDD VSS bilt_clkgen_pass wn={wn} wp={wp}
+XKEEPT NT NB VDD VSS bilt_clkgen_inv
+XKEEPB NB NT VDD VSS bilt_clkgen_inv
+XDRVT NT YB VDD VSS bilt_clkgen_inv wn={wnd} wp={wpd}
+XDRVB NB Y VDD VSS bilt_clkgen_inv wn={wnd} wp={wpd}
+.ends bilt_clkgen_split
+
+.subckt bilt_clkgen CLK TRK TRKB BLK BLKB BGND PREB VDD VSS
+
+* CLOCK INPUT
+XIN CLK CKB VDD VSS bilt_clkgen_inv wn=2 wp=4 ; drives three RC delays and the precharge gate
+
+* SAMPLING CLOCK
+* TRK and BLK fall through matched RC delays, each read by the same inverter into the same
+* NAND3, split and driver shape. The reader's slow-ramp delay then cancels between the two
+* paths, and the TRK to BLK gap follows the difference of the two RC products, which spreads
+* less over the corners than any gate delay.
+XRCK CKB NCK VSS sky130_fd_pr__res_high_po w=0.35 l=2 ; about 3 kohm
+XCCK NCK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; same cap as the gap delay
+XCKD NCK CKD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the gap delay
+XCKDB CKD CKDB VDD VSS bilt_clkgen_inv wn=0.84 wp=1.68 ; same load as the BGND gate input on GAP
+
+* TRK TO BLK FALLING GAP
+XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=5 ; about 6 kohm, sets the gap
+XCGAP NGAP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
+XGAP NGAP GAP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the sampling clock
+
+* PRECHARGE PULSE
+XRPRE CKB NPRE VSS sky130_fd_pr__res_high_po w=0.35 l=18 ; about 19 kohm, PRE of 0.86 ns at ff_cold
+XCPRE NPRE VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 75 fF
+XDPRE NPRE DP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
+XPRE CKDB DP PRE VDD VSS bilt_clkgen_nor2 wn=0.84 wp=3.36 ; drives the PREB inverter
+XPREB PRE PREB VDD VSS bilt_clkgen_inv wn=1.5 wp=3 ; 20 fF of precharge gates
+
+* BLK AND BGND NON-OVERLAP
+* BGND falls as the precharge ends and rises once BLK has fallen. BLK waits for BGND low and
+* PREB high at their loads, so both gaps hold whatever the load.
+XBGNDI DP GAP BLKD BGNDI VDD VSS bilt_clkgen_aoi21
+XBGNDS BGNDI BGNDS VDD VSS bilt_clkgen_inv wn=1 wp=2 ; taper
+XBGNDO BGNDS BGND VDD VSS bilt_clkgen_inv wn=3 wp=6 ; 40 fF of bulk switch gates
+XBLKD1 BLK BLKD1 VDD VSS bilt_clkgen_inv l=0.3 ; long channel, keeps 100 ps after BLK falls
+XBLKD2 BLKD1 BLKD VDD VSS bilt_clkgen_inv l=0.3
+XBGNDL BGND BGNDL VDD VSS bilt_clkgen_inv
+
+XBLKI GAP BGNDL PREB BLKIB VDD VSS bilt_clkgen_nand3 wn=2 wp=2 ; two thirds of the TRK gate, as the load
+XBLKO BLKIB BLKB BLK VDD VSS bilt_clkgen_split wn=1 wp=2 wnd=2.7 wpd=5.4 ; 40 fF on each output
+
+* TRK
+XRLEAD BLKB NLEAD VSS sky130_fd_pr__res_high_po w=0.35 l=5 ; about 6 kohm
+XCLEAD NLEAD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, BLK leads TRK by 0.44 ns at ff_cold
+XLEAD NLEAD LEAD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
+XTRKI CKD LEAD PREB TRKIB VDD VSS bilt_clkgen_nand3 wn=3 wp=3 ; PREB input keeps TRK off through the precharge
+XTRKO TRKIB TRKB TRK VDD VSS bilt_clkgen_split wn=1.5 wp=3 wnd=4 wpd=8 ; 60 fF on each output
+
+.ends bilt_clkgen

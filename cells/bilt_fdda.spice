@@ -1,0 +1,76 @@
+.subckt bilt_fdda_cell IN DN DP VDD VSS
+XMN DN IN SN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; 60 uA at VDD/2 (tt), L for output resistance
+XRN SN VSS VSS sky130_fd_pr__res_high_po W=1 L=4 ; about 1.7 kOhm, linearises the nfet
+XMP DP IN SP VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; wide for conduction at the low end (ss_cold), L=0.25 for drain insensitivity
+XRP VDD SP VSS sky130_fd_pr__res_high_po W=1 L=4 ; matches XRN
+.ends bilt_fdda_cell
+
+.subckt bilt_fdda AP AN BP BN OUTP OUTN VCM NB PB VDD VSS
+
+* INPUT CELLS
+XCAP AP XP XP VDD VSS bilt_fdda_cell
+XCBN BN XP XP VDD VSS bilt_fdda_cell
+XCAN AN XN XN VDD VSS bilt_fdda_cell
+XCBP BP XN XN VDD VSS bilt_fdda_cell
+
+* COMMON-MODE CANCELLATION
+* Copies of the B cells feed mirrors that return their summed current to each
+* side with the opposite sign. This turns the positive common-mode feedback of
+* the crossed B cells negative at any level, the rails included. They sit on
+* the B port, not the outputs, so that a break at the B port opens every loop.
+XCSP BP SNP SPP VDD VSS bilt_fdda_cell
+XCSN BN SNP SPP VDD VSS bilt_fdda_cell
+XMPD QD SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; short L keeps the mirror pole above 2 GHz
+XMPCD SNP PC QD VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6 ; gives XMPD the drain voltage of the outputs
+XMPMP QP SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; 1:1 with XMPD, so k = 2 per side
+XMPMN QN SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; 1:1 with XMPD
+XMPCP XP PC QP VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6 ; wide for the rail currents, L for gain
+XMPCN XN PC QN VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6 ; as XMPCP
+XMND RD SPP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58 ; small, since only 20 uA flows at mid-scale (tt)
+XMNCD SPP NC RD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.3 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; gives XMND the drain voltage of the outputs
+XMNMP RP SPP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58 ; 1:1 with XMND
+XMNMN RN SPP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58 ; 1:1 with XMND
+XMNCP XP NC RP VSS sky130_fd_pr__nfet_01v8 W=8 L=0.3 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; L for gain
+XMNCN XN NC RN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.3 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; as XMNCP
+
+* COMMON-MODE TRIM TO VCM
+* A slow error amplifier compares the B-port average with VCM and sinks a
+* trim current from the cancellation mirror. It removes the few tens of mV
+* of offset left by drain-voltage differences between the cells.
+XRAP BP CMS VSS sky130_fd_pr__res_high_po W=0.5 L=50 ; about 33 kOhm, light load on the outputs
+XRAN BN CMS VSS sky130_fd_pr__res_high_po W=0.5 L=50 ; matches XRAP
+XMEA EL CMS ET VSS sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; long for offset
+XMEB E VCM ET VSS sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; matches XMEA
+XMET ET NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 1:1 copy of the reference, about 18 uA (tt)
+XMELA EL EL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; long for gain
+XMELB E EL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; matches XMELA
+XCE E VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; keeps the trim loop near 25 MHz
+XMTR SNP E VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; weak, trims tens of uA at most
+
+* CASCODE BIAS
+XMPB PC PC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; dense and long, so PC leaves the mirrors headroom
+XMPBS PC NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 1:1 copy of the reference
+XMNB NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 ; dense and long, so NC leaves the mirrors headroom
+XMNBS NC PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; 1:1 copy of the reference
+XCPC VDD PC sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XCNC NC VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+
+* OUTPUT STAGE
+XM2P OUTP XP VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.2 AD=34.8 AS=34.8 PD=240.6 PS=240.6 ; about 4 mS for the second pole, L=0.2 for gain
+XM2N OUTN XN VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.2 AD=34.8 AS=34.8 PD=240.6 PS=240.6 ; as XM2P
+XMLP OUTP NB VSS VSS sky130_fd_pr__nfet_01v8 W=35 L=0.5 AD=10.15 AS=10.15 PD=70.58 PS=70.58 ; 17.5 times the reference, about 0.37 mA (tt)
+XMLN OUTN NB VSS VSS sky130_fd_pr__nfet_01v8 W=35 L=0.5 AD=10.15 AS=10.15 PD=70.58 PS=70.58 ; as XMLP
+
+* MILLER COMPENSATION
+XCCP OUTP ZP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 ; about 0.25 pF
+XRZP ZP XP VSS sky130_fd_pr__res_high_po W=1 L=5 ; about 2 kOhm, zero above the unity-gain frequency
+XCCN OUTN ZN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 ; as XCCP
+XRZN ZN XN VSS sky130_fd_pr__res_high_po W=1 L=5 ; as XRZP
+
+* WIRING
+CWXP XP VSS 10f ; wire estimate
+CWXN XN VSS 10f ; wire estimate
+CWOP OUTP VSS 20f ; wire estimate
+CWON OUTN VSS 20f ; wire estimate
+
+.ends bilt_fdda
