@@ -30,7 +30,7 @@ foreach tub xsp.xdwell xsp.xdbot xsp.xdguard xsn.xdwell xsn.xdbot xsn.xdguard xh
   altermod x1.xcore.$tub:diodeint rs=1
 end
 
-save v(clk) v(outp) v(outn) v(vdd)
+save v(clk) v(outp) v(outn) v(x1.hp) v(x1.hn) v(vdd)
 tran 10p 296n 0 10p
 set filetype=binary
 write psrr.raw

@@ -124,11 +124,18 @@ def pedestal(vectors, vdd, folder):
 def psrr(vectors, vdd, folder):
     time = vector(vectors, "time")
     reads = _read_instants(vectors, vdd, PSRR_SAMPLES)
-    output = measure.sample(time, _difference(vectors, "outp", "outn"), reads)
-    ripple, _, _ = measure.tone_fit(reads, output, RIPPLE_HZ)
     window = (time >= reads[0]) & (time <= reads[-1])
     supply, _, _ = measure.tone_fit(time[window], vector(vectors, "v(vdd)")[window], RIPPLE_HZ)
-    return {"psrr_db": 20 * math.log10(supply / ripple), "ripple_mv": 1000 * supply}
+
+    def rejection(positive, negative):
+        held = measure.sample(time, _difference(vectors, positive, negative), reads)
+        return 20 * math.log10(supply / measure.tone_fit(reads, held, RIPPLE_HZ)[0])
+
+    return {
+        "psrr_db": rejection("outp", "outn"),
+        "psrr_hold_db": rejection("x1.hp", "x1.hn"),
+        "ripple_mv": 1000 * supply,
+    }
 
 
 BENCHES = {

@@ -1,27 +1,50 @@
 .subckt bilt_bootsw IN H TRK TRKB BLK BLKB BGND VDD VSS
 
 * SAMPLING SWITCH
-* two 3.5 um fingers share the hold-side drain, so H carries the smaller junction
-XM1 H GATE IN WELL sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
-XDWELL WELL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22    $ estimate: p-well 5 x 6 um
-XDTUB1 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=66 perim=33     $ estimate: tub 7.6 x 8.6 um
+* two 6 um fingers share the hold-side drain, so H carries the smaller junction
+* 12 um restores the track bandwidth lost to the lower bootstrap voltage
+XM1 H GATE IN WELL sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XDWELL WELL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=31    $ estimate: p-well 7.5 x 8 um, XM1 and XMBN
+XDTUB1 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=107 perim=41    $ estimate: tub 10.1 x 10.6 um
 
 * BULK SWITCHES
-* the pfet's n-well sits at IN, so it conducts without body effect at the top of the range
-XMBN IN BLK WELL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBP IN BLKB WELL IN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both devices run without body effect: the nfet sits in M1's own p-well and the pfet's
+* n-well is tied to IN. At ss_cold the smaller pair let the well trail a fast input in
+* track until the junctions to IN came 0.35 V forward.
+XMBN IN BLK WELL WELL sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBP IN BLKB WELL IN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMBG WELL BGND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* P-WELL KEEPER
+* The p-well floats in the BLK-to-BGND gaps, and a 2.4 V/ns input then forward-biases
+* M1's source junction by 0.4 V. This weak pull-down on BLKB drains the well in both gaps,
+* and its longer channel keeps the crossover current at the BLK edges small.
+XMBK WELL BLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * BOOTSTRAP CAPACITOR
-* 11 x 11 um against the load on GATE and TOP gives alpha of 0.80 to 0.84 at tt
-XCB TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XMC VDD GATE TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB BOTTOM TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 7 x 7 um against the load on GATE gives alpha of 0.70 at tt and 0.74 at ss_cold. A larger
+* capacitor left GATE so far above VDD at hold start that the pull-down could not conduct
+* until GUARD had fallen more than VDD + 50 mV below GATE.
+XCB TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XMC VDD GATE TOP TOP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ refills TOP as BOTTOM falls, so TOP stays within 0.3 V of VDD
+XMB BOTTOM GROUND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds BOTTOM near VSS while GATE draws its first charge
+
+* BOTTOM-PLATE RELEASE
+* BOTTOM is released about 0.3 ns after TRK rises (tt), once GATE has turned M_d on. Released
+* with TRKB, BOTTOM and PGATE fell to -0.3 V as GATE drew its charge from the capacitor.
+* GROUND rises slowly at hold start, so M_c can refill TOP while BOTTOM falls.
+XDN DELAY TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP DELAY TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCD DELAY VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XGN GROUND DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGP GROUND DELAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCG GROUND VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ absorbs BOTTOM's kick through the gate of XMB
 
 * GATE DRIVE
 XMT GATE PGATE TOP TOP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPU PGATE TRK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD PGATE TRK BOTTOM VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPU PGATE TRK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD PGATE TRK BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow PGATE fall eases GATE's charge draw
+XCP PGATE VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ damps the TRK kick on PGATE
 
 * BOTTOM-PLATE TUB
 * M_d and the PGATE follower share a p-well tied to BOTTOM, away from M1's switched well
@@ -32,11 +55,13 @@ XDTUB2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=58 perim=30     
 
 * GATE PULL-DOWN
 * the protection nfet's p-well is tied to GUARD, which the pfet holds at VDD in track
-XMPROT GATE VDD GUARD GUARD sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMOFF GUARD TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHOLD GUARD TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDGUARD GUARD VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=20 perim=18  $ estimate: p-well 4 x 5 um
-XDTUB3 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=50 perim=28     $ estimate: tub 6.6 x 7.6 um
+* XMPROT is wider than XMOFF, so GATE follows GUARD down within VDD at hold start
+XMPROT GATE VDD GUARD GUARD sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOFF GUARD TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHOLD GUARD TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keeps GUARD at VDD against GATE's steps
+XCGUARD GUARD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ damps the TRKB kicks on GUARD and GATE
+XDGUARD GUARD VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=24 perim=20  $ estimate: p-well 4 x 6 um
+XDTUB3 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=56 perim=30     $ estimate: tub 6.6 x 8.6 um
 
 * WIRE LOADS
 CWG GATE VSS 4f     $ estimate

@@ -13,39 +13,48 @@ XCBN BN XP XP VDD VSS bilt_fdda_cell
 XCAN AN XN XN VDD VSS bilt_fdda_cell
 XCBP BP XN XN VDD VSS bilt_fdda_cell
 
-* COMMON-MODE CANCELLATION
-* Copies of the B cells feed mirrors that return their summed current to each
-* side with the opposite sign. This turns the positive common-mode feedback of
-* the crossed B cells negative at any level, the rails included. They sit on
-* the B port, not the outputs, so that a break at the B port opens every loop.
-XCSP BP SNP SPP VDD VSS bilt_fdda_cell
-XCSN BN SNP SPP VDD VSS bilt_fdda_cell
-XMPD QD SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; short L keeps the mirror pole above 2 GHz
-XMPCD SNP PC QD VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6 ; gives XMPD the drain voltage of the outputs
-XMPMP QP SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; 1:1 with XMPD, so k = 2 per side
-XMPMN QN SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; 1:1 with XMPD
-XMPCP XP PC QP VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6 ; wide for the rail currents, L for gain
-XMPCN XN PC QN VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6 ; as XMPCP
-XMND RD SPP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58 ; small, since only 20 uA flows at mid-scale (tt)
-XMNCD SPP NC RD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.3 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; gives XMND the drain voltage of the outputs
-XMNMP RP SPP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58 ; 1:1 with XMND
-XMNMN RN SPP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58 ; 1:1 with XMND
-XMNCP XP NC RP VSS sky130_fd_pr__nfet_01v8 W=8 L=0.3 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; L for gain
-XMNCN XN NC RN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.3 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; as XMNCP
+* COMMON-MODE REJECTION
+* Copies of all four input cells feed mirrors that return half of their summed
+* current to each side with the opposite sign. Each port then reaches XP and XN
+* through its differential current alone, so the A port at VDD during the
+* precharge no longer drags the output common mode along.
+XCRAP AP SNP SPP VDD VSS bilt_fdda_cell
+XCRAN AN SNP SPP VDD VSS bilt_fdda_cell
+XCRBP BP SNP SPP VDD VSS bilt_fdda_cell
+XCRBN BN SNP SPP VDD VSS bilt_fdda_cell
 
-* COMMON-MODE TRIM TO VCM
-* A slow error amplifier compares the B-port average with VCM and sinks a
-* trim current from the cancellation mirror. It removes the few tens of mV
-* of offset left by drain-voltage differences between the cells.
+* COMMON-MODE FEEDBACK
+* The sense is linear and sits on the B port, not the outputs, so that a break
+* at the B port opens every loop. Two cells on CMS return through the mirrors
+* against one cell on VCM at each side, which gives the common-mode loop the
+* transconductance of the differential one.
 XRAP BP CMS VSS sky130_fd_pr__res_high_po W=0.5 L=50 ; about 33 kOhm, light load on the outputs
 XRAN BN CMS VSS sky130_fd_pr__res_high_po W=0.5 L=50 ; matches XRAP
-XMEA EL CMS ET VSS sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; long for offset
-XMEB E VCM ET VSS sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; matches XMEA
-XMET ET NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 1:1 copy of the reference, about 18 uA (tt)
-XMELA EL EL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; long for gain
-XMELB E EL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; matches XMELA
-XCE E VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; keeps the trim loop near 25 MHz
-XMTR SNP E VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; weak, trims tens of uA at most
+XCSP BP CMS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; about 0.2 pF, so the cell gates on CMS leave only a small slow tail
+XCSN BN CMS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; matches XCSP
+XCCA CMS SNP SPP VDD VSS bilt_fdda_cell
+XCCB CMS SNP SPP VDD VSS bilt_fdda_cell
+XCVP VCM XP XP VDD VSS bilt_fdda_cell
+XCVN VCM XN XN VDD VSS bilt_fdda_cell
+
+* RETURN MIRRORS
+* Each output side gets one unit against the two units of the summed side.
+XMPD1 QD SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; short L for a fast mirror pole
+XMPD2 QD SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58
+XMPCD1 SNP PC QD VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6 ; gives the summed side the drain voltage of the outputs
+XMPCD2 SNP PC QD VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6
+XMPMP QP SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58
+XMPMN QN SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58
+XMPCP XP PC QP VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6 ; wide for the precharge currents, L for gain
+XMPCN XN PC QN VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6
+XMND1 RD SPP VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.45 AS=1.45 PD=10.58 PS=10.58 ; sinks the pfet currents of the outputs at VSS, else they latch there
+XMND2 RD SPP VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.45 AS=1.45 PD=10.58 PS=10.58
+XMNCD1 SPP NC RD VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 AD=3.48 AS=3.48 PD=24.58 PS=24.58 ; gives the summed side the drain voltage of the outputs
+XMNCD2 SPP NC RD VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 AD=3.48 AS=3.48 PD=24.58 PS=24.58
+XMNMP RP SPP VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.45 AS=1.45 PD=10.58 PS=10.58
+XMNMN RN SPP VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.45 AS=1.45 PD=10.58 PS=10.58
+XMNCP XP NC RP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 AD=3.48 AS=3.48 PD=24.58 PS=24.58 ; L for gain
+XMNCN XN NC RN VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 AD=3.48 AS=3.48 PD=24.58 PS=24.58
 
 * CASCODE BIAS
 XMPB PC PC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; dense and long, so PC leaves the mirrors headroom

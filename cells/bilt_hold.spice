@@ -7,14 +7,14 @@ XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 
 * FEEDTHROUGH DUMMIES
 * copies of M1 from the opposite input, each p-well held at VSS by a copy of the bulk switch
-XM2P HP VSS INN WELLP sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+XM2P HP VSS INN WELLP sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMAP WELLP VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDWELLP WELLP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22    $ estimate: p-well 5 x 6 um
-XDTUBP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=66 perim=33     $ estimate: tub 7.6 x 8.6 um
-XM2N HN VSS INP WELLN sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+XDWELLP WELLP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=45 perim=27    $ estimate: p-well 7.5 x 6 um
+XDTUBP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=87 perim=37     $ estimate: tub 10.1 x 8.6 um
+XM2N HN VSS INP WELLN sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMAN WELLN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDWELLN WELLN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22    $ estimate: p-well 5 x 6 um
-XDTUBN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=66 perim=33     $ estimate: tub 7.6 x 8.6 um
+XDWELLN WELLN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=45 perim=27    $ estimate: p-well 7.5 x 6 um
+XDTUBN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=87 perim=37     $ estimate: tub 10.1 x 8.6 um
 
 * HOLD CAPACITORS
 * 16 units of 5 x 5 um a side, each its own instance so that each draws its own mismatch

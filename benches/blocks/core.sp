@@ -41,9 +41,10 @@ CBUFP hp 0 30f   $ estimate: buffer input
 CBUFN hn 0 30f   $ estimate: buffer input
 
 .save v(bgnd) v(blk) v(blkb) v(hn) v(hp) v(inn) v(inp) v(preb) v(trk) v(trkb) v(vdd)
-+ v(xcore.xhold.welln) v(xcore.xhold.wellp) v(xcore.xsn.bottom) v(xcore.xsn.gate) v(xcore.xsn.guard)
-+ v(xcore.xsn.pgate) v(xcore.xsn.top) v(xcore.xsn.well) v(xcore.xsp.bottom) v(xcore.xsp.gate)
-+ v(xcore.xsp.guard) v(xcore.xsp.pgate) v(xcore.xsp.top) v(xcore.xsp.well)
++ v(xcore.xhold.welln) v(xcore.xhold.wellp) v(xcore.xsn.bottom) v(xcore.xsn.delay) v(xcore.xsn.gate)
++ v(xcore.xsn.ground) v(xcore.xsn.guard) v(xcore.xsn.pgate) v(xcore.xsn.top) v(xcore.xsn.well)
++ v(xcore.xsp.bottom) v(xcore.xsp.delay) v(xcore.xsp.gate) v(xcore.xsp.ground) v(xcore.xsp.guard)
++ v(xcore.xsp.pgate) v(xcore.xsp.top) v(xcore.xsp.well)
 
 .control
 * TUB DIODE SERIES RESISTANCE
@@ -62,7 +63,7 @@ altermod xcore.xhold.xdwelln:diodeint rs=1
 * DC LEVELS
 * one sample each, read at the end of the first hold
 set dcruns = ( )
-foreach level -0.8 0 0.8
+foreach level -0.8 -0.4 0 0.4 0.8
   alter vlevel dc = $level
   tran 10p 14.8n 0 10p
   set dcruns = ( $dcruns $curplot )
@@ -160,85 +161,103 @@ foreach run $dcruns $steprun $sinerun
   setplot $run
   let vmax = 0
   let vfwd = -10
-  foreach pair v(hp)-v(xcore.xsp.gate) v(hp)-v(inp) v(hp)-v(xcore.xsp.well) v(inp)-v(xcore.xsp.gate) v(xcore.xsp.gate)-v(xcore.xsp.well) v(inp)-v(xcore.xsp.well) v(blk)-v(inp) 0-v(inp)
+  foreach pair v(hp)-v(xcore.xsp.gate) v(hp)-v(inp) v(hp)-v(xcore.xsp.well) v(xcore.xsp.gate)-v(inp) v(xcore.xsp.gate)-v(xcore.xsp.well) v(inp)-v(xcore.xsp.well) v(inp)-v(blk) 0-v(inp)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(blk)-v(xcore.xsp.well) 0-v(blk) 0-v(xcore.xsp.well) v(blkb)-v(inp) v(blkb)-v(xcore.xsp.well) v(bgnd)-v(xcore.xsp.well) 0-v(bgnd) v(vdd)-v(xcore.xsp.gate)
+  foreach pair v(blk)-v(xcore.xsp.well) 0-v(blk) 0-v(xcore.xsp.well) v(inp)-v(blkb) v(blkb)-v(xcore.xsp.well) v(xcore.xsp.well)-v(bgnd) 0-v(bgnd) 0-v(blkb)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(vdd)-v(xcore.xsp.top) v(xcore.xsp.gate)-v(xcore.xsp.top) v(trkb)-v(xcore.xsp.bottom) 0-v(xcore.xsp.bottom) 0-v(trkb) v(xcore.xsp.gate)-v(xcore.xsp.pgate) v(xcore.xsp.pgate)-v(xcore.xsp.top) v(trk)-v(xcore.xsp.pgate)
+  foreach pair v(vdd)-v(xcore.xsp.gate) v(vdd)-v(xcore.xsp.top) v(xcore.xsp.gate)-v(xcore.xsp.top) v(xcore.xsp.bottom)-v(xcore.xsp.ground) 0-v(xcore.xsp.bottom) 0-v(xcore.xsp.ground) v(xcore.xsp.delay)-v(trkb) 0-v(xcore.xsp.delay)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(vdd)-v(xcore.xsp.pgate) v(trk)-v(vdd) v(xcore.xsp.bottom)-v(xcore.xsp.pgate) 0-v(xcore.xsp.pgate) v(trk)-v(xcore.xsp.bottom) 0-v(trk) v(inp)-v(xcore.xsp.bottom) v(xcore.xsp.bottom)-v(xcore.xsp.gate)
+  foreach pair 0-v(trkb) v(xcore.xsp.delay)-v(vdd) v(trkb)-v(vdd) v(xcore.xsp.ground)-v(xcore.xsp.delay) v(xcore.xsp.ground)-v(vdd) v(xcore.xsp.gate)-v(xcore.xsp.pgate) v(xcore.xsp.pgate)-v(xcore.xsp.top) v(xcore.xsp.pgate)-v(trk)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(xcore.xsp.gate)-v(xcore.xsp.guard) v(vdd)-v(xcore.xsp.guard) v(trkb)-v(xcore.xsp.guard) 0-v(xcore.xsp.guard) v(trkb)-v(vdd) v(hn)-v(xcore.xsn.gate) v(hn)-v(inn) v(hn)-v(xcore.xsn.well)
+  foreach pair v(xcore.xsp.pgate)-v(vdd) v(trk)-v(vdd) v(xcore.xsp.pgate)-v(xcore.xsp.bottom) 0-v(xcore.xsp.pgate) v(trk)-v(xcore.xsp.bottom) 0-v(trk) v(inp)-v(xcore.xsp.bottom) v(xcore.xsp.gate)-v(xcore.xsp.bottom)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(inn)-v(xcore.xsn.gate) v(xcore.xsn.gate)-v(xcore.xsn.well) v(inn)-v(xcore.xsn.well) v(blk)-v(inn) 0-v(inn) v(blk)-v(xcore.xsn.well) 0-v(xcore.xsn.well) v(blkb)-v(inn)
+  foreach pair v(xcore.xsp.gate)-v(xcore.xsp.guard) v(vdd)-v(xcore.xsp.guard) v(xcore.xsp.guard)-v(trkb) 0-v(xcore.xsp.guard) v(hn)-v(xcore.xsn.gate) v(hn)-v(inn) v(hn)-v(xcore.xsn.well) v(xcore.xsn.gate)-v(inn)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(blkb)-v(xcore.xsn.well) v(bgnd)-v(xcore.xsn.well) v(vdd)-v(xcore.xsn.gate) v(vdd)-v(xcore.xsn.top) v(xcore.xsn.gate)-v(xcore.xsn.top) v(trkb)-v(xcore.xsn.bottom) 0-v(xcore.xsn.bottom) v(xcore.xsn.gate)-v(xcore.xsn.pgate)
+  foreach pair v(xcore.xsn.gate)-v(xcore.xsn.well) v(inn)-v(xcore.xsn.well) v(inn)-v(blk) 0-v(inn) v(blk)-v(xcore.xsn.well) 0-v(xcore.xsn.well) v(inn)-v(blkb) v(blkb)-v(xcore.xsn.well)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(xcore.xsn.pgate)-v(xcore.xsn.top) v(trk)-v(xcore.xsn.pgate) v(vdd)-v(xcore.xsn.pgate) v(xcore.xsn.bottom)-v(xcore.xsn.pgate) 0-v(xcore.xsn.pgate) v(trk)-v(xcore.xsn.bottom) v(inn)-v(xcore.xsn.bottom) v(xcore.xsn.bottom)-v(xcore.xsn.gate)
+  foreach pair v(xcore.xsn.well)-v(bgnd) v(vdd)-v(xcore.xsn.gate) v(vdd)-v(xcore.xsn.top) v(xcore.xsn.gate)-v(xcore.xsn.top) v(xcore.xsn.bottom)-v(xcore.xsn.ground) 0-v(xcore.xsn.bottom) 0-v(xcore.xsn.ground) v(xcore.xsn.delay)-v(trkb)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(xcore.xsn.gate)-v(xcore.xsn.guard) v(vdd)-v(xcore.xsn.guard) v(trkb)-v(xcore.xsn.guard) 0-v(xcore.xsn.guard) v(hp)-v(preb) v(hp)-v(vdd) v(preb)-v(vdd) v(hn)-v(preb)
+  foreach pair 0-v(xcore.xsn.delay) v(xcore.xsn.delay)-v(vdd) v(xcore.xsn.ground)-v(xcore.xsn.delay) v(xcore.xsn.ground)-v(vdd) v(xcore.xsn.gate)-v(xcore.xsn.pgate) v(xcore.xsn.pgate)-v(xcore.xsn.top) v(xcore.xsn.pgate)-v(trk) v(xcore.xsn.pgate)-v(vdd)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(hn)-v(vdd) 0-v(hp) v(hp)-v(inn) v(hp)-v(xcore.xhold.wellp) 0-v(xcore.xhold.wellp) v(inn)-v(xcore.xhold.wellp) v(vdd)-v(xcore.xhold.wellp) 0-v(vdd)
+  foreach pair v(xcore.xsn.pgate)-v(xcore.xsn.bottom) 0-v(xcore.xsn.pgate) v(trk)-v(xcore.xsn.bottom) v(inn)-v(xcore.xsn.bottom) v(xcore.xsn.gate)-v(xcore.xsn.bottom) v(xcore.xsn.gate)-v(xcore.xsn.guard) v(vdd)-v(xcore.xsn.guard) v(xcore.xsn.guard)-v(trkb)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair 0-v(hn) v(hn)-v(inp) v(hn)-v(xcore.xhold.welln) 0-v(xcore.xhold.welln) v(inp)-v(xcore.xhold.welln) v(vdd)-v(xcore.xhold.welln)
+  foreach pair 0-v(xcore.xsn.guard) v(hp)-v(preb) v(hp)-v(vdd) v(preb)-v(vdd) v(hn)-v(preb) v(hn)-v(vdd) 0-v(hp) v(hp)-v(inn)
     let peak = vecmax(abs($pair))
     if peak > vmax
       let vmax = peak
     end
   end
-  foreach pair v(xcore.xsp.well)-v(hp) v(xcore.xsp.well)-v(inp) 0-v(inp) 0-v(xcore.xsp.well) v(vdd)-v(xcore.xsp.top) 0-v(xcore.xsp.bottom) v(xcore.xsp.gate)-v(xcore.xsp.top) v(xcore.xsp.pgate)-v(vdd)
+  foreach pair v(hp)-v(xcore.xhold.wellp) 0-v(xcore.xhold.wellp) v(inn)-v(xcore.xhold.wellp) v(xcore.xhold.wellp)-v(vdd) 0-v(vdd) 0-v(hn) v(hn)-v(inp) v(hn)-v(xcore.xhold.welln)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair 0-v(xcore.xhold.welln) v(inp)-v(xcore.xhold.welln) v(xcore.xhold.welln)-v(vdd)
+    let peak = vecmax(abs($pair))
+    if peak > vmax
+      let vmax = peak
+    end
+  end
+  foreach pair v(xcore.xsp.well)-v(hp) v(xcore.xsp.well)-v(inp) 0-v(inp) 0-v(xcore.xsp.well) v(vdd)-v(xcore.xsp.top) 0-v(xcore.xsp.bottom) 0-v(xcore.xsp.delay) v(xcore.xsp.delay)-v(vdd)
     let peak = vecmax($pair)
     if peak > vfwd
       let vfwd = peak
     end
   end
-  foreach pair 0-v(xcore.xsp.pgate) v(xcore.xsp.bottom)-v(inp) v(xcore.xsp.bottom)-v(xcore.xsp.pgate) v(xcore.xsp.guard)-v(xcore.xsp.gate) 0-v(xcore.xsp.guard) v(xcore.xsp.guard)-v(vdd) v(xcore.xsn.well)-v(hn) v(xcore.xsn.well)-v(inn)
+  foreach pair 0-v(xcore.xsp.ground) v(xcore.xsp.ground)-v(vdd) v(xcore.xsp.gate)-v(xcore.xsp.top) v(xcore.xsp.pgate)-v(vdd) 0-v(xcore.xsp.pgate) v(xcore.xsp.bottom)-v(inp) v(xcore.xsp.bottom)-v(xcore.xsp.pgate) v(xcore.xsp.guard)-v(xcore.xsp.gate)
     let peak = vecmax($pair)
     if peak > vfwd
       let vfwd = peak
     end
   end
-  foreach pair 0-v(inn) 0-v(xcore.xsn.well) v(vdd)-v(xcore.xsn.top) 0-v(xcore.xsn.bottom) v(xcore.xsn.gate)-v(xcore.xsn.top) v(xcore.xsn.pgate)-v(vdd) 0-v(xcore.xsn.pgate) v(xcore.xsn.bottom)-v(inn)
+  foreach pair 0-v(xcore.xsp.guard) v(xcore.xsp.guard)-v(vdd) v(xcore.xsn.well)-v(hn) v(xcore.xsn.well)-v(inn) 0-v(inn) 0-v(xcore.xsn.well) v(vdd)-v(xcore.xsn.top) 0-v(xcore.xsn.bottom)
+    let peak = vecmax($pair)
+    if peak > vfwd
+      let vfwd = peak
+    end
+  end
+  foreach pair 0-v(xcore.xsn.delay) v(xcore.xsn.delay)-v(vdd) 0-v(xcore.xsn.ground) v(xcore.xsn.ground)-v(vdd) v(xcore.xsn.gate)-v(xcore.xsn.top) v(xcore.xsn.pgate)-v(vdd) 0-v(xcore.xsn.pgate) v(xcore.xsn.bottom)-v(inn)
     let peak = vecmax($pair)
     if peak > vfwd
       let vfwd = peak
@@ -268,6 +287,7 @@ echo "core_sndr_db = $&sndr"
 echo "core_vmax_v = $vworst"
 echo "core_fwd_v = $fworst"
 echo "core_ped_mv = $pedestal"
+rusage time
 .endc
 
 .end

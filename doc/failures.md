@@ -17,4 +17,28 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **Output common mode 30 to 70 mV above the input common mode.** Channel-length modulation in short mirrors and in the L = 0.15 um cell pfet moved it. Cascoded mirror inputs, a cell pfet at L = 0.25 um and a slow trim loop to VCM fixed it.
 - **Loop gain of 39 dB.** L = 0.15 um cascodes (gm/gds near 7) and the L = 0.15 um output pfet limited it. Cascodes at L = 0.3 um and the output pfet at L = 0.2 um give about 55 dB at zero input.
 - **Common-mode phase margin of 48.7 degrees.** The slow nfet mirror pole of the cancellation path, which carries about 20 uA at mid-scale, set it. A smaller mirror gives 60.7 degrees.
+- **Output common mode pulled by the precharge.** In the whole circuit the tail-less A-port cells passed the precharge's common mode, so the outputs followed the hold nodes to about 1.7 V each period. A slow trim loop to VCM integrated that over the whole period, saturated, and left the hold-phase common mode at 0.73 to 0.80 V against 0.90 V at the hold nodes, so the cells' nonlinearity no longer cancelled. The output carried a cubic error of up to 30 mV at the read and the capture gave 34.6 dB at tt. Copies of all four cells now return half of each port's summed current with the opposite sign, which rejects both ports' common mode, and a linear CMFB sensed at the B port replaced the trim loop. The capture gives 39.3 dB at tt.
+- **Outputs latched at VSS at ff_cold.** Half-size cells in the common-mode loop latched the ports sweep at VSS (static error 11 %), because the 3 um nfet mirror could not sink the pfet currents of the B and sense cells against the crossed B cells. Full-size cells and a 5 um nfet mirror with 12 um cascodes fixed it and cut the low-rail recovery at ff_cold from 33 to 13 ns.
+- **Resistor from the CMFB sense node to VCM.** It pulled the VCM filter up and the buffer latched with both outputs near 1.73 V. It was removed.
 - **Reference state for the start-up check.** An operating point with `.nodeset` at ss_cold settled in the near-zero-current state (1.3 uA), so it could not be the running value that the start-up is compared with. The running current now comes from a short transient that starts from a forced running state at a steady supply.
+
+## Sampler core
+
+- **Transient stalled on the p-well diodes.** The kit's pw2dn model carries rs = 9e-10 ohm scaled by area, about 3e10 S at a p-well near 1.3 V. Branch currents then carried microamperes of numerical noise and the time step collapsed (a 26 ns run died at 6 ns after 70 s, and no solver option helped). Every deck that holds the core sets rs = 1 ohm on the eight pw2dn models with `altermod`, still negligible against any real well resistance.
+- **Bottom plate driven below VSS at track start.** The bottom-plate nfet was released with TRKB, before GATE had turned M_d on, so GATE drew its first charge from the capacitor and BOTTOM and PGATE fell to -0.3 V (2.06 V across the PGATE devices at tt). The bottom plate is now held by a strong nfet whose gate falls about 0.3 ns after TRK rises, through a two-stage local delay from TRKB.
+- **A lift switch from IN to BOTTOM.** It raised TOP before GATE could follow, which put 1.93 to 2.0 V between TOP and GATE. It was removed.
+- **Alpha of 0.77.** A 9 x 9 um bootstrap capacitor was too small against the load on GATE. An 11 x 11 um capacitor gives 0.80 to 0.84 at tt.
+- **Weak precharge.** A 4 um precharge pfet lifted a hold node only from 0.49 to 1.13 V in the 1 ns precharge. The precharge pfets are 10 um.
+- **TOP dipping below VDD at hold start.** The path from TOP through MT into the gate pull-down drained TOP while the bottom plate was grounded at once, and the n-well of the charging pfet went 0.39 V forward at tt. A wider charging pfet, a stronger PGATE pull-up and a slow rise of the bottom-plate switch's gate fixed it at tt.
+- **P-well floating in the BLK-to-BGND gaps.** On the sine, IN forward-biased M1's p-well by 0.43 V, and the well dropped below VSS so that HP to WELL reached 1.89 V at tt. A weak long-channel keeper on BLKB now drains the well in both gaps.
+- **Overshoot in a three-inverter delay chain.** Miller kicks on lightly loaded inner nodes overshot VDD by 0.07 to 0.19 V. The delay is now two stages with a MIM on each node, and a MIM on the bottom-plate switch's gate absorbs the kick from BOTTOM, which had driven that gate to 2.0 V and -0.14 V.
+- **GATE lagging GUARD at hold start.** With the TRKB pull-down of GUARD at 3 to 4 um, GUARD fell faster than GATE could follow, giving 1.88 to 1.91 V across the protection nfet. A 2 um pull-down with an 8 um protection nfet gives 1.85 V at tt, and the case stays open at ss_cold (1.83 V against 1.67 V).
+
+### Stress attempts
+
+The stress row is not met yet. Each attempt is a full run of the core bench at the corners named.
+
+| attempt | change | worst terminal pair against VDD + 50 mV | worst forward bias |
+|---|---|---|---|
+| 1 | first cut | tt 2.063 V (1.85), ss_cold 1.928 V (1.67), ff_cold 2.226 V (2.03) | 0.49 V at ff_cold |
+| 2 | delayed bottom-plate release, p-well keeper, resized pull-down | tt 1.852 V, ss_cold 1.834 V, ss_hot 1.773 V (1.67), ff_cold 2.029 V | 0.355 V at ss_cold |
