@@ -43,13 +43,13 @@ XCG GROUND VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ absorbs BOTTOM's kick thr
 * GATE DRIVE
 XMT GATE PGATE TOP TOP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPU PGATE TRK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD PGATE TRK BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow PGATE fall eases GATE's charge draw
+XMPD PGATE TRK BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow PGATE fall eases GATE's charge draw
 XCP PGATE VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ damps the TRK kick on PGATE
 
 * BOTTOM-PLATE TUB
 * M_d and the PGATE follower share a p-well tied to BOTTOM, away from M1's switched well
 XMD IN GATE BOTTOM BOTTOM sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPF PGATE GATE BOTTOM BOTTOM sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPF PGATE GATE BOTTOM BOTTOM sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ PGATE must follow BOTTOM up at track start
 XDBOT BOTTOM VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=25 perim=20   $ estimate: p-well 5 x 5 um
 XDTUB2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=58 perim=30     $ estimate: tub 7.6 x 7.6 um
 

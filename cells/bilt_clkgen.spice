@@ -63,7 +63,7 @@ XCKD NCK CKD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the gap delay
 XCKDB CKD CKDB VDD VSS bilt_clkgen_inv wn=0.84 wp=1.68 ; same load as the BGND gate input on GAP
 
 * TRK TO BLK FALLING GAP
-XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=5 ; about 6 kohm, sets the gap
+XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=4.75 ; about 5.7 kohm, sets the gap
 XCGAP NGAP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
 XGAP NGAP GAP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the sampling clock
 
@@ -93,5 +93,12 @@ XCLEAD NLEAD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, BLK leads TRK
 XLEAD NLEAD LEAD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
 XTRKI CKD LEAD PREB TRKIB VDD VSS bilt_clkgen_nand3 wn=3 wp=3 ; PREB input keeps TRK off through the precharge
 XTRKO TRKIB TRKB TRK VDD VSS bilt_clkgen_split wn=1.5 wp=3 wnd=4 wpd=8 ; 60 fF on each output
+
+* EDGE DAMPING
+* The drivers' input edges kick BGND, BLKB and TRKB about 70 mV above VDD through their
+* Miller capacitance just before they fall, which overstresses the bulk and pull-down switches.
+XCDBGND BGND VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF
+XCDBLKB BLKB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCDTRKB TRKB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends bilt_clkgen

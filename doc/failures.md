@@ -33,6 +33,11 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **P-well floating in the BLK-to-BGND gaps.** On the sine, IN forward-biased M1's p-well by 0.43 V, and the well dropped below VSS so that HP to WELL reached 1.89 V at tt. A weak long-channel keeper on BLKB now drains the well in both gaps.
 - **Overshoot in a three-inverter delay chain.** Miller kicks on lightly loaded inner nodes overshot VDD by 0.07 to 0.19 V. The delay is now two stages with a MIM on each node, and a MIM on the bottom-plate switch's gate absorbs the kick from BOTTOM, which had driven that gate to 2.0 V and -0.14 V.
 - **GATE lagging GUARD at hold start.** With the TRKB pull-down of GUARD at 3 to 4 um, GUARD fell faster than GATE could follow, giving 1.88 to 1.91 V across the protection nfet. A 2 um pull-down with an 8 um protection nfet gives 1.85 V at tt, and the case stays open at ss_cold (1.83 V against 1.67 V).
+- **Protection nfet unable to follow GATE at hold start.** With alpha at 0.88, GATE started about 1.0 V above VDD, and the protection nfet (gate at VDD) conducts only once GUARD is 0.65 V below VDD, more than VDD + 50 mV below GATE (1.83 V at ss_cold). A slower GUARD could not help, since 8 um at 0.65 V of gate drive passes only about 4 uA at ss_cold. The bootstrap capacitor is now 7 x 7 um (alpha 0.70 at tt, 0.74 at ss_cold), and M1 and the dummies are 12 um in two fingers to win back the track bandwidth.
+- **P-well trailing a fast input at ss_cold.** The well went 0.35 V forward in track because the body-affected BLK nfet and the small BLKB pfet could not follow IN. The BLK nfet now sits in M1's own p-well at 3 um and the pfet is 6 um, and a 1/0.3 um keeper stops the larger switch's capacitance from pulling the floating well to -0.07 V in the BGND-to-BLK gap.
+- **A MIM from GATE to BOTTOM to lower alpha.** It slowed the hold start, cost 3.5 dB of SNDR at tt and put the charging pfet's drain junction 0.5 to 0.6 V forward. It was dropped in favour of the smaller bootstrap capacitor.
+- **Phase drivers kicking above VDD.** In the whole circuit the clock generator's output drivers pushed BGND, BLKB and TRKB 40 to 70 mV above VDD through their Miller capacitance just before each fall, which the core bench's ideal phase sources never showed (the BGND switch saw 1.888 V at tt). A MIM on each of the three lines damps the kick to about 25 mV.
+- **Sampling gap past 200 ps at ss_cold.** The larger bulk switches loaded BLK and BLKB more, and the TRK-to-BLK falling gap grew to 206 ps at ss_cold. A wider BLK driver made it worse (236 ps), because its input loads the split stage. The gap resistor is now 4.75 um long, which gives 193 ps at ss_cold and 110 ps at ff_cold.
 
 ### Stress attempts
 
@@ -42,3 +47,6 @@ The stress row is not met yet. Each attempt is a full run of the core bench at t
 |---|---|---|---|
 | 1 | first cut | tt 2.063 V (1.85), ss_cold 1.928 V (1.67), ff_cold 2.226 V (2.03) | 0.49 V at ff_cold |
 | 2 | delayed bottom-plate release, p-well keeper, resized pull-down | tt 1.852 V, ss_cold 1.834 V, ss_hot 1.773 V (1.67), ff_cold 2.029 V | 0.355 V at ss_cold |
+| 3 | 7 x 7 um bootstrap capacitor, 12 um M1 and dummies, larger bulk switches, damped phase lines | core bench: tt 1.848 V, ss_cold 1.671 V, ss_hot 1.673 V, ff_cold 2.022 V; whole-circuit stress bench: tt 1.850 V, ss_cold 1.697 V, ss_hot 1.689 V, ff_cold 2.023 V | 0.29 V at ff_cold |
+
+After the third attempt the worst pairs are at the edges of the phases: the BLKB pfet of the bulk switch (BLKB against a p-well coupled 30 mV below VSS by a full-scale step) and the PGATE pull-up at track start. The whole-circuit figure is the one that counts, since it carries the real phase edges.
