@@ -1,7 +1,7 @@
 .subckt bilt_fdda_cell IN DN DP VDD VSS
 XMN DN IN SN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; 60 uA at VDD/2 (tt), L for output resistance
 XRN SN VSS VSS sky130_fd_pr__res_high_po W=1 L=4 ; about 1.7 kOhm, linearises the nfet
-XMP DP IN SP VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; wide for conduction at the low end (ss_cold), L=0.25 for drain insensitivity
+XMP DP IN SP VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; wide for conduction at the low end (ss_cold), L=0.25 for drain insensitivity
 XRP VDD SP VSS sky130_fd_pr__res_high_po W=1 L=4 ; matches XRN
 .ends bilt_fdda_cell
 
@@ -47,12 +47,12 @@ XMPMP QP SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.5
 XMPMN QN SNP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 AD=6.96 AS=6.96 PD=48.58 PS=48.58
 XMPCP XP PC QP VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6 ; wide for the precharge currents, L for gain
 XMPCN XN PC QN VDD sky130_fd_pr__pfet_01v8 W=60 L=0.3 AD=17.4 AS=17.4 PD=120.6 PS=120.6
-XMND1 RD SPP VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 AD=5.8 AS=5.8 PD=40.58 PS=40.58 ; sinks the pfet currents of the outputs at VSS, else they latch there
-XMND2 RD SPP VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+XMND1 RD SPP VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.45 AS=1.45 PD=10.58 PS=10.58 ; sinks the pfet currents of the outputs at VSS, else they latch there
+XMND2 RD SPP VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.45 AS=1.45 PD=10.58 PS=10.58
 XMNCD1 SPP NC RD VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 AD=3.48 AS=3.48 PD=24.58 PS=24.58 ; gives the summed side the drain voltage of the outputs
 XMNCD2 SPP NC RD VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 AD=3.48 AS=3.48 PD=24.58 PS=24.58
-XMNMP RP SPP VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 AD=5.8 AS=5.8 PD=40.58 PS=40.58
-XMNMN RN SPP VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+XMNMP RP SPP VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.45 AS=1.45 PD=10.58 PS=10.58
+XMNMN RN SPP VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.45 AS=1.45 PD=10.58 PS=10.58
 XMNCP XP NC RP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 AD=3.48 AS=3.48 PD=24.58 PS=24.58 ; L for gain
 XMNCN XN NC RN VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 AD=3.48 AS=3.48 PD=24.58 PS=24.58
 
