@@ -50,5 +50,6 @@ alter vamp dc = $&amp_trim
 tran 10p 717.7n 0 10p
 set filetype=binary
 write capture.raw
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end

@@ -39,5 +39,6 @@ save v(inp) v(inn) v(outp) v(outn) v(x1.hp) v(x1.hn)
 tran 5p 32n 0 5p
 set filetype=binary
 write feedthrough.raw
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end

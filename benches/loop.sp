@@ -127,5 +127,6 @@ if failed = 1
   echo "ERROR: loop gain never crossed 0 dB"
   quit 1
 end
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end

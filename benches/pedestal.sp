@@ -53,5 +53,6 @@ save v(clk) v(inp) v(inn) v(outp) v(outn) v(x1.hp) v(x1.hn) v(x1.trk)
 tran 10p 169.484n 0 10p
 set filetype=binary
 write pedestal.raw
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end

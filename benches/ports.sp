@@ -59,5 +59,6 @@ else
   echo "ERROR: port transconductance not positive at zero"
   quit 1
 end
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end

@@ -39,5 +39,6 @@ let supply = -v(vsup)*i(vsup)
 meas tran supply_w avg supply from=42.671n to=148.099n
 let power_mw = supply_w*1000
 echo "power_mw = $&power_mw"
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end

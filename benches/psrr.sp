@@ -34,5 +34,6 @@ save v(clk) v(outp) v(outn) v(x1.hp) v(x1.hn) v(vdd)
 tran 10p 296n 0 10p
 set filetype=binary
 write psrr.raw
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end

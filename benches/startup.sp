@@ -86,6 +86,7 @@ if off[length(off)-1] > 0
   let failed = 1
 end
 
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 if failed = 0
   let ref_ratio = {$rpl}.ref_ratio
   let settle_us = {$spl}.settle_us

@@ -88,5 +88,6 @@ save all
 tran 10p 320.5n 0 10p
 set filetype=binary
 write stress.raw
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end

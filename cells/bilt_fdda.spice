@@ -67,8 +67,8 @@ XCNC NC VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 * OUTPUT STAGE
 XM2P OUTP XP VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.2 AD=34.8 AS=34.8 PD=240.6 PS=240.6 ; about 4 mS for the second pole, L=0.2 for gain
 XM2N OUTN XN VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.2 AD=34.8 AS=34.8 PD=240.6 PS=240.6 ; as XM2P
-XMLP OUTP NB VSS VSS sky130_fd_pr__nfet_01v8 W=35 L=0.5 AD=10.15 AS=10.15 PD=70.58 PS=70.58 ; 17.5 times the reference, about 0.37 mA (tt)
-XMLN OUTN NB VSS VSS sky130_fd_pr__nfet_01v8 W=35 L=0.5 AD=10.15 AS=10.15 PD=70.58 PS=70.58 ; as XMLP
+XMLP OUTP NB VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 AD=17.4 AS=17.4 PD=120.58 PS=120.58 ; 30 times the reference, about 0.63 mA (tt), for the slew out of the precharge
+XMLN OUTN NB VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 AD=17.4 AS=17.4 PD=120.58 PS=120.58 ; as XMLP
 
 * MILLER COMPENSATION
 XCCP OUTP ZP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 ; about 0.25 pF

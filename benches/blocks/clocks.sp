@@ -109,7 +109,7 @@ echo "hold_ns = $&hold_ns"
 echo "clk_to_trk_fall_ps = $&clk_to_trk_fall_ps"
 echo "trk_skew_ps = $&trk_skew_ps"
 echo "supply_mw = $&supply_mw"
-rusage time
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 
 .end

@@ -287,7 +287,7 @@ echo "core_sndr_db = $&sndr"
 echo "core_vmax_v = $vworst"
 echo "core_fwd_v = $fworst"
 echo "core_ped_mv = $pedestal"
-rusage time
+shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 
 .end

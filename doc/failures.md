@@ -20,6 +20,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **Output common mode pulled by the precharge.** In the whole circuit the tail-less A-port cells passed the precharge's common mode, so the outputs followed the hold nodes to about 1.7 V each period. A slow trim loop to VCM integrated that over the whole period, saturated, and left the hold-phase common mode at 0.73 to 0.80 V against 0.90 V at the hold nodes, so the cells' nonlinearity no longer cancelled. The output carried a cubic error of up to 30 mV at the read and the capture gave 34.6 dB at tt. Copies of all four cells now return half of each port's summed current with the opposite sign, which rejects both ports' common mode, and a linear CMFB sensed at the B port replaced the trim loop. The capture gives 39.3 dB at tt.
 - **Outputs latched at VSS at ff_cold.** Half-size cells in the common-mode loop latched the ports sweep at VSS (static error 11 %), because the 3 um nfet mirror could not sink the pfet currents of the B and sense cells against the crossed B cells. Full-size cells and a 5 um nfet mirror with 12 um cascodes fixed it and cut the low-rail recovery at ff_cold from 33 to 13 ns.
 - **Resistor from the CMFB sense node to VCM.** It pulled the VCM filter up and the buffer latched with both outputs near 1.73 V. It was removed.
+- **PSRR of 19 dB under mismatch.** Over mismatch samples at tt the hold nodes reject the 10 MHz ripple by 66 to 93 dB but the outputs by only 19 to 49 dB. Removing the mismatch of one device group at a time showed the path: the cells' pfet halves sit in weak inversion at mid-scale and carry about 116 uA/V of supply ripple each, and the L = 0.15 um nfet return mirror gives it back to XP and XN only to its matching. Once that mirror is enlarged, the pfet return mirror's offset current, modulated by the supply-dependent transconductance of the B port, takes over. A larger nfet mirror (W = 10 um, L = 0.5 um) gave 23 to 48 dB over ten samples, and longer cell pfets or return mirrors raised the static error at ss_cold to 0.3 to 2 % or cost common-mode phase margin. None of the variants was kept, and the row stays open.
+- **Output slewing through the whole hold at ff_cold.** At 1.98 V and -40 C the outputs still reach VDD during the precharge, and the 0.37 mA output sink could not bring them back within the hold: OUTN ramped at about 0.3 V/ns for 4 ns and the capture gave 22.8 dB. A 60 um sink (about 0.63 mA at tt) gives 35.9 dB at ff_cold and 44.6 dB at tt, at 5.3 mW in all at tt. It costs about 1.1 dB at ss_cold (33.7 dB, from 34.8), where the hold nodes alone give 38.1 dB, so the every-corner SNDR row is still open there. A 48 um sink gave 32.7 dB at ff_cold and the same 33.7 dB at ss_cold.
 - **Reference state for the start-up check.** An operating point with `.nodeset` at ss_cold settled in the near-zero-current state (1.3 uA), so it could not be the running value that the start-up is compared with. The running current now comes from a short transient that starts from a forced running state at a steady supply.
 
 ## Sampler core
