@@ -46,7 +46,7 @@ def test_binary_raw_round_trip(tmp_path):
 
 
 def test_ascii_raw():
-    vectors = measure.read_raw(CASES / "ascii.raw")
+    vectors = measure.read_raw(CASES / "ascii_record.txt")
     assert vectors["time"].tolist() == [0.0, 1e-9]
     assert vectors["v(out)"].tolist() == [1.25, -0.5]
 
@@ -70,7 +70,7 @@ def test_garbled_raw_fails(tmp_path):
 
 
 def test_unsaved_vector_is_named():
-    vectors = measure.read_raw(CASES / "ascii.raw")
+    vectors = measure.read_raw(CASES / "ascii_record.txt")
     with pytest.raises(MeasureError, match="v\\(hp\\) was not saved"):
         measure.vector(vectors, "v(hp)")
 
