@@ -30,7 +30,7 @@ def _difference(vectors, positive, negative):
     return vector(vectors, f"v({positive})") - vector(vectors, f"v({negative})")
 
 
-def _read_instants(vectors, vdd, count):
+def read_instants(vectors, vdd, count):
     """The last count rising CLK crossings: each is the end of a hold, where the output is read."""
     time = vector(vectors, "time")
     edges = measure.crossings(time, vector(vectors, "v(clk)"), vdd / 2, rising=True)
@@ -41,7 +41,7 @@ def _read_instants(vectors, vdd, count):
 
 def capture(vectors, vdd, folder):
     time = vector(vectors, "time")
-    reads = _read_instants(vectors, vdd, SAMPLES + SETTLING)[SETTLING:]
+    reads = read_instants(vectors, vdd, SAMPLES + SETTLING)[SETTLING:]
     bin_index = measure.alias_bin(CYCLES, SAMPLES)
 
     output = measure.sample(time, _difference(vectors, "outp", "outn"), reads)
@@ -123,7 +123,7 @@ def pedestal(vectors, vdd, folder):
 
 def psrr(vectors, vdd, folder):
     time = vector(vectors, "time")
-    reads = _read_instants(vectors, vdd, PSRR_SAMPLES)
+    reads = read_instants(vectors, vdd, PSRR_SAMPLES)
     window = (time >= reads[0]) & (time <= reads[-1])
     supply, _, _ = measure.tone_fit(time[window], vector(vectors, "v(vdd)")[window], RIPPLE_HZ)
 
