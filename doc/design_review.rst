@@ -39,8 +39,9 @@ now covers it. A second reading of the plan added the cases S1 to S4.
      - V_GD = alpha VDD + (V_IN - V_H) in track: a full-scale step with a 100 ps edge gives 1.90 V
        at tt against 1.85 V
      - blocks stress
-     - Bootstrap sized for alpha near 0.85; the input slew bound (2.4 V/ns a side) goes in the
-       datasheet
+     - Bootstrap planned for alpha near 0.85, now 0.70 at tt and 0.74 at ss_cold because the
+       protection nfet could not follow a higher gate at hold start; the input slew bound
+       (2.4 V/ns a side) goes in the datasheet
      - ``stress`` (full-scale steps placed in track, one ending at the sampling instant)
    * - R5
      - M_d in M1's p-well: with BLK up before TRK the p-well goes to VIN while M_d's n+ is at VSS,
@@ -55,7 +56,7 @@ now covers it. A second reading of the plan added the cases S1 to S4.
      - blocks stress
      - Protection nfet in its own tub with its p-well on its source, held at VDD in track by a
        pfet; the stress row covers every MOSFET of the core
-     - ``stress`` (all 34 MOSFETs of bilt_core, read from the netlist)
+     - ``stress`` (all 44 MOSFETs of bilt_core, read from the netlist)
    * - R7
      - res_high_po spreads by +-14 %, so a fixed source puts 1.70 Vpp on the pins at ss and
        1.47 Vpp at ff, and a pedestal referred to programmed levels reads 53 mV at ss
@@ -67,8 +68,8 @@ now covers it. A second reading of the plan added the cases S1 to S4.
      - 1.5 GHz of track bandwidth at ss_hot needs M1 of 9.4 to 11.5 um, which gives 6.2 to 7.5 mV
        of pedestal at ff_cold
      - risks pedestal, pedestal_corners
-     - M1 of 7 um in two fingers sharing the hold-side drain, sized from the pedestal at ff_cold;
-       ERBW stays a stretch row
+     - M1 sized from the pedestal rather than the bandwidth: 12 um in two fingers sharing the
+       hold-side drain gives 4.1 mV at ff_cold; ERBW stays a stretch row
      - ``pedestal_corners`` at ff_cold; ``capture`` at ss_hot
    * - R9
      - A whole-circuit startup deck runs past 5 us, about 22 min a corner, and one sign-off would

@@ -6,7 +6,7 @@ clock edge, resonance ringing) is rebuilt in equivalent time at a 16.4 ps step. 
 to 1.98 V and the temperature range -40 to 110 C.
 
 Each sampling switch is an NMOS in its own deep n-well, with its gate bootstrapped to about
-VIN + 0.85 VDD. Its p-well is switched to the input during track and to VSS during hold, on
+VIN + 0.7 VDD. Its p-well is switched to the input during track and to VSS during hold, on
 non-overlapping phases, and the hold capacitor is precharged to VDD before each track, so no
 terminal pair of the switch has to see much more than VDD. The technique follows "A 6-b UWB
 Subsampling Track & Hold with 5.5-GHz ERBW in 40 nm CMOS" (Strackx et al.), sections II and III.
