@@ -23,11 +23,17 @@ PSRR_SAMPLES = 24
 RIPPLE_HZ = 10e6
 FEEDTHROUGH_HZ = 1e9
 FEEDTHROUGH_WINDOW = 10e-9                   # the last ten 1 GHz periods of the record
-PIN_VPP = 1.6
+FIT_STEP = 5e-12                             # even grid for tone fits
 
 
 def _difference(vectors, positive, negative):
     return vector(vectors, f"v({positive})") - vector(vectors, f"v({negative})")
+
+
+def _tone(time, values, start, stop, frequency):
+    """Amplitude of a tone fitted to a waveform resampled on an even grid over [start, stop)."""
+    grid, even = measure.uniform(time, values, start, stop, int(round((stop - start) / FIT_STEP)))
+    return measure.tone_fit(grid, even, frequency)[0]
 
 
 def read_instants(vectors, vdd, count):
@@ -55,9 +61,7 @@ def capture(vectors, vdd, folder):
     }
 
     start, stop = reads[0] - PERIOD, reads[-1]
-    window = (time >= start) & (time <= stop)
-    amplitude, _, _ = measure.tone_fit(time[window], _difference(vectors, "inp", "inn")[window], INPUT_HZ)
-    figures["pin_vpp"] = 2 * amplitude
+    figures["pin_vpp"] = 2 * _tone(time, _difference(vectors, "inp", "inn"), start, stop, INPUT_HZ)
     figures["vcmt_mean_v"] = measure.time_mean(time, vector(vectors, "v(vcmt)"), start, stop)
     return figures
 
@@ -76,13 +80,12 @@ def stress(vectors, vdd, folder):
 
 def feedthrough(vectors, vdd, folder):
     time = vector(vectors, "time")
-    window = time >= time[-1] - FEEDTHROUGH_WINDOW
-    if np.count_nonzero(window) < 20:
-        raise MeasureError("feedthrough window holds too few points")
+    start, stop = time[-1] - FEEDTHROUGH_WINDOW, time[-1]
+    if start <= time[0]:
+        raise MeasureError("record shorter than the feedthrough window")
 
     def amplitude(positive, negative):
-        return measure.tone_fit(time[window], _difference(vectors, positive, negative)[window],
-                                FEEDTHROUGH_HZ)[0]
+        return _tone(time, _difference(vectors, positive, negative), start, stop, FEEDTHROUGH_HZ)
 
     pins = amplitude("inp", "inn")
     return {
@@ -124,8 +127,7 @@ def pedestal(vectors, vdd, folder):
 def psrr(vectors, vdd, folder):
     time = vector(vectors, "time")
     reads = read_instants(vectors, vdd, PSRR_SAMPLES)
-    window = (time >= reads[0]) & (time <= reads[-1])
-    supply, _, _ = measure.tone_fit(time[window], vector(vectors, "v(vdd)")[window], RIPPLE_HZ)
+    supply = _tone(time, vector(vectors, "v(vdd)"), reads[0], reads[-1], RIPPLE_HZ)
 
     def rejection(positive, negative):
         held = measure.sample(time, _difference(vectors, positive, negative), reads)

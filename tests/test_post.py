@@ -56,3 +56,31 @@ def test_main_fails_on_garbled_record(tmp_path, monkeypatch, capsys):
 
 def test_main_needs_a_known_bench():
     assert post.main(["nobench"]) == 2
+
+
+def test_psrr_of_known_record(tmp_path):
+    period = post.PERIOD
+    time = np.arange(0, TD + 30.3 * period, 20e-12)
+    clock = np.where(((time - TD) % period < period / 2) & (time >= TD), 1.8, 0.0)
+    ripple = np.sin(2 * np.pi * post.RIPPLE_HZ * time)
+    names = ["time", "v(clk)", "v(vdd)", "v(outp)", "v(outn)", "v(x1.hp)", "v(x1.hn)"]
+    columns = [time, clock, 1.8 + 0.01 * ripple, 0.9 + 5e-6 * ripple, 0.9 - 5e-6 * ripple,
+               0.9 + 5e-4 * ripple, 0.9 - 5e-4 * ripple]
+    vectors = post.measure.read_raw(write_raw(tmp_path / "psrr.raw", names, columns))
+    figures = post.psrr(vectors, 1.8, tmp_path)
+    assert figures["psrr_db"] == pytest.approx(60.0, abs=0.05)
+    assert figures["psrr_hold_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_feedthrough_of_known_record(tmp_path):
+    time = np.arange(0, 30e-9, 2e-12)
+    tone = np.sin(2 * np.pi * post.FEEDTHROUGH_HZ * time)
+    names = ["time", "v(inp)", "v(inn)", "v(x1.hp)", "v(x1.hn)", "v(outp)", "v(outn)"]
+    columns = [time, 0.9 + 0.4 * tone, 0.9 - 0.4 * tone, 1.2 + 0.004 * tone, 0.6 - 0.004 * tone,
+               1.2 - 0.0004 * tone, 0.6 + 0.0004 * tone]
+    vectors = post.measure.read_raw(write_raw(tmp_path / "feedthrough.raw", names, columns))
+    figures = post.feedthrough(vectors, 1.8, tmp_path)
+    assert figures["ft_db"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["ft_out_db"] == pytest.approx(-60.0, abs=0.01)
+    assert figures["ft_pin_vpp"] == pytest.approx(1.6, rel=1e-4)
