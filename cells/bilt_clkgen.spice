@@ -101,4 +101,12 @@ XCDBGND BGND VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF
 XCDBLKB BLKB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCDTRKB TRKB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* WIRE LOADS
+CWTRK TRK VSS 10f     $ estimate: route to both switches
+CWTRKB TRKB VSS 10f   $ estimate: route to both switches
+CWBLK BLK VSS 10f     $ estimate: route to both switches
+CWBLKB BLKB VSS 10f   $ estimate: route to both switches
+CWBGND BGND VSS 10f   $ estimate: route to both switches
+CWPREB PREB VSS 8f    $ estimate: route to the precharge pair
+
 .ends bilt_clkgen
