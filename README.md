@@ -29,24 +29,24 @@ CLK| bilt_clkgen   |                  | bilt_fdda, bilt_bias   |--> OUTP, OUTN
 ## Results
 
 All figures come from the schematic netlists (no layout is drawn yet), in the sign-off
-`signoff run signoff/bilt.toml` of commit afd7109, over the corners tt (1.80 V, 27 C), ss_cold
+`signoff run signoff/bilt.toml` of commit 922646b, over the corners tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C), ss_hot (1.62 V, 110 C) and ff_cold (1.98 V, -40 C). Noise is not in these
 figures: ngspice's devices are silent in transient.
 
 | figure | specification | result | where | status |
 |---|---|---|---|---|
-| SNDR, 0.95 GHz full-scale capture | at least 36 dB at tt | 44.6 dB (SFDR 44.6 dB, ENOB 7.11) | tt | met |
-| SNDR, same capture | at least 34 dB at every corner | 33.7 dB | ss_cold (ss_hot 40.6, ff_cold 35.9) | open |
-| switch stress, VDD + 50 mV less the largest terminal pair | at least 0 mV | -26.7 mV | ss_cold (ss_hot -18.7, tt +0.03, ff_cold +6.7) | open |
+| SNDR, 0.95 GHz full-scale capture | at least 36 dB at tt | 44.8 dB (SFDR 44.9 dB, ENOB 7.15) | tt | met |
+| SNDR, same capture | at least 34 dB at every corner | 33.3 dB | ss_cold (ss_hot 40.5, ff_cold 35.8) | open |
+| switch stress, VDD + 50 mV less the largest terminal pair | at least 0 mV | -17.3 mV | ss_hot (ss_cold -5.5, tt +0.08, ff_cold +7.5) | open |
 | hold-mode feedthrough, 1 GHz | at most -40 dB | -83.9 dB | ss_hot, no mismatch | met |
-| pedestal error, ten mismatch samples | at most 6 mV | 4.69 mV | tt | met |
-| pedestal error, corners | at most 6 mV | 4.38 mV | ss_hot | met |
+| pedestal error, ten mismatch samples | at most 6 mV | 4.57 mV | tt | met |
+| pedestal error, corners | at most 6 mV | 4.30 mV | ss_hot | met |
 | PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 20.9 dB | tt | open |
-| PSRR at 10 MHz, corners | at least 40 dB | 238 dB | ss_cold, no mismatch | met |
+| PSRR at 10 MHz, corners | at least 40 dB | 231 dB | ss_cold, no mismatch | met |
 | buffer phase margin, differential loop | at least 55 deg | 82.0 deg | ff_cold | met |
 | buffer phase margin, common-mode loop | at least 55 deg | 74.2 deg | ff_cold | met |
 | reference start-up | at most 5 us | 0.97 us | ss_cold | met |
-| power | at most 6.5 mW at tt | 5.26 mW | tt | met |
+| power | at most 6.5 mW at tt | 5.30 mW | tt | met |
 | model against transistors | within 1.5 dB | no model yet | | open |
 
 ![capture at tt](doc/capture_tt.png)

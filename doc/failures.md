@@ -49,6 +49,6 @@ The stress row is not met yet. Each attempt is a full run of the core bench at t
 |---|---|---|---|
 | 1 | first cut | tt 2.063 V (1.85), ss_cold 1.928 V (1.67), ff_cold 2.226 V (2.03) | 0.49 V at ff_cold |
 | 2 | delayed bottom-plate release, p-well keeper, resized pull-down | tt 1.852 V, ss_cold 1.834 V, ss_hot 1.773 V (1.67), ff_cold 2.029 V | 0.355 V at ss_cold |
-| 3 | 7 x 7 um bootstrap capacitor, 12 um M1 and dummies, larger bulk switches, damped phase lines | core bench: tt 1.848 V, ss_cold 1.671 V, ss_hot 1.673 V, ff_cold 2.022 V; whole-circuit stress bench: tt 1.850 V, ss_cold 1.697 V, ss_hot 1.689 V, ff_cold 2.023 V | 0.29 V at ff_cold |
+| 3 | 7 x 7 um bootstrap capacitor, 12 um M1 and dummies, larger bulk switches, damped phase lines | core bench: tt 1.848 V, ss_cold 1.671 V, ss_hot 1.673 V, ff_cold 2.022 V; whole-circuit stress bench with the phase lines' wire loads: tt 1.850 V, ss_cold 1.676 V, ss_hot 1.687 V, ff_cold 2.023 V | 0.29 V at ss_hot |
 
-After the third attempt the worst pairs are at the edges of the phases: the BLKB pfet of the bulk switch (BLKB against a p-well coupled 30 mV below VSS by a full-scale step) and the PGATE pull-up at track start. The whole-circuit figure is the one that counts, since it carries the real phase edges.
+After the third attempt the worst pairs are at the edges of the phases: the BLKB pfet of the bulk switch (BLKB against a p-well coupled about 30 mV below VSS by a full-scale step) and the PGATE pull-up at track start. The whole-circuit figure is the one that counts, since it carries the real phase edges.
