@@ -158,7 +158,8 @@ def alias_bin(cycles, count):
     return min(folded, count - folded)
 
 
-def _power_spectrum(samples):
+def power_spectrum(samples):
+    """Power in each FFT bin of real samples, DC removed and the Nyquist bin halved."""
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or samples.size < 8:
         raise MeasureError("need at least 8 samples")
@@ -173,7 +174,7 @@ def _power_spectrum(samples):
 
 def sndr_db(samples, signal_bin):
     """Signal to noise and distortion of coherent samples, all other bins below Nyquist counted."""
-    spectrum = _power_spectrum(samples)
+    spectrum = power_spectrum(samples)
     if not 0 < signal_bin < spectrum.size:
         raise MeasureError(f"signal bin {signal_bin} outside the spectrum")
     signal = spectrum[signal_bin]
@@ -187,7 +188,7 @@ def sndr_db(samples, signal_bin):
 
 def sfdr_db(samples, signal_bin):
     """Signal over the largest other bin of coherent samples."""
-    spectrum = _power_spectrum(samples)
+    spectrum = power_spectrum(samples)
     if not 0 < signal_bin < spectrum.size:
         raise MeasureError(f"signal bin {signal_bin} outside the spectrum")
     signal = spectrum[signal_bin]

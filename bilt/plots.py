@@ -19,8 +19,8 @@ def capture_plot(folder, target, vdd=1.8):
     vectors = measure.read_raw(Path(folder) / "capture.raw")
     time = measure.vector(vectors, "time")
     reads = post.read_instants(vectors, vdd, post.SAMPLES + post.SETTLING)[post.SETTLING:]
-    output = measure.vector(vectors, "v(outp)") - measure.vector(vectors, "v(outn)")
-    hold = measure.vector(vectors, "v(x1.hp)") - measure.vector(vectors, "v(x1.hn)")
+    output = post.difference(vectors, "outp", "outn")
+    hold = post.difference(vectors, "x1.hp", "x1.hn")
     samples = measure.sample(time, output, reads)
 
     figure, (wave, spectrum) = plt.subplots(1, 2, figsize=(10, 3.6), dpi=80)
@@ -33,7 +33,7 @@ def capture_plot(folder, target, vdd=1.8):
     wave.legend(fontsize=8, loc="lower left")
     wave.grid(alpha=0.3)
 
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    power = measure.power_spectrum(samples)
     signal_bin = measure.alias_bin(post.CYCLES, post.SAMPLES)
     relative = 10 * np.log10(np.maximum(power / power[signal_bin], 1e-12))
     spectrum.vlines(np.arange(1, power.size), -100, relative[1:], linewidth=3)

@@ -26,7 +26,7 @@ FEEDTHROUGH_WINDOW = 10e-9                   # the last ten 1 GHz periods of the
 FIT_STEP = 5e-12                             # even grid for tone fits
 
 
-def _difference(vectors, positive, negative):
+def difference(vectors, positive, negative):
     return vector(vectors, f"v({positive})") - vector(vectors, f"v({negative})")
 
 
@@ -50,8 +50,8 @@ def capture(vectors, vdd, folder):
     reads = read_instants(vectors, vdd, SAMPLES + SETTLING)[SETTLING:]
     bin_index = measure.alias_bin(CYCLES, SAMPLES)
 
-    output = measure.sample(time, _difference(vectors, "outp", "outn"), reads)
-    hold = measure.sample(time, _difference(vectors, "x1.hp", "x1.hn"), reads)
+    output = measure.sample(time, difference(vectors, "outp", "outn"), reads)
+    hold = measure.sample(time, difference(vectors, "x1.hp", "x1.hn"), reads)
     sndr = measure.sndr_db(output, bin_index)
     figures = {
         "sndr_db": sndr,
@@ -61,7 +61,7 @@ def capture(vectors, vdd, folder):
     }
 
     start, stop = reads[0] - PERIOD, reads[-1]
-    figures["pin_vpp"] = 2 * _tone(time, _difference(vectors, "inp", "inn"), start, stop, INPUT_HZ)
+    figures["pin_vpp"] = 2 * _tone(time, difference(vectors, "inp", "inn"), start, stop, INPUT_HZ)
     figures["vcmt_mean_v"] = measure.time_mean(time, vector(vectors, "v(vcmt)"), start, stop)
     return figures
 
@@ -85,7 +85,7 @@ def feedthrough(vectors, vdd, folder):
         raise MeasureError("record shorter than the feedthrough window")
 
     def amplitude(positive, negative):
-        return _tone(time, _difference(vectors, positive, negative), start, stop, FEEDTHROUGH_HZ)
+        return _tone(time, difference(vectors, positive, negative), start, stop, FEEDTHROUGH_HZ)
 
     pins = amplitude("inp", "inn")
     return {
@@ -99,9 +99,9 @@ def pedestal(vectors, vdd, folder):
     time = vector(vectors, "time")
     instants = measure.crossings(time, vector(vectors, "v(x1.trk)"), vdd / 2, rising=False)
     reads = measure.crossings(time, vector(vectors, "v(clk)"), vdd / 2, rising=True)
-    pins = _difference(vectors, "inp", "inn")
-    hold = _difference(vectors, "x1.hp", "x1.hn")
-    output = _difference(vectors, "outp", "outn")
+    pins = difference(vectors, "inp", "inn")
+    hold = difference(vectors, "x1.hp", "x1.hn")
+    output = difference(vectors, "outp", "outn")
 
     pairs = []
     for instant in instants:
@@ -130,7 +130,7 @@ def psrr(vectors, vdd, folder):
     supply = _tone(time, vector(vectors, "v(vdd)"), reads[0], reads[-1], RIPPLE_HZ)
 
     def rejection(positive, negative):
-        held = measure.sample(time, _difference(vectors, positive, negative), reads)
+        held = measure.sample(time, difference(vectors, positive, negative), reads)
         return 20 * math.log10(supply / measure.tone_fit(reads, held, RIPPLE_HZ)[0])
 
     return {
