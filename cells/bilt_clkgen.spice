@@ -47,7 +47,7 @@ XDRVT NT YB VDD VSS bilt_clkgen_inv wn={wnd} wp={wpd}
 XDRVB NB Y VDD VSS bilt_clkgen_inv wn={wnd} wp={wpd}
 .ends bilt_clkgen_split
 
-.subckt bilt_clkgen CLK TRK TRKB BLK BLKB BGND PREB VDD VSS
+.subckt bilt_clkgen CLK TRK TRKB BLK BLKB BGND PRE PREB VDD VSS
 
 * CLOCK INPUT
 XIN CLK CKB VDD VSS bilt_clkgen_inv wn=2 wp=4 ; drives three RC delays and the precharge gate

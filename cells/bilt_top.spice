@@ -25,7 +25,7 @@ XCCM2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * SAMPLER
 XCORE INP INN HP HN TRK TRKB BLK BLKB BGND PREB VDD VSS bilt_core
-XCLK CLK TRK TRKB BLK BLKB BGND PREB VDD VSS bilt_clkgen
+XCLK CLK TRK TRKB BLK BLKB BGND PRE PREB VDD VSS bilt_clkgen
 
 * BUFFER
 * unity-gain difference feedback: the B port is the outputs

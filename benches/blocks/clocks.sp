@@ -13,7 +13,7 @@ RSUP vsup vddc 0.5
 VCLK clksrc 0 pulse(0 {vdd} 1n 100p 100p {period/2 - 100p} {period})
 RCLK clksrc clk 50
 
-XCLK clk trk trkb blk blkb bgnd preb vddc 0 bilt_clkgen
+XCLK clk trk trkb blk blkb bgnd pre preb vddc 0 bilt_clkgen
 
 * LOAD
 * the sampler core, its inputs at vdd/2 behind the 25 ohm of source and termination
