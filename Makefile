@@ -24,5 +24,24 @@ ports:
 		$(SIGNOFF) sim $(CONFIG) ports --corner $$corner --samples 0 || exit 1; \
 	done
 
+# CROSSINGS
+# Each block's shortest bench at the corners that CI leaves out, once before the corners count as
+# closed. Benches run side by side (make -j4 crossings) and the corners one after another, because
+# a bench's run folder is shared by its corners.
+CROSSING_CORNERS := ff_hot_low ff_hot_high ss_low_rc ff_high_rc
+CROSSING_BENCHES := clocks core loop startup
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
+
+build/crossings/%.txt: FORCE
+	mkdir -p build/crossings
+	rm -f $@.part
+	for corner in $(CROSSING_CORNERS); do \
+		$(SIGNOFF) sim crossings/bilt.toml $* --corner $$corner --samples 0 >> $@.part 2>&1 || echo "$* $$corner: run failed" >> $@.part; \
+	done
+	mv $@.part $@
+
+FORCE:
+
 clean:
 	rm -rf build .pytest_cache
