@@ -95,6 +95,16 @@ def feedthrough(vectors, vdd, folder):
     }
 
 
+def core_feedthrough(vectors, vdd, folder):
+    time = vector(vectors, "time")
+    start, stop = time[-1] - FEEDTHROUGH_WINDOW, time[-1]
+    if start <= time[0]:
+        raise MeasureError("record shorter than the feedthrough window")
+    pins = _tone(time, difference(vectors, "inp", "inn"), start, stop, FEEDTHROUGH_HZ)
+    held = _tone(time, difference(vectors, "hp", "hn"), start, stop, FEEDTHROUGH_HZ)
+    return {"ft_db": 20 * math.log10(held / pins), "ft_pin_vpp": 2 * pins}
+
+
 def pedestal(vectors, vdd, folder):
     time = vector(vectors, "time")
     instants = measure.crossings(time, vector(vectors, "v(x1.trk)"), vdd / 2, rising=False)
@@ -144,6 +154,7 @@ BENCHES = {
     "capture": capture,
     "stress": stress,
     "feedthrough": feedthrough,
+    "core_feedthrough": core_feedthrough,
     "pedestal": pedestal,
     "psrr": psrr,
 }

@@ -4,8 +4,8 @@
 * two 6 um fingers share the hold-side drain, so H carries the smaller junction
 * 12 um restores the track bandwidth lost to the lower bootstrap voltage
 XM1 H GATE IN WELL sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XDWELL WELL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=31    $ estimate: p-well 7.5 x 8 um, XM1 and XMBN
-XDTUB1 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=107 perim=41    $ estimate: tub 10.1 x 10.6 um
+XDWELL WELL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=50.85 perim=29.02    $ drawn p-well, XM1 and XMBN
+XDTUB1 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=90.86 perim=38.5    $ drawn tub
 
 * BULK SWITCHES
 * Both devices run without body effect: the nfet sits in M1's own p-well and the pfet's
@@ -50,8 +50,8 @@ XCP PGATE VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ damps the TRK kick on PGA
 * M_d and the PGATE follower share a p-well tied to BOTTOM, away from M1's switched well
 XMD IN GATE BOTTOM BOTTOM sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPF PGATE GATE BOTTOM BOTTOM sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ PGATE must follow BOTTOM up at track start
-XDBOT BOTTOM VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=25 perim=20   $ estimate: p-well 5 x 5 um
-XDTUB2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=58 perim=30     $ estimate: tub 7.6 x 7.6 um
+XDBOT BOTTOM VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=46.39 perim=27.98   $ drawn p-well
+XDTUB2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=85.16 perim=37.46     $ drawn tub
 
 * GATE PULL-DOWN
 * the protection nfet's p-well is tied to GUARD, which the pfet holds at VDD in track
@@ -60,14 +60,7 @@ XMPROT GATE VDD GUARD GUARD sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 XMOFF GUARD TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHOLD GUARD TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keeps GUARD at VDD against GATE's steps
 XCGUARD GUARD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ damps the TRKB kicks on GUARD and GATE
-XDGUARD GUARD VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=24 perim=20  $ estimate: p-well 4 x 6 um
-XDTUB3 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=56 perim=30     $ estimate: tub 6.6 x 8.6 um
-
-* WIRE LOADS
-CWG GATE VSS 4f     $ estimate
-CWT TOP VSS 8f      $ estimate: route and the n-wells of XMC and XMT
-CWB BOTTOM VSS 4f   $ estimate: route and the capacitor's bottom plate
-CWW WELL VSS 3f     $ estimate
-CWI IN VSS 10f      $ estimate: input route and the n-well of XMBP
+XDGUARD GUARD VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=27.53 perim=26.38  $ drawn p-well
+XDTUB3 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=64.41 perim=35.86     $ drawn tub
 
 .ends bilt_bootsw

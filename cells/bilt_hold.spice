@@ -9,15 +9,15 @@ XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 * copies of M1 from the opposite input, each p-well held at VSS by a copy of the bulk switch
 XM2P HP VSS INN WELLP sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMAP WELLP VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDWELLP WELLP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=45 perim=27    $ estimate: p-well 7.5 x 6 um
-XDTUBP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=87 perim=37     $ estimate: tub 10.1 x 8.6 um
+XDWELLP WELLP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=26.8 perim=23.42    $ drawn p-well
+XDTUBP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=60.17 perim=32.9     $ drawn tub
 XM2N HN VSS INP WELLN sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMAN WELLN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDWELLN WELLN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=45 perim=27    $ estimate: p-well 7.5 x 6 um
-XDTUBN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=87 perim=37     $ estimate: tub 10.1 x 8.6 um
+XDWELLN WELLN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=26.8 perim=23.42    $ drawn p-well
+XDTUBN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=60.17 perim=32.9     $ drawn tub
 
 * HOLD CAPACITORS
-* 16 units of 5 x 5 um a side, each its own instance so that each draws its own mismatch
+* 14 units of 5 x 5 um a side, each its own instance so that each draws its own mismatch
 XCHP1 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP2 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP3 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -32,8 +32,6 @@ XCHP11 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP12 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP13 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP14 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCHP15 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCHP16 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN1 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN2 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN3 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -48,11 +46,5 @@ XCHN11 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN12 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN13 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN14 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCHN15 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCHN16 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* WIRE LOADS
-CWHP HP VSS 15f   $ estimate: route across the capacitor array
-CWHN HN VSS 15f   $ estimate: route across the capacitor array
 
 .ends bilt_hold

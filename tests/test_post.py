@@ -84,3 +84,14 @@ def test_feedthrough_of_known_record(tmp_path):
     assert figures["ft_db"] == pytest.approx(-40.0, abs=0.01)
     assert figures["ft_out_db"] == pytest.approx(-60.0, abs=0.01)
     assert figures["ft_pin_vpp"] == pytest.approx(1.6, rel=1e-4)
+
+
+def test_core_feedthrough_of_known_record(tmp_path):
+    time = np.arange(0, 30e-9, 2e-12)
+    tone = np.sin(2 * np.pi * post.FEEDTHROUGH_HZ * time)
+    names = ["time", "v(inp)", "v(inn)", "v(hp)", "v(hn)"]
+    columns = [time, 0.9 + 0.4 * tone, 0.9 - 0.4 * tone, 1.2 + 0.0004 * tone, 0.6 + 0.0012 * tone]
+    vectors = post.measure.read_raw(write_raw(tmp_path / "core_feedthrough.raw", names, columns))
+    figures = post.core_feedthrough(vectors, 1.8, tmp_path)
+    assert figures["ft_db"] == pytest.approx(-60.0, abs=0.01)
+    assert figures["ft_pin_vpp"] == pytest.approx(1.6, rel=1e-4)
