@@ -399,7 +399,7 @@ set center [expr {$switch_width + $center_gap/2.0}]
 set right_edge [expr {2*$switch_width + $center_gap}]
 set hold_width [row_width $hold_items]
 set hold_top [row_height $hold_items]
-set hold_y [expr {$switch_low - 6.0 - 1.0 - [llength [dict get $hold_tracks top]]*0.8 - $hold_top}]
+set hold_y [expr {$switch_low - 6.0 - 1.0 - [llength [dict get $hold_tracks top]]*0.8 - $switch_top}]
 
 set row_cell hold
 set tubs {}
@@ -410,8 +410,11 @@ set hold_tubs $tubs
 set hold_extend [dict create \
     INP [expr {$x_in - $center}] HP [expr {$x_h - $center}] \
     INN [expr {$center - $x_in}] HN [expr {$center - $x_h}] \
-    VDD {-1.0 1.0} VSS {-1.0 1.0 0}]
-set hold_ys [draw_buses $hold_terminals $hold_tracks $hold_top -$hold_top $hold_extend]
+    VDD [list -1.0 1.0 [expr {$x_in - $center}] [expr {$center - $x_in}]] \
+    VSS [list -1.0 1.0 0 [expr {$x_in - $center}] [expr {$center - $x_in}]]]
+# The supply tracks run the full width between the hold nodes and the inputs as shields, and
+# the channels start at the switch row's height so that M1 and its dummy get equal stubs.
+set hold_ys [draw_buses $hold_terminals $hold_tracks $switch_top -$hold_top $hold_extend]
 set hold_low [expr {-$hold_top - 1.0 - [llength [dict get $hold_tracks bottom]]*0.8}]
 
 # HOLD CAPACITOR ARRAY
