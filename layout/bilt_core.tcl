@@ -1,33 +1,33 @@
 # DEVICE SIZES (um)
-set switch_w 6           ;# M1 and the dummies, per finger, two fingers
-set bulk_n_w 3
-set bulk_p_w 6
-set bulk_ground_w 1
-set keeper_w 1
+set switch_w 6           ;# XM1, XM2P, XM2N: per finger, two fingers
+set bulk_n_w 3           ;# XMBN
+set bulk_p_w 6           ;# XMBP
+set bulk_ground_w 1      ;# XMBG
+set keeper_w 1           ;# XMBK
 set keeper_l 0.3
-set boot_cap 7
-set charge_w 6
-set bottom_hold_w 8
-set delay_n_w 0.42
-set delay_p_w 0.84
-set delay_cap 3
-set ground_n_w 2
-set ground_p_w 0.42
-set ground_cap 4
-set gate_p_w 6
-set pgate_up_w 1
-set pgate_down_w 0.42
-set pgate_cap 3.5
-set md_w 6
-set follower_w 1.5
-set protect_w 8
-set off_w 2
-set guard_hold_w 2
-set guard_cap 2
-set precharge_w 10
-set dummy_bulk_w 1
-set hold_unit 5
-set hold_units 14        ;# a side; 4 x 7 checkerboard
+set boot_cap 7           ;# XCB
+set charge_w 6           ;# XMC
+set bottom_hold_w 8      ;# XMB
+set delay_n_w 0.42       ;# XDN
+set delay_p_w 0.84       ;# XDP
+set delay_cap 3          ;# XCD
+set ground_n_w 2         ;# XGN
+set ground_p_w 0.42      ;# XGP
+set ground_cap 4         ;# XCG
+set gate_p_w 6           ;# XMT
+set pgate_up_w 1         ;# XMPU
+set pgate_down_w 0.42    ;# XMPD
+set pgate_cap 3.5        ;# XCP
+set md_w 6               ;# XMD
+set follower_w 1.5       ;# XMPF
+set protect_w 8          ;# XMPROT
+set off_w 2              ;# XMOFF
+set guard_hold_w 2       ;# XMHOLD
+set guard_cap 2          ;# XCGUARD
+set precharge_w 10       ;# XPREP, XPREN
+set dummy_bulk_w 1       ;# XMAP, XMAN
+set hold_unit 5          ;# XCHP*, XCHN*
+set hold_units 14        ;# a side, as a 4 x 7 checkerboard
 set hold_rows 4
 set hold_columns 7
 
