@@ -34,11 +34,16 @@ CBUFN hn 0 0.1p   $ estimate: buffer input with its dividers
 
 .control
 * TUB DIODE SERIES RESISTANCE
-* 1 ohm um2 in place of the kit's 9e-10, which stalls the transient (see the core bench);
-* the extracted core names each tub diode after the schematic's, flattened
-foreach tub xsp.xdwell xsp.xdbot xsp.xdguard xsn.xdwell xsn.xdbot xsn.xdguard xhold.xdwellp xhold.xdwelln
-  altermod xcore.$tub:diodeint rs=1
-end
+* 1 ohm um2 in place of the kit's 9e-10, which stalls the transient (see the core bench).
+* Each path is written out, since the sign-off rewrites literal paths for the extracted core.
+altermod xcore.xsp.xdwell:diodeint rs=1
+altermod xcore.xsp.xdbot:diodeint rs=1
+altermod xcore.xsp.xdguard:diodeint rs=1
+altermod xcore.xsn.xdwell:diodeint rs=1
+altermod xcore.xsn.xdbot:diodeint rs=1
+altermod xcore.xsn.xdguard:diodeint rs=1
+altermod xcore.xhold.xdwellp:diodeint rs=1
+altermod xcore.xhold.xdwelln:diodeint rs=1
 
 save v(inp) v(inn) v(hp) v(hn)
 tran 5p 24n 0 5p

@@ -2,9 +2,9 @@
 
 Magic's sky130A rules extract neither pw2dn nor ps2dn, so every tub gets both from its drawn
 shapes: the isolated p-well against the deep n-well (pw2dn, p-well to VDD) and the substrate
-against the deep n-well (ps2dn, VSS to VDD). Each diode instance keeps the schematic's path
-as its name (xsp.xdwell), so that a deck's altermod line reaches it in the extracted core and in
-the schematic alike.
+against the deep n-well (ps2dn, VSS to VDD). Each diode is named after the schematic's
+instance, flattened as the sign-off flattens the schematic's paths (xsp.xdwell becomes
+xsp_xdwell), so that a deck's altermod line written with the schematic's path reaches it.
 """
 
 import sys
@@ -16,14 +16,14 @@ NWELL = (64, 20)
 
 # p-well net -> schematic names of its p-well diode and its tub diode
 DIODES = {
-    "xsp_well": ("xsp.xdwell", "xsp.xdtub1"),
-    "xsp_bottom": ("xsp.xdbot", "xsp.xdtub2"),
-    "xsp_guard": ("xsp.xdguard", "xsp.xdtub3"),
-    "xsn_well": ("xsn.xdwell", "xsn.xdtub1"),
-    "xsn_bottom": ("xsn.xdbot", "xsn.xdtub2"),
-    "xsn_guard": ("xsn.xdguard", "xsn.xdtub3"),
-    "xhold_wellp": ("xhold.xdwellp", "xhold.xdtubp"),
-    "xhold_welln": ("xhold.xdwelln", "xhold.xdtubn"),
+    "xsp_well": ("xsp_xdwell", "xsp_xdtub1"),
+    "xsp_bottom": ("xsp_xdbot", "xsp_xdtub2"),
+    "xsp_guard": ("xsp_xdguard", "xsp_xdtub3"),
+    "xsn_well": ("xsn_xdwell", "xsn_xdtub1"),
+    "xsn_bottom": ("xsn_xdbot", "xsn_xdtub2"),
+    "xsn_guard": ("xsn_xdguard", "xsn_xdtub3"),
+    "xhold_wellp": ("xhold_xdwellp", "xhold_xdtubp"),
+    "xhold_welln": ("xhold_xdwelln", "xhold_xdtubn"),
 }
 
 
