@@ -31,6 +31,9 @@ set hold_units 14        ;# a side, as a 4 x 7 checkerboard
 set hold_rows 4
 set hold_columns 7
 
+# ROUTING
+set track_pitch 1.4      ;# metal3 buses, 0.4 um wide
+
 set out bilt_core
 
 # DRAWING PRIMITIVES
@@ -255,7 +258,8 @@ proc draw_item {prefix item xc} {
 # first; extend is a dict of net -> x positions that the bus must also reach. Returns a dict of
 # side,net -> y.
 proc draw_buses {terminals tracks top bottom extend} {
-    set pitch 0.8
+    global track_pitch
+    set pitch $track_pitch
     set ys {}
     set k 0
     foreach net [dict get $tracks top] {
@@ -372,7 +376,7 @@ foreach net $switch_joined {
     via3 $x $y1
     via3 $x $y2
 }
-set switch_low [expr {-$switch_top - 1.0 - [llength [dict get $switch_tracks bottom]]*0.8}]
+set switch_low [expr {-$switch_top - 1.0 - [llength [dict get $switch_tracks bottom]]*$track_pitch}]
 foreach net {IN H} x [list $x_in $x_h] {
     set y [dict get $switch_ys top,$net]
     rect m4 [expr {$x-0.2}] $switch_low [expr {$x+0.2}] $y
@@ -399,7 +403,7 @@ set center [expr {$switch_width + $center_gap/2.0}]
 set right_edge [expr {2*$switch_width + $center_gap}]
 set hold_width [row_width $hold_items]
 set hold_top [row_height $hold_items]
-set hold_y [expr {$switch_low - 6.0 - 1.0 - [llength [dict get $hold_tracks top]]*0.8 - $switch_top}]
+set hold_y [expr {$switch_low - 6.0 - 1.0 - [llength [dict get $hold_tracks top]]*$track_pitch - $switch_top}]
 
 set row_cell hold
 set tubs {}
@@ -415,7 +419,7 @@ set hold_extend [dict create \
 # The supply tracks run the full width between the hold nodes and the inputs as shields, and
 # the channels start at the switch row's height so that M1 and its dummy get equal stubs.
 set hold_ys [draw_buses $hold_terminals $hold_tracks $switch_top -$hold_top $hold_extend]
-set hold_low [expr {-$hold_top - 1.0 - [llength [dict get $hold_tracks bottom]]*0.8}]
+set hold_low [expr {-$hold_top - 1.0 - [llength [dict get $hold_tracks bottom]]*$track_pitch}]
 
 # HOLD CAPACITOR ARRAY
 # 4 x 7 units with rows 2 and 3 mirroring rows 1 and 0, so that both sides' centroids fall on
