@@ -12,8 +12,11 @@ check: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration in signoff/ runs, and a failure of one fails the target after the rest.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # DESIGN RUNS
 capture:

@@ -58,10 +58,17 @@ CON outn 0 0.5p
 .control
 * TUB DIODES
 * The kit's p-well diodes carry rs = 9e-10 ohm, a branch the solver can't resolve,
-* so each gets 1 ohm, far below any real well resistance.
-foreach tub xsp.xdwell xsp.xdbot xsp.xdguard xsn.xdwell xsn.xdbot xsn.xdguard xhold.xdwellp xhold.xdwelln
-  altermod x1.xcore.$tub:diodeint rs=1
-end
+* so each gets 1 ohm, far below any real well resistance. The paths are those of the
+* extracted core, whose diodes carry their flattened schematic names, because the sign-off
+* does not map paths that pass through bilt_top.
+altermod x1.xcore.xsp_xdwell:diodeint rs=1
+altermod x1.xcore.xsp_xdbot:diodeint rs=1
+altermod x1.xcore.xsp_xdguard:diodeint rs=1
+altermod x1.xcore.xsn_xdwell:diodeint rs=1
+altermod x1.xcore.xsn_xdbot:diodeint rs=1
+altermod x1.xcore.xsn_xdguard:diodeint rs=1
+altermod x1.xcore.xhold_xdwellp:diodeint rs=1
+altermod x1.xcore.xhold_xdwelln:diodeint rs=1
 
 * DC GAIN TO THE PINS
 alter voffset dc = 0.8
