@@ -16,10 +16,10 @@ XMBP IN BLKB WELL IN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 XMBG WELL BGND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P-WELL KEEPER
-* The p-well floats in the BLK-to-BGND gaps, and a 2.4 V/ns input then forward-biases
-* M1's source junction by 0.4 V. This weak pull-down on BLKB drains the well in both gaps,
-* and its longer channel keeps the crossover current at the BLK edges small.
-XMBK WELL BLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The p-well is left to this pull-down on BLKB in the BLK-to-BGND gaps. A 2.4 V/ns step there
+* couples about 24 uA through M1's source junction, and a 1/0.3 keeper let the well fall 57 mV
+* below VSS while the precharge had just kicked the hold node above VDD.
+XMBK WELL BLKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BOOTSTRAP CAPACITOR
 * 7 x 7 um against the load on GATE gives alpha of 0.70 at tt and 0.74 at ss_cold. A larger
@@ -42,7 +42,7 @@ XCG GROUND VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ absorbs BOTTOM's kick thr
 
 * GATE DRIVE
 XMT GATE PGATE TOP TOP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPU PGATE TRK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPU PGATE TRK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ turns XMT off before the fast pull-down can drain TOP
 XMPD PGATE TRK BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow PGATE fall eases GATE's charge draw
 XCP PGATE VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ damps the TRK kick on PGATE
 
@@ -54,12 +54,16 @@ XDBOT BOTTOM VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=25 perim=20   
 XDTUB2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=58 perim=30     $ estimate: tub 7.6 x 7.6 um
 
 * GATE PULL-DOWN
-* the protection nfet's p-well is tied to GUARD, which the pfet holds at VDD in track
-* XMPROT is wider than XMOFF, so GATE follows GUARD down within VDD at hold start
-XMPROT GATE VDD GUARD GUARD sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMOFF GUARD TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The protection nfet's p-well is tied to GUARD, which the pfet holds at VDD in track.
+* XMPROT is four times XMOFF, so GATE follows GUARD down within VDD at hold start.
+* XCTRK lets the TRK fall pull GUARD down at once, so M1 opens within about 35 to 90 ps of TRK
+* and nearly independently of the level. At track start the same coupling lifts GUARD, which
+* keeps a falling input from dragging the released GATE below VSS.
+XMPROT GATE VDD GUARD GUARD sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMOFF GUARD TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHOLD GUARD TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keeps GUARD at VDD against GATE's steps
 XCGUARD GUARD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ damps the TRKB kicks on GUARD and GATE
+XCTRK GUARD TRK sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ larger lifts GUARD 0.3 V forward of GATE at track start
 XDGUARD GUARD VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=24 perim=20  $ estimate: p-well 4 x 6 um
 XDTUB3 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=56 perim=30     $ estimate: tub 6.6 x 8.6 um
 

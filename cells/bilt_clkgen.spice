@@ -57,22 +57,24 @@ XIN CLK CKB VDD VSS bilt_clkgen_inv wn=2 wp=4 ; drives three RC delays and the p
 * NAND3, split and driver shape. The reader's slow-ramp delay then cancels between the two
 * paths, and the TRK to BLK gap follows the difference of the two RC products, which spreads
 * less over the corners than any gate delay.
-XRCK CKB NCK VSS sky130_fd_pr__res_high_po w=0.35 l=2 ; about 3 kohm
+XRCK CKB NCK VSS sky130_fd_pr__res_high_po w=0.35 l=5 ; about 5.9 kohm, trades PRE width for TRK width
 XCCK NCK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; same cap as the gap delay
 XCKD NCK CKD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the gap delay
 XCKDB CKD CKDB VDD VSS bilt_clkgen_inv wn=0.84 wp=1.68 ; same load as the BGND gate input on GAP
 
 * TRK TO BLK FALLING GAP
-XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=4.75 ; about 5.7 kohm, sets the gap
+XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=8.4 ; about 9.3 kohm, sets the gap
 XCGAP NGAP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
 XGAP NGAP GAP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the sampling clock
 
 * PRECHARGE PULSE
-XRPRE CKB NPRE VSS sky130_fd_pr__res_high_po w=0.35 l=18 ; about 19 kohm, PRE of 0.86 ns at ff_cold
+XRPRE CKB NPRE VSS sky130_fd_pr__res_high_po w=0.35 l=18.4 ; about 19 kohm, PRE of 0.84 ns at ff_cold
 XCPRE NPRE VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 75 fF
 XDPRE NPRE DP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
-XPRE CKDB DP PRE VDD VSS bilt_clkgen_nor2 wn=0.84 wp=3.36 ; drives the PREB inverter
-XPREB PRE PREB VDD VSS bilt_clkgen_inv wn=1.5 wp=3 ; 20 fF of precharge gates
+XPRE CKDB DP PREI VDD VSS bilt_clkgen_nor2 wn=0.84 wp=3.36
+XPREA PREI PREX VDD VSS bilt_clkgen_inv wn=1.5 wp=3 ; taper
+XPREO PREX PRE VDD VSS bilt_clkgen_inv wn=2.5 wp=5 ; 60 fF of divider resets and the PREB driver
+XPREBO PRE PREB VDD VSS bilt_clkgen_inv wn=6 wp=8 ; 190 fF of gates, slow rise to soften the precharge turn-off kick
 
 * BLK AND BGND NON-OVERLAP
 * BGND falls as the precharge ends and rises once BLK has fallen. BLK waits for BGND low and
@@ -85,21 +87,25 @@ XBLKD2 BLKD1 BLKD VDD VSS bilt_clkgen_inv l=0.3
 XBGNDL BGND BGNDL VDD VSS bilt_clkgen_inv
 
 XBLKI GAP BGNDL PREB BLKIB VDD VSS bilt_clkgen_nand3 wn=2 wp=2 ; two thirds of the TRK gate, as the load
-XBLKO BLKIB BLKB BLK VDD VSS bilt_clkgen_split wn=1 wp=2 wnd=2.7 wpd=5.4 ; 40 fF on each output
+XBLKO BLKIB BLKB BLK VDD VSS bilt_clkgen_split wn=1 wp=2 wnd=4 wpd=8 ; 40 fF on each output
 
 * TRK
-XRLEAD BLKB NLEAD VSS sky130_fd_pr__res_high_po w=0.35 l=5 ; about 6 kohm
-XCLEAD NLEAD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, BLK leads TRK by 0.44 ns at ff_cold
+XRLEAD BLKB NLEAD VSS sky130_fd_pr__res_high_po w=0.35 l=4.6 ; about 5.5 kohm
+XCLEAD NLEAD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, BLK leads TRK by 0.48 ns at ff_cold
 XLEAD NLEAD LEAD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
 XTRKI CKD LEAD PREB TRKIB VDD VSS bilt_clkgen_nand3 wn=3 wp=3 ; PREB input keeps TRK off through the precharge
-XTRKO TRKIB TRKB TRK VDD VSS bilt_clkgen_split wn=1.5 wp=3 wnd=4 wpd=8 ; 60 fF on each output
+XTRKO TRKIB TRKB TRK VDD VSS bilt_clkgen_split wn=0.75 wp=1.5 wnd=4 wpd=8 ; 60 fF on each output
 
 * EDGE DAMPING
-* The drivers' input edges kick BGND, BLKB and TRKB about 70 mV above VDD through their
-* Miller capacitance just before they fall, which overstresses the bulk and pull-down switches.
+* The drivers' input edges kick each phase line 40 to 70 mV past its rail through their
+* Miller capacitance just before it switches, which overstresses the bulk and pull-down
+* switches. Every line but PRE and PREB carries a MIM, and the TRK split has a weaker first
+* stage, which keeps the kicks to 15 to 35 mV.
 XCDBGND BGND VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF
 XCDBLKB BLKB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCDTRKB TRKB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCDTRK TRK VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCDBLK BLK VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * WIRE LOADS
 CWTRK TRK VSS 10f     $ estimate: route to both switches
@@ -107,6 +113,7 @@ CWTRKB TRKB VSS 10f   $ estimate: route to both switches
 CWBLK BLK VSS 10f     $ estimate: route to both switches
 CWBLKB BLKB VSS 10f   $ estimate: route to both switches
 CWBGND BGND VSS 10f   $ estimate: route to both switches
-CWPREB PREB VSS 8f    $ estimate: route to the precharge pair
+CWPRE PRE VSS 10f     $ estimate: route to the buffer
+CWPREB PREB VSS 10f   $ estimate: route to the precharge pair and the buffer
 
 .ends bilt_clkgen

@@ -1,23 +1,25 @@
 .subckt bilt_hold HP HN INP INN PREB VDD VSS
 
 * PRECHARGE
-* PRE lasts 0.8 ns at the least, and each hold node must end it well above the next input
-XPREP HP PREB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The buffer's dividers keep the hold node's level at the end of PRE, so each node must reach
+* VDD within 1 mV from the lowest sample. Four fingers share two drains to keep HP and HN light.
+XPREP HP PREB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 
 * FEEDTHROUGH DUMMIES
-* copies of M1 from the opposite input, each p-well held at VSS by a copy of the bulk switch
+* copies of M1 from the opposite input, each p-well held at VSS by an always-on copy of the
+* bulk switch and keeper together, so a step on the input can't pull it below VSS
 XM2P HP VSS INN WELLP sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMAP WELLP VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAP WELLP VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDWELLP WELLP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=45 perim=27    $ estimate: p-well 7.5 x 6 um
 XDTUBP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=87 perim=37     $ estimate: tub 10.1 x 8.6 um
 XM2N HN VSS INP WELLN sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMAN WELLN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN WELLN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDWELLN WELLN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=45 perim=27    $ estimate: p-well 7.5 x 6 um
 XDTUBN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=87 perim=37     $ estimate: tub 10.1 x 8.6 um
 
 * HOLD CAPACITORS
-* 16 units of 5 x 5 um a side, each its own instance so that each draws its own mismatch
+* 14 units of 5 x 5 um a side, each its own instance so that each draws its own mismatch
 XCHP1 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP2 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP3 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -32,8 +34,6 @@ XCHP11 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP12 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP13 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHP14 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCHP15 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCHP16 HP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN1 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN2 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN3 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -48,8 +48,6 @@ XCHN11 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN12 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN13 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCHN14 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCHN15 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCHN16 HN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * WIRE LOADS
 CWHP HP VSS 15f   $ estimate: route across the capacitor array

@@ -16,13 +16,33 @@ RCLK clksrc clk 50
 XCLK clk trk trkb blk blkb bgnd pre preb vddc 0 bilt_clkgen
 
 * LOAD
-* the sampler core, its inputs at vdd/2 behind the 25 ohm of source and termination
-VCMS cms 0 {vdd/2}
-RINP cms inp 25
-RINN cms inn 25
+* The sampler core holds a full-scale DC level behind the 25 ohm of source and termination,
+* so the precharge starts from the lowest hold level and each switch opens at one end of the range.
+VINP sp 0 {vdd/2 + 0.4}
+VINN sn 0 {vdd/2 - 0.4}
+RINP sp inp 25
+RINN sn inn 25
 XCORE inp inn hp hn trk trkb blk blkb bgnd preb vddc 0 bilt_core
-CBUFP hp 0 40f   $ estimate: buffer input and route
-CBUFN hn 0 40f   $ estimate: buffer input and route
+CBUFP hp 0 100f   $ estimate: the buffer's A-port dividers and route
+CBUFN hn 0 100f   $ estimate: the buffer's A-port dividers and route
+
+* the buffer's divider resets: two 9 um nfets on PRE, two 4 um pfets on PREB
+XRSTN1 rstn1 pre 0 0 sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRSTN2 rstn2 pre 0 0 sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRSTP1 rstp1 preb vddc vddc sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSTP2 rstp2 preb vddc vddc sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CRSTN1 rstn1 0 50f
+CRSTN2 rstn2 0 50f
+CRSTP1 rstp1 0 50f
+CRSTP2 rstp2 0 50f
+
+* THRESHOLD OF M1
+* M1's p-well follows its input until BLK falls, so the switch opens at its zero-bias
+* threshold. A replica with source and bulk together reads it at this corner.
+VVTG vtg 0 {vdd/2 + 0.5}
+VVTS vts 0 {vdd/2}
+VVTD vtd 0 {vdd/2 + 0.05}
+XVT vtd vtg vts vts sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 .tran 1p {start + period + 1.5n} 0 5p
 
@@ -34,7 +54,8 @@ foreach tub xsp.xdwell xsp.xdbot xsp.xdguard xsn.xdwell xsn.xdbot xsn.xdguard xh
   altermod xcore.$tub:diodeint rs=1
 end
 
-save v(clk) v(trk) v(trkb) v(blk) v(blkb) v(bgnd) v(preb) v(vsup) v(vddc)
+save v(clk) v(trk) v(trkb) v(blk) v(blkb) v(bgnd) v(pre) v(preb) v(vsup) v(vddc)
+save v(inp) v(inn) v(hp) v(hn) v(xcore.xsp.gate) v(xcore.xsn.gate) @m.xvt.msky130_fd_pr__nfet_01v8[vth]
 run
 
 * EDGES IN THE LAST WHOLE PERIOD
@@ -93,6 +114,66 @@ let skew_trk = max(abs(trkb_rise - trk_fall), abs(trkb_fall - trk_rise))
 let skew_blk = max(abs(blkb_rise - blk_fall), abs(blkb_fall - blk_rise))
 let trk_skew_ps = max(skew_trk, skew_blk)*1e12
 
+* SWITCH OPENING
+* M1 opens as GATE falls through min(V(IN), V(H)) + V_T, in the measured period.
+let vt = @m.xvt.msky130_fd_pr__nfet_01v8[vth]
+let vt_v = vt[n - 1]
+let open = vector(2)
+let k = 0
+foreach side 1 2
+  if $side = 1
+    let vin = v(inp)
+    let vh = v(hp)
+    let gate = v(xcore.xsp.gate)
+  else
+    let vin = v(inn)
+    let vh = v(hn)
+    let gate = v(xcore.xsn.gate)
+  end
+  let low = vin*(vin le vh) + vh*(vin gt vh)
+  let s = gate - low - vt_v
+  let sa = s[0,n-2]
+  let sb = s[1,n-1]
+  let hit = (sa gt 0) and (sb le 0) and (ta ge trk_rise)
+  let at = ta + (tb - ta)*sa/(sa - sb + 1 - hit)
+  let open[k] = vecmin(at*hit + 1 - hit)
+  if open[k] > 0.5
+    echo "Error: M1 does not open in the measured period"
+  end
+  let k = k + 1
+end
+let lead_p = (blk_fall - open[0])*1e12
+let lead_n = (blk_fall - open[1])*1e12
+* the worse side is the one farther from the middle of the 50 to 150 ps window
+let open_lead_ps = lead_p
+if abs(lead_n - 100) > abs(lead_p - 100)
+  let open_lead_ps = lead_n
+end
+let trk_open_ps = (max(open[0], open[1]) - trk_fall)*1e12
+
+* PRECHARGE
+* the hold nodes against VDD as PRE starts to fall at the end of the precharge, before
+* PREB moves and kicks them through the pfets
+let s = v(pre) - 0.9*v(vddc)
+let sa = s[0,n-2]
+let sb = s[1,n-1]
+let hit = (sa gt 0) and (sb le 0) and (ta ge preb_fall)
+let shortp = abs(v(vddc) - v(hp))
+let shortn = abs(v(vddc) - v(hn))
+let precharge_mv = max(vecmax(shortp[1,n-1]*hit), vecmax(shortn[1,n-1]*hit))*1e3
+if mean(hit) = 0
+  echo "Error: the precharge does not end in the measured period"
+end
+
+* PHASE LINES BEYOND THE RAILS
+let kick = 0
+foreach net trk trkb blk blkb bgnd preb pre
+  let above = vecmax(v($net) - v(vddc))
+  let below = vecmax(-v($net))
+  let kick = max(kick, max(above, below))
+end
+let kick_mv = kick*1e3
+
 * Supply current of the clock generator and the core, from the drop across the 0.5 ohm feed.
 let power = v(vddc)*(v(vsup) - v(vddc))/0.5
 let window = (time ge $&tstart) and (time lt $&tstart + $&tperiod)
@@ -106,6 +187,13 @@ echo "pre_gap_ps = $&pre_gap_ps"
 echo "pre_ns = $&pre_ns"
 echo "trk_ns = $&trk_ns"
 echo "hold_ns = $&hold_ns"
+echo "open_lead_ps = $&open_lead_ps"
+echo "open_lead_p_ps = $&lead_p"
+echo "open_lead_n_ps = $&lead_n"
+echo "trk_open_ps = $&trk_open_ps"
+echo "vt_v = $&vt_v"
+echo "precharge_mv = $&precharge_mv"
+echo "kick_mv = $&kick_mv"
 echo "clk_to_trk_fall_ps = $&clk_to_trk_fall_ps"
 echo "trk_skew_ps = $&trk_skew_ps"
 echo "supply_mw = $&supply_mw"

@@ -1,7 +1,8 @@
-BILT sampler core on its own: SNDR at the hold nodes, device stress and DC pedestal
+BILT sampler core on its own: SNDR at the hold nodes, device stress, DC pedestal and precharge
 .include ../../cells/bilt_core.spice
 
-.param per={641/(64*0.95e9)} fin=0.95e9
+* CLK falls 1.45 ns before each multiple of the period, so TRK falls about 1 ns before it
+.param per={641/(64*0.95e9)} fin=0.95e9 td={per/2 - 1.5n}
 
 * SUPPLY
 VSUP vsup 0 {vdd}
@@ -22,25 +23,26 @@ RSP sp inp 25
 RSN sn inn 25
 
 * PHASES
-* time zero is 1 ns into hold; each TRK fall at k*per-1n is a sampling instant
-VTRK trk_s 0 pulse(0 {vdd} 6.1n 100p 100p {per-7.2n} {per})
-VTRKB trkb_s 0 pulse({vdd} 0 6.1n 100p 100p {per-7.2n} {per})
-VBLK blk_s 0 pulse(0 {vdd} 5.6n 100p 100p {per-6.55n} {per})
-VBLKB blkb_s 0 pulse({vdd} 0 5.6n 100p 100p {per-6.55n} {per})
-VBGND bgnd_s 0 pulse({vdd} 0 5.35n 100p 100p {per-6.05n} {per})
-VPREB preb_s 0 pulse({vdd} 0 4.2n 100p 100p 0.9n {per})
-RTRK trk_s trk 50
-RTRKB trkb_s trkb 50
-RBLK blk_s blk 50
-RBLKB blkb_s blkb 50
-RBGND bgnd_s bgnd 50
-RPREB preb_s preb 50
+VCK ck 0 pulse(0 {vdd} {td} 100p 100p {per/2-100p} {per})
+RCK ck clk 50
+XCLK clk trk trkb blk blkb bgnd pre preb vdd 0 bilt_clkgen
 
 XCORE inp inn hp hn trk trkb blk blkb bgnd preb vdd 0 bilt_core
-CBUFP hp 0 30f   $ estimate: buffer input
-CBUFN hn 0 30f   $ estimate: buffer input
 
-.save v(bgnd) v(blk) v(blkb) v(hn) v(hp) v(inn) v(inp) v(preb) v(trk) v(trkb) v(vdd)
+* BUFFER LOAD
+* the A-port dividers on each hold node, and their reset devices on PRE and PREB
+CBUFP hp 0 100f   $ estimate: the buffer's dividers and route
+CBUFN hn 0 100f   $ estimate: the buffer's dividers and route
+XRSTN1 rstn1 pre 0 0 sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRSTN2 rstn2 pre 0 0 sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRSTP1 rstp1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSTP2 rstp2 preb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CRSTN1 rstn1 0 50f
+CRSTN2 rstn2 0 50f
+CRSTP1 rstp1 0 50f
+CRSTP2 rstp2 0 50f
+
+.save v(clk) v(pre) v(bgnd) v(blk) v(blkb) v(hn) v(hp) v(inn) v(inp) v(preb) v(trk) v(trkb) v(vdd)
 + v(xcore.xhold.welln) v(xcore.xhold.wellp) v(xcore.xsn.bottom) v(xcore.xsn.delay) v(xcore.xsn.gate)
 + v(xcore.xsn.ground) v(xcore.xsn.guard) v(xcore.xsn.pgate) v(xcore.xsn.top) v(xcore.xsn.well)
 + v(xcore.xsp.bottom) v(xcore.xsp.delay) v(xcore.xsp.gate) v(xcore.xsp.ground) v(xcore.xsp.guard)
@@ -65,7 +67,7 @@ altermod xcore.xhold.xdwelln:diodeint rs=1
 set dcruns = ( )
 foreach level -0.8 -0.4 0 0.4 0.8
   alter vlevel dc = $level
-  tran 10p 14.8n 0 10p
+  tran 10p 14.5n 0 10p
   set dcruns = ( $dcruns $curplot )
 end
 
@@ -91,7 +93,7 @@ foreach run $dcruns
   let per = 641/(64*0.95e9)
   let held = v(hp) - v(hn)
   let pins = v(inp) - v(inn)
-  let tread = per + 4.15e-9
+  let tread = per + 3.821e-9
   let sample = held
   let at = tread
   let after = time gt at
@@ -105,7 +107,18 @@ foreach run $dcruns
   let high = sample[stop]
   let value = low + (high - low)*(at - time[start])/(time[stop] - time[start])
   let error = value
-  let at = per - 0.95e-9
+  let n = length(time)
+  let ta = time[0,n-2]
+  let tb = time[1,n-1]
+  let edge = v(trk) - v(vdd)/2
+  let sa = edge[0,n-2]
+  let sb = edge[1,n-1]
+  let hit = (sa gt 0) and (sb le 0) and (ta ge 1e-9)
+  let at = vecmin((ta + (tb - ta)*sa/(sa - sb + 1 - hit))*hit + 1 - hit)
+  if at > 0.5
+    echo "no sampling instant in the record"
+    quit 1
+  end
   let sample = pins
   let after = time gt at
   let stop = length(time) - mean(after)*length(time)
@@ -130,7 +143,7 @@ let held = v(hp) - v(hn)
 let samples = vector(64)
 let index = 0
 while index < 64
-  let at = (index + 5)*per + 4.15e-9
+  let at = (index + 5)*per + 3.821e-9
   let sample = held
   let after = time gt at
   let stop = length(time) - mean(after)*length(time)
@@ -152,6 +165,23 @@ let signal = 2*(cosine^2 + sine^2)/64
 let spread = samples - mean(samples)
 let rest = mean(spread*spread)*64 - signal
 let sndr = 10*log10(signal/rest)
+
+* PRECHARGE
+* the hold nodes against VDD as PRE starts to fall at the end of each precharge after a
+* sample, before PREB moves and kicks them through the pfets
+let n = length(time)
+let ta = time[0,n-2]
+let edge = v(pre) - 0.9*v(vdd)
+let sa = edge[0,n-2]
+let sb = edge[1,n-1]
+let hit = (sa gt 0) and (sb le 0) and (ta ge per)
+let shortp = abs(v(vdd) - v(hp))
+let shortn = abs(v(vdd) - v(hn))
+let precharge = 1000*max(vecmax(shortp[1,n-1]*hit), vecmax(shortn[1,n-1]*hit))
+if mean(hit) = 0
+  echo "no precharge in the record"
+  quit 1
+end
 
 * STRESS
 * every terminal pair of every MOSFET in the core, and every junction to its well
@@ -287,6 +317,7 @@ echo "core_sndr_db = $&sndr"
 echo "core_vmax_v = $vworst"
 echo "core_fwd_v = $fworst"
 echo "core_ped_mv = $pedestal"
+echo "precharge_mv = $&precharge"
 shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 
