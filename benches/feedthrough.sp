@@ -27,6 +27,24 @@ X1 inp inn clk outp outn vcmt vdd 0 bilt_top
 COP outp 0 0.5p
 CON outn 0 0.5p
 
+* HOLD STATE AT TIME ZERO
+* CLK starts low, so the clock generator's loops and the switches are set in hold and
+* the operating point converges without ngspice's transient fallback.
+.nodeset v(x1.xclk.ckb)={vdd} v(x1.xclk.nck)={vdd} v(x1.xclk.ckdb)={vdd} v(x1.xclk.ngap)={vdd}
+.nodeset v(x1.xclk.npre)={vdd} v(x1.xclk.prex)={vdd} v(x1.preb)={vdd} v(x1.xclk.bgndi)={vdd}
+.nodeset v(x1.bgnd)={vdd} v(x1.xclk.blkib)={vdd} v(x1.blkb)={vdd} v(x1.xclk.nlead)={vdd}
+.nodeset v(x1.xclk.trkib)={vdd} v(x1.trkb)={vdd} v(x1.xclk.xblko.nt)={vdd} v(x1.xclk.xtrko.nt)={vdd}
+.nodeset v(x1.xclk.blkd1)={vdd}
+.nodeset v(x1.xclk.ckd)=0 v(x1.xclk.gap)=0 v(x1.xclk.dp)=0 v(x1.xclk.prei)=0
+.nodeset v(x1.pre)=0 v(x1.xclk.bgnds)=0 v(x1.xclk.bgndl)=0 v(x1.blk)=0
+.nodeset v(x1.xclk.lead)=0 v(x1.trk)=0 v(x1.xclk.xblko.nb)=0 v(x1.xclk.xtrko.nb)=0
+.nodeset v(x1.xclk.blkd)=0
+.nodeset v(x1.xcore.xsp.top)={vdd} v(x1.xcore.xsp.pgate)={vdd} v(x1.xcore.xsp.ground)={vdd} v(x1.xcore.xsn.top)={vdd}
+.nodeset v(x1.xcore.xsn.pgate)={vdd} v(x1.xcore.xsn.ground)={vdd} v(x1.hp)={vdd} v(x1.hn)={vdd}
+.nodeset v(x1.xcore.xsp.gate)=0 v(x1.xcore.xsp.guard)=0 v(x1.xcore.xsp.bottom)=0 v(x1.xcore.xsp.well)=0
+.nodeset v(x1.xcore.xsp.delay)=0 v(x1.xcore.xsn.gate)=0 v(x1.xcore.xsn.guard)=0 v(x1.xcore.xsn.bottom)=0
+.nodeset v(x1.xcore.xsn.well)=0 v(x1.xcore.xsn.delay)=0
+
 .control
 * TUB DIODES
 * The kit's p-well diodes carry rs = 9e-10 ohm, a branch the solver can't resolve,

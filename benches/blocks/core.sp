@@ -42,6 +42,24 @@ CRSTN2 rstn2 0 50f
 CRSTP1 rstp1 0 50f
 CRSTP2 rstp2 0 50f
 
+* HOLD STATE AT TIME ZERO
+* CLK starts low, so the clock generator's loops and the switches are set in hold and
+* the operating point converges without ngspice's transient fallback.
+.nodeset v(xclk.ckb)={vdd} v(xclk.nck)={vdd} v(xclk.ckdb)={vdd} v(xclk.ngap)={vdd}
+.nodeset v(xclk.npre)={vdd} v(xclk.prex)={vdd} v(preb)={vdd} v(xclk.bgndi)={vdd}
+.nodeset v(bgnd)={vdd} v(xclk.blkib)={vdd} v(blkb)={vdd} v(xclk.nlead)={vdd}
+.nodeset v(xclk.trkib)={vdd} v(trkb)={vdd} v(xclk.xblko.nt)={vdd} v(xclk.xtrko.nt)={vdd}
+.nodeset v(xclk.blkd1)={vdd}
+.nodeset v(xclk.ckd)=0 v(xclk.gap)=0 v(xclk.dp)=0 v(xclk.prei)=0
+.nodeset v(pre)=0 v(xclk.bgnds)=0 v(xclk.bgndl)=0 v(blk)=0
+.nodeset v(xclk.lead)=0 v(trk)=0 v(xclk.xblko.nb)=0 v(xclk.xtrko.nb)=0
+.nodeset v(xclk.blkd)=0
+.nodeset v(xcore.xsp.top)={vdd} v(xcore.xsp.pgate)={vdd} v(xcore.xsp.ground)={vdd} v(xcore.xsn.top)={vdd}
+.nodeset v(xcore.xsn.pgate)={vdd} v(xcore.xsn.ground)={vdd} v(hp)={vdd} v(hn)={vdd}
+.nodeset v(xcore.xsp.gate)=0 v(xcore.xsp.guard)=0 v(xcore.xsp.bottom)=0 v(xcore.xsp.well)=0
+.nodeset v(xcore.xsp.delay)=0 v(xcore.xsn.gate)=0 v(xcore.xsn.guard)=0 v(xcore.xsn.bottom)=0
+.nodeset v(xcore.xsn.well)=0 v(xcore.xsn.delay)=0
+
 .save v(clk) v(pre) v(bgnd) v(blk) v(blkb) v(hn) v(hp) v(inn) v(inp) v(preb) v(trk) v(trkb) v(vdd)
 + v(xcore.xhold.welln) v(xcore.xhold.wellp) v(xcore.xsn.bottom) v(xcore.xsn.delay) v(xcore.xsn.gate)
 + v(xcore.xsn.ground) v(xcore.xsn.guard) v(xcore.xsn.pgate) v(xcore.xsn.top) v(xcore.xsn.well)
