@@ -19,7 +19,7 @@ XMBG WELL BGND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * The p-well is left to this pull-down on BLKB in the BLK-to-BGND gaps. A 2.4 V/ns step there
 * couples about 24 uA through M1's source junction, and a 1/0.3 keeper let the well fall 57 mV
 * below VSS while the precharge had just kicked the hold node above VDD.
-XMBK WELL BLKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBK WELL BLKB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * BOOTSTRAP CAPACITOR
 * 7 x 7 um against the load on GATE gives alpha of 0.70 at tt and 0.74 at ss_cold. A larger

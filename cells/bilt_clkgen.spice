@@ -57,13 +57,13 @@ XIN CLK CKB VDD VSS bilt_clkgen_inv wn=2 wp=4 ; drives three RC delays and the p
 * NAND3, split and driver shape. The reader's slow-ramp delay then cancels between the two
 * paths, and the TRK to BLK gap follows the difference of the two RC products, which spreads
 * less over the corners than any gate delay.
-XRCK CKB NCK VSS sky130_fd_pr__res_high_po w=0.35 l=5 ; about 5.9 kohm, trades PRE width for TRK width
+XRCK CKB NCK VSS sky130_fd_pr__res_high_po w=0.35 l=5.4 ; about 5.9 kohm, trades PRE width for TRK width
 XCCK NCK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; same cap as the gap delay
 XCKD NCK CKD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the gap delay
 XCKDB CKD CKDB VDD VSS bilt_clkgen_inv wn=0.84 wp=1.68 ; same load as the BGND gate input on GAP
 
 * TRK TO BLK FALLING GAP
-XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=8.4 ; about 9.3 kohm, sets the gap
+XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=9.4 ; about 9.3 kohm, sets the gap
 XCGAP NGAP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
 XGAP NGAP GAP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the sampling clock
 
@@ -74,7 +74,7 @@ XDPRE NPRE DP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
 XPRE CKDB DP PREI VDD VSS bilt_clkgen_nor2 wn=0.84 wp=3.36
 XPREA PREI PREX VDD VSS bilt_clkgen_inv wn=1.5 wp=3 ; taper
 XPREO PREX PRE VDD VSS bilt_clkgen_inv wn=2.5 wp=5 ; 60 fF of divider resets and the PREB driver
-XPREBO PRE PREB VDD VSS bilt_clkgen_inv wn=6 wp=8 ; 190 fF of gates, slow rise to soften the precharge turn-off kick
+XPREBO PRE PREB VDD VSS bilt_clkgen_inv wn=6 wp=6 ; 190 fF of gates, slow rise to soften the precharge turn-off kick
 
 * BLK AND BGND NON-OVERLAP
 * BGND falls as the precharge ends and rises once BLK has fallen. BLK waits for BGND low and
@@ -103,7 +103,7 @@ XTRKO TRKIB TRKB TRK VDD VSS bilt_clkgen_split wn=0.75 wp=1.5 wnd=4 wpd=8 ; 60 f
 * stage, which keeps the kicks to 15 to 35 mV.
 XCDBGND BGND VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF
 XCDBLKB BLKB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCDTRKB TRKB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCDTRKB TRKB VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCDTRK TRK VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCDBLK BLK VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
