@@ -1,7 +1,7 @@
 BILT sampler core on its own: SNDR at the hold nodes, device stress, DC pedestal and precharge
 .include ../../cells/bilt_core.spice
 
-* CLK falls 1.45 ns before each multiple of the period, so TRK falls about 1 ns before it
+* CLK falls 1.45 ns before each multiple of the period, so TRK falls 0.4 to 1 ns before it
 .param per={641/(64*0.95e9)} fin=0.95e9 td={per/2 - 1.5n}
 
 * SUPPLY

@@ -11,6 +11,12 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **Gap too large at ss_cold only.** The BLK and TRK paths used different gate types and sizes. Both paths now use the same NAND3 with proportional sizes and equal loads on the two readers.
 - **Hold below 5 ns at ss_cold.** The TRK fall path had more stages than the PREB fall path. PREB now falls from the same delayed clock with an equal stage count.
 
+- **PRE driven straight from its NOR.** With the buffer's four divider resets on PRE and PREB, the NOR's own output was too weak, PREB rose late and TRK at ss_cold shrank to 2.10 ns. PRE now comes from the NOR through a taper and its own driver, and PREB from a driver on PRE sized for about 190 fF.
+- **Kicks on every phase line.** With the real core as load, each line went 25 to 57 mV past a rail just before it switched, TRK worst (56 mV above VDD and 57 mV below VSS at ss_cold). The Miller charge of each driver's input edge lands on a line that carries little else. TRK and BLK now carry a MIM like the other lines, the TRK split has a weaker first stage and TRKB a larger MIM, which keeps the kicks to 15 to 35 mV.
+- **M1 opening after BLK.** Read at GATE with the real core, M1 opened 24 ps after BLK fell at ss_cold and 1 ps before it at ff_cold, since the gate pull-down took 220 ps after TRK at ss_cold. The pull-down is now faster (see the sampler core) and the gap resistor is 9.4 um long. M1 now opens 61 to 119 ps before BLK over the corners and both ends of the input range.
+- **Opening spread against temperature.** The RC gap is longest at ss_cold and the pull-down slowest at ss_hot, so those two corners sit about 45 ps apart inside the 100 ps window. Two inverters in the BLK fall path were tried to offset it, but they moved both corners alike and were dropped.
+- **TRK below 2.2 ns at ss_cold.** The weaker TRK split and the slower PREB rise took 0.15 to 0.45 ns from TRK at ss_cold (1.81 ns with a 2 um PREB pull-up). The BLK lead resistor is shorter (4.6 um), the BLK drivers are larger, and the reference and gap resistors were lengthened together (XRCK 5.4 um), which moves the TRK fall later and takes the width from PRE, whose margin at ff_cold (0.85 ns) is the limit. TRK is now 2.23 ns at ss_cold.
+
 ## Buffer and reference
 
 - **Outputs latched at a rail.** The cascode current limit kept the common-mode cancellation mirrors from delivering their current with the outputs at a rail, so the crossed B-port cells held them there. Wider mirrors and cascodes and a lower cascode bias fixed it, and the startup bench now releases the buffer from both rails.
@@ -41,14 +47,34 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **Phase drivers kicking above VDD.** In the whole circuit the clock generator's output drivers pushed BGND, BLKB and TRKB 40 to 70 mV above VDD through their Miller capacitance just before each fall, which the core bench's ideal phase sources never showed (the BGND switch saw 1.888 V at tt). A MIM on each of the three lines damps the kick to about 25 mV.
 - **Sampling gap past 200 ps at ss_cold.** The larger bulk switches loaded BLK and BLKB more, and the TRK-to-BLK falling gap grew to 206 ps at ss_cold. A wider BLK driver made it worse (236 ps), because its input loads the split stage. The gap resistor is now 4.75 um long, which gives 193 ps at ss_cold and 110 ps at ff_cold.
 
+- **Precharge far from VDD.** With the buffer's dividers remembering the hold node at the end of PRE, the 10 um precharge pfets left 184 mV at ss_cold and 103 mV at ff_cold. They are now 40 um in four fingers, which leaves less than 0.5 mV at every corner. 64 um settled as well but kicked the hold nodes 54 mV above VDD as PREB rose.
+- **Precharge turn-off kick.** As PREB rises, the pfets' channel charge and overlap lift each hold node 20 to 50 mV above VDD, and the pair from the hold node to M1's p-well then broke the stress row. A slower PREB rise (6 um pull-up) halves the kick, and the p-well is now held firmly in the gaps.
+- **P-well pulled below VSS in the BGND-to-BLK gap.** A full-scale step there pulled M1's p-well 57 mV below VSS through the 1/0.3 keeper, and the dummies' wells 25 mV through their 1 um switches. The keeper is now 6/0.15 and the dummies' always-on well switches 4 um.
+- **GATE dragged below VSS at track start.** When a falling step met the release of the pull-down, GATE and GUARD floated and followed the input to -54 mV. A larger MIM on GUARD helped (6 x 6 um gave -0.4 mV of headroom at ss_cold) but slowed the pull-down, and 8 x 8 um drove BOTTOM below VSS. A 4 um GUARD pull-up was worse (0.54 V forward). A 2 x 2 um MIM from GUARD to TRK was kept: TRK's rise lifts GUARD and GATE as the pull-down lets go, and TRK's fall pulls GUARD down at hold start, which makes the pull-down fast and nearly independent of the level.
+- **GUARD forward of GATE at track start.** With a 3 x 3 um coupling MIM and an 8 um protection nfet, GUARD rose 0.37 V above GATE before GATE could follow. The coupling MIM is now 2 x 2 um, XMPROT is 16 um in two fingers and XMOFF 4 um.
+- **TOP drained below VDD at hold start.** The faster pull-down drained TOP through XMT before PGATE had turned it off, and XMC's n-well went 0.35 V forward at ff_cold. XMPU is now 3 um.
+
 ### Stress attempts
 
-The stress row is not met yet. Each attempt is a full run of the core bench at the corners named.
+Attempts 1 to 3 are runs of the core bench, and attempts 4 on are runs of the whole-circuit stress bench (schematic) at the corners named. Where only one corner is named, the variant was not taken further.
 
 | attempt | change | worst terminal pair against VDD + 50 mV | worst forward bias |
 |---|---|---|---|
 | 1 | first cut | tt 2.063 V (1.85), ss_cold 1.928 V (1.67), ff_cold 2.226 V (2.03) | 0.49 V at ff_cold |
 | 2 | delayed bottom-plate release, p-well keeper, resized pull-down | tt 1.852 V, ss_cold 1.834 V, ss_hot 1.773 V (1.67), ff_cold 2.029 V | 0.355 V at ss_cold |
 | 3 | 7 x 7 um bootstrap capacitor, 12 um M1 and dummies, larger bulk switches, damped phase lines | core bench: tt 1.848 V, ss_cold 1.671 V, ss_hot 1.673 V, ff_cold 2.022 V; whole-circuit stress bench with the phase lines' wire loads: tt 1.850 V, ss_cold 1.676 V, ss_hot 1.687 V, ff_cold 2.023 V | 0.29 V at ss_hot |
+| 4 | PRE drivers, 14-unit C_H, 40 um precharge, MIMs on TRK and BLK, weaker TRK split, gap retuned | ss_hot 1.703 V (-32.7 mV), ss_cold 1.688 V (-18.0 mV) | 0.28 V at ss_cold |
+| 5 | 4/0.15 keeper, 4 um dummy well switches, slower PREB rise | ss_hot -10.9 mV, ss_cold -21.2 mV | 0.28 V at ss_cold |
+| 6 | GUARD MIM 4 x 4 um | ss_cold -11.3 mV | 0.25 V |
+| 7 | GUARD MIM 6 x 6 um, XMOFF 3 um | ss_cold -0.4 mV | 0.25 V |
+| 8 | as 7 with 30 um precharge and a 2 um PREB pull-up | ss_cold +7.2 mV, but TRK 1.81 ns at ss_cold and 1.5 mV of precharge residue at ss_hot | 0.24 V |
+| 9 | MIM from GUARD to TRK (3 x 3 um) in place of the larger GUARD MIM | ss_cold +1.4 mV (TRK kicks) | 0.28 V |
+| 10 | as 9 with TRK MIM 7 x 7 um, faster PREB and BLK drivers | ss_cold +12.0 mV | 0.37 V at ss_cold (GUARD against GATE) |
+| 11 | XMPROT 12 um | ss_cold +6.2 mV | 0.31 V |
+| 12 | XMPROT 16 um, XMOFF 4 um, coupling MIM 2 x 2 um | ss_hot +9.3, ss_cold +9.7, tt +13.3, ff_cold +9.5 mV | 0.35 V at ff_cold (XMC) |
+| 13 | XMPU 3 um | ss_hot +9.3, ss_cold +9.7, tt +13.3, ff_cold +9.5 mV | 0.28 V at ff_cold |
+| 14 | 6/0.15 keeper, 6 um PREB pull-up, TRKB MIM 6 x 6 um, gap retuned | ss_hot +12.7, ss_cold +12.8, tt +14.7, ff_cold +11.4 mV | 0.26 V at ss_cold |
 
 After the third attempt the worst pairs are at the edges of the phases: the BLKB pfet of the bulk switch (BLKB against a p-well coupled about 30 mV below VSS by a full-scale step) and the PGATE pull-up at track start. The whole-circuit figure is the one that counts, since it carries the real phase edges.
+
+After the fourteenth attempt the stress row is met on the schematic with 11.4 mV or more to spare at every corner. The worst pairs are M1's drain to its p-well against the precharge kick (ss_hot), the pull-down's gate pair against the TRKB kick (ss_cold) and the dummies' drain pairs (ff_cold).
