@@ -68,10 +68,16 @@ XVT vtd vtg vts vts sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=
 .control
 * TUB DIODES
 * The kit's p-well diodes carry rs = 9e-10 ohm, a branch the solver can't resolve,
-* so each gets 1 ohm, far below any real well resistance.
-foreach tub xsp.xdwell xsp.xdbot xsp.xdguard xsn.xdwell xsn.xdbot xsn.xdguard xhold.xdwellp xhold.xdwelln
-  altermod xcore.$tub:diodeint rs=1
-end
+* so each gets 1 ohm, far below any real well resistance. Each path is written out,
+* because the sign-off maps only literal paths onto the extracted core.
+altermod xcore.xsp.xdwell:diodeint rs=1
+altermod xcore.xsp.xdbot:diodeint rs=1
+altermod xcore.xsp.xdguard:diodeint rs=1
+altermod xcore.xsn.xdwell:diodeint rs=1
+altermod xcore.xsn.xdbot:diodeint rs=1
+altermod xcore.xsn.xdguard:diodeint rs=1
+altermod xcore.xhold.xdwellp:diodeint rs=1
+altermod xcore.xhold.xdwelln:diodeint rs=1
 
 save v(clk) v(trk) v(trkb) v(blk) v(blkb) v(bgnd) v(pre) v(preb) v(vsup) v(vddc)
 save v(inp) v(inn) v(hp) v(hn) v(xcore.xsp.gate) v(xcore.xsn.gate) @m.xvt.msky130_fd_pr__nfet_01v8[vth]
