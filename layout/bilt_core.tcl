@@ -340,10 +340,11 @@ set switch_items [list \
 
 # nearest track first; the phases and supplies run on to the cell's inner edge
 set switch_tracks [dict create \
-    top {H WELL VSS IN BOTTOM GUARD PGATE TOP GATE DELAY GROUND VDD} \
-    bottom {GATE BLK BGND BLKB TRKB TRK PGATE GROUND DELAY VDD}]
+    top {H WELL VSS IN BOTTOM GUARD PGATE TOP GATE VDD DELAY GROUND} \
+    bottom {GATE BLK BGND BLKB TRKB TRK PGATE VDD DELAY GROUND}]
 set switch_shared {BLK BGND BLKB TRKB TRK VDD VSS}
-set switch_joined {GATE PGATE GROUND DELAY}
+set switch_joined {GATE PGATE}
+set switch_joined_inner {DELAY GROUND}
 
 set row_cell switch
 set tubs {}
@@ -354,21 +355,28 @@ set switch_tubs $tubs
 set switch_width [row_width $switch_items]
 set switch_top [row_height $switch_items]
 
-# trunks at the outer end: nets on both channels, then H and IN leaving downwards, kept
-# apart because every femtofarad from IN to H on one side is differential feedthrough
+# Trunks join the nets found on both channels: GATE and PGATE at the outer end, DELAY and
+# GROUND at the inner end beside their devices, so that their buses stay short. H and IN leave
+# downwards at the outer end, kept apart because every femtofarad from IN to H on one side is
+# differential feedthrough.
 set extend {}
 set k 0
 foreach net $switch_joined {
-    dict set extend $net [expr {-2.0 - $k*0.8}]
+    dict set extend $net [expr {-2.0 - $k*$track_pitch}]
     incr k
 }
-set x_h [expr {-2.0 - $k*0.8}]
+set x_h [expr {-2.0 - $k*$track_pitch}]
 set x_in [expr {$x_h - 4.0}]
 dict set extend IN $x_in
 dict set extend H $x_h
+set k 0
+foreach net $switch_joined_inner {
+    dict set extend $net [expr {$switch_width + 0.8 + $k*$track_pitch}]
+    incr k
+}
 foreach net $switch_shared {dict lappend extend $net [expr {$switch_width + 1.0}]}
 set switch_ys [draw_buses $switch_terminals $switch_tracks $switch_top -$switch_top $extend]
-foreach net $switch_joined {
+foreach net [concat $switch_joined $switch_joined_inner] {
     set x [dict get $extend $net]
     set y1 [dict get $switch_ys bottom,$net]
     set y2 [dict get $switch_ys top,$net]
