@@ -150,10 +150,12 @@ proc draw_row {prefix items x0} {
     set terminals {}
     set x $x0
     set previous ""
+    global placed
     foreach item $items {
         if {$previous ne ""} {set x [expr {$x + [gap $previous $item]}]}
         set hx [lindex [footprint $item] 0]
         set xc [expr {$x + $hx}]
+        dict set placed $prefix[dict get $item name] [list $x [expr {$xc + $hx}]]
         set terminals [concat $terminals [draw_item $prefix $item $xc]]
         set x [expr {$xc + $hx}]
         set previous $item
@@ -309,27 +311,27 @@ proc row_height {items} {
 # SWITCH
 # One side's bootstrapped switch, built once and placed twice, the second mirrored.
 set switch_items [list \
+    [dict create kind pfet name MBP w $bulk_p_w l 0.15 columns {IN WELL} gate BLKB body IN] \
+    [dict create kind nfet name MBK w $keeper_w l $keeper_l columns {WELL VSS} gate BLKB body VSS] \
+    [dict create kind nfet name MBG w $bulk_ground_w l 0.15 columns {WELL VSS} gate BGND body VSS] \
     [dict create kind tub name T1 well WELL items [list \
         [dict create kind nfet name M1 w $switch_w l 0.15 nf 2 columns {IN H IN} gate GATE body WELL] \
         [dict create kind nfet name MBN w $bulk_n_w l 0.15 columns {IN WELL} gate BLK body WELL]]] \
-    [dict create kind nfet name MBG w $bulk_ground_w l 0.15 columns {WELL VSS} gate BGND body VSS] \
-    [dict create kind nfet name MBK w $keeper_w l $keeper_l columns {WELL VSS} gate BLKB body VSS] \
-    [dict create kind pfet name MBP w $bulk_p_w l 0.15 columns {IN WELL} gate BLKB body IN] \
     [dict create kind tub name T2 well BOTTOM items [list \
         [dict create kind nfet name MD w $md_w l 0.15 columns {IN BOTTOM} gate GATE body BOTTOM] \
         [dict create kind nfet name MPF w $follower_w l 0.15 columns {PGATE BOTTOM} gate GATE body BOTTOM]]] \
     [dict create kind tub name T3 well GUARD items [list \
         [dict create kind nfet name MPROT w $protect_w l 0.15 columns {GATE GUARD} gate VDD body GUARD]]] \
-    [dict create kind nfet name MOFF w $off_w l 0.15 columns {GUARD VSS} gate TRKB body VSS] \
-    [dict create kind pfet name MHOLD w $guard_hold_w l 0.15 columns {GUARD VDD} gate TRKB body VDD] \
-    [dict create kind cap name CGUARD size $guard_cap top GUARD bottom VSS] \
-    [dict create kind pfet name MPU w $pgate_up_w l 0.15 columns {PGATE VDD} gate TRK body VDD] \
-    [dict create kind nfet name MPD w $pgate_down_w l 0.15 columns {PGATE BOTTOM} gate TRK body VSS] \
-    [dict create kind cap name CP size $pgate_cap top PGATE bottom VSS] \
     [dict create kind pfet name MC w $charge_w l 0.15 columns {VDD TOP} gate GATE body TOP] \
     [dict create kind pfet name MT w $gate_p_w l 0.15 columns {GATE TOP} gate PGATE body TOP] \
     [dict create kind cap name CB size $boot_cap top TOP bottom BOTTOM] \
     [dict create kind nfet name MB w $bottom_hold_w l 0.15 columns {BOTTOM VSS} gate GROUND body VSS] \
+    [dict create kind nfet name MPD w $pgate_down_w l 0.15 columns {PGATE BOTTOM} gate TRK body VSS] \
+    [dict create kind cap name CP size $pgate_cap top PGATE bottom VSS] \
+    [dict create kind pfet name MPU w $pgate_up_w l 0.15 columns {PGATE VDD} gate TRK body VDD] \
+    [dict create kind nfet name MOFF w $off_w l 0.15 columns {GUARD VSS} gate TRKB body VSS] \
+    [dict create kind pfet name MHOLD w $guard_hold_w l 0.15 columns {GUARD VDD} gate TRKB body VDD] \
+    [dict create kind cap name CGUARD size $guard_cap top GUARD bottom VSS] \
     [dict create kind nfet name DN w $delay_n_w l 0.15 columns {DELAY VSS} gate TRKB body VSS] \
     [dict create kind pfet name DP w $delay_p_w l 0.15 columns {DELAY VDD} gate TRKB body VDD] \
     [dict create kind cap name CD size $delay_cap top DELAY bottom VSS] \
@@ -340,7 +342,7 @@ set switch_items [list \
 
 # nearest track first; the phases and supplies run on to the cell's inner edge
 set switch_tracks [dict create \
-    top {H WELL VSS IN BOTTOM GUARD PGATE TOP GATE VDD DELAY GROUND} \
+    top {H WELL VSS IN BOTTOM PGATE TOP GATE VDD GUARD DELAY GROUND} \
     bottom {GATE BLK BGND BLKB TRKB TRK PGATE VDD DELAY GROUND}]
 set switch_shared {BLK BGND BLKB TRKB TRK VDD VSS}
 set switch_joined {GATE PGATE}
@@ -348,6 +350,7 @@ set switch_joined_inner {DELAY GROUND}
 
 set row_cell switch
 set tubs {}
+set placed {}
 load switch -force
 set switch_terminals [draw_row sw_ $switch_items 0]
 load switch
@@ -355,17 +358,16 @@ set switch_tubs $tubs
 set switch_width [row_width $switch_items]
 set switch_top [row_height $switch_items]
 
-# Trunks join the nets found on both channels: GATE and PGATE at the outer end, DELAY and
-# GROUND at the inner end beside their devices, so that their buses stay short. H and IN leave
-# downwards at the outer end, kept apart because every femtofarad from IN to H on one side is
-# differential feedthrough.
-set extend {}
-set k 0
-foreach net $switch_joined {
-    dict set extend $net [expr {-2.0 - $k*$track_pitch}]
-    incr k
+# Trunks join the nets found on both channels. GATE and PGATE cross the row in the gaps
+# beside the third tub, amid their devices, and DELAY and GROUND stand at the inner end beside
+# theirs, so that every bus stays short. H and IN leave downwards at the outer end, kept apart
+# because every femtofarad from IN to H on one side is differential feedthrough.
+proc gap_centre {left right} {
+    global placed
+    return [expr {([lindex [dict get $placed $left] 1] + [lindex [dict get $placed $right] 0])/2.0}]
 }
-set x_h [expr {-2.0 - $k*$track_pitch}]
+set extend [dict create GATE [gap_centre sw_T2 sw_T3] PGATE [gap_centre sw_T3 sw_MC]]
+set x_h -2.0
 set x_in [expr {$x_h - 4.0}]
 dict set extend IN $x_in
 dict set extend H $x_h
