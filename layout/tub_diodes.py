@@ -13,6 +13,7 @@ import klayout.db as db
 
 DNWELL = (64, 18)
 NWELL = (64, 20)
+PWELL_OVER_DNWELL_F = 120e-18      # per um2, Magic's sky130A overlap capacitance
 
 # p-well net -> schematic names of its p-well diode and its tub diode
 DIODES = {
@@ -78,11 +79,40 @@ def diode_lines(found):
     return lines
 
 
+def farads(text):
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def without_well_overlap(netlist, found):
+    """Takes the p-well's overlap with its deep n-well out of Magic's capacitance to VDD.
+
+    The pw2dn diode carries that junction's capacitance, so keeping both would count it twice.
+    """
+    result = []
+    for line in netlist:
+        fields = line.split()
+        if line.startswith("C") and len(fields) >= 4:
+            nets = {fields[1], fields[2]}
+            wells = [net for net in found if net in nets]
+            if wells and "VDD" in nets:
+                value = farads(fields[3]) - found[wells[0]][0] * PWELL_OVER_DNWELL_F
+                if value < 0:
+                    raise SystemExit(f"{wells[0]}: less capacitance to VDD than its p-well's area")
+                fields[3] = f"{value * 1e15:.6g}f"
+                line = " ".join(fields)
+        result.append(line)
+    return result
+
+
 def main():
     layout_path, tubs_path, magic_path, out_path = sys.argv[1:5]
-    lines = diode_lines(measure(layout_path, tubs_path))
+    found = measure(layout_path, tubs_path)
+    lines = diode_lines(found)
     with open(magic_path) as file:
-        netlist = file.read().splitlines()
+        netlist = without_well_overlap(file.read().splitlines(), found)
     end = max(i for i, line in enumerate(netlist) if line.lower().startswith(".ends"))
     with open(out_path, "w") as file:
         file.write("\n".join(netlist[:end] + lines + netlist[end:]) + "\n")
