@@ -57,10 +57,11 @@ After the third attempt the worst pairs are at the edges of the phases: the BLKB
 
 - **Tub filled with n-well.** The kit's guard-ring procedure paints its substrate type over the whole area inside the ring, so each tub's n-well ring turned the p-well between the devices into n-well (nwell.1 errors in KLayout and Magic). The isolated p-well is now painted after the ring.
 - **Unused top gate contact below metal1's minimum area.** With both poly contacts drawn, the generator's metal1 pad on the contact that takes no via is 0.067 um2 against 0.083 um2 (m1.6). Each such pad is extended away from the drain and source columns.
-- **Feedthrough of -41.9 dB from the routing.** In the first routing the IN and H trunks ran down the outer ends 0.4 um apart on metal4, and HP shared neighbouring tracks with INP in the hold row's channel. The extraction gave 12.8 fF from HP to INP against 3.3 fF to INN, which the dummies cannot cancel, and the extracted core gave -41.9 dB at tt (the schematic gives -85 dB). Moving the trunks 4 um apart and putting well, VSS and VDD tracks between the hold nodes and the inputs gave 6.0 fF against 3.0 fF and -50.5 to -52.2 dB. The rest came from the HP and INP tracks running side by side for about 115 um where the tracks between them were empty, and from M1's hold-side stub being 1 um longer than its dummy's. The VDD and VSS tracks of the hold row now run its full width as shields, and both rows' channels start at the same height. HP to INP is 4.2 fF against 3.2 fF to INN, and the extracted core gives -60.2 to -61.8 dB over the corners (core_feedthrough).
-- **Phase-derived nodes kicked above VDD by their neighbours.** With every trunk at the outer end, the GROUND and DELAY buses ran the whole row beside each other and beside GATE and PGATE. GROUND carried 58 fF of wiring, 14.6 fF of it to DELAY, and the core bench on the extracted core saw GROUND at 1.854 V at tt. Moving GROUND beside VDD alone then put DELAY beside PGATE, and DELAY reached 1.856 V. The DELAY and GROUND trunks now stand at the inner end beside their devices, with VDD between them and the rest in both channels. The two nets carry 26 and 25 fF, and neither passes 1.845 V at tt.
+- **Feedthrough of -41.9 dB from the routing.** In the first routing the IN and H trunks ran down the outer ends 0.4 um apart on metal4, and HP shared neighbouring tracks with INP in the hold row's channel. The extraction gave 12.8 fF from HP to INP against 3.3 fF to INN, which the dummies cannot cancel, and the extracted core gave -41.9 dB at tt (the schematic gives -85 dB). Moving the trunks 4 um apart and putting well, VSS and VDD tracks between the hold nodes and the inputs gave 6.0 fF against 3.0 fF and -50.5 to -52.2 dB. The rest came from the HP and INP tracks running side by side for about 115 um where the tracks between them were empty, and from M1's hold-side stub being 1 um longer than its dummy's. The VDD and VSS tracks of the hold row now run its full width as shields, and both rows' channels start at the same height. HP to INP is 4.4 fF against 3.2 fF to INN, and the extracted core gives -59.2 to -60.8 dB over the corners (core_feedthrough).
+- **Phase-derived nodes kicked above VDD by their neighbours.** With every trunk at the outer end, the GROUND and DELAY buses ran the whole row beside each other and beside GATE and PGATE. GROUND carried 58 fF of wiring, 14.6 fF of it to DELAY, and the core bench on the extracted core saw GROUND at 1.854 V at tt. Moving GROUND beside VDD alone then put DELAY beside PGATE, and DELAY reached 1.856 V. The DELAY and GROUND trunks now stand at the inner end beside their devices, with VDD between them and the rest in both channels. The two nets carry about 25 fF each, and neither passes 1.846 V at tt.
 - **GATE wiring.** With the bulk switches between M1's tub and M_d's, and the charging pfets beyond the guard devices, GATE ran about 75 um in both channels and carried 35 fF of wiring against the 4 fF estimate. The core bench on the extracted core gave 36.2 dB at ss_cold against 43.8 dB on the schematic, and the same netlist without GATE's wiring gave 40.7 dB. The bulk switches now stand at the outer end, the three tubs, the charging pfets and the bootstrap capacitor follow in that order, and the GATE and PGATE trunks cross the row beside the third tub. GATE carries 24 fF.
 - **GUARD kicked above VDD.** That order left GUARD's bus beside PGATE's for about 40 um, and GUARD reached 1.858 V at tt. GUARD now runs between VDD and DELAY in the top channel, and its largest coupling is to VDD.
 - **P-well junction counted twice.** Magic adds the p-well's overlap with its deep n-well as a capacitance to VDD (0.12 fF/um2), and the added pw2dn diode carries the same junction. The diode script takes the overlap out again, 3 to 6 fF a tub.
-- **Tub diodes out of reach of the decks.** The sign-off flattens the schematic's paths for the extracted core (xcore.xsp.xdwell becomes xcore.xsp_xdwell) only where a deck writes them out literally. A deck that built the altermod paths in a loop left them unchanged, so the p-well diodes of the extracted core kept the kit's series resistance, and a deck written with the flat names failed on the schematic and stalled. The added diodes carry the flat names (xsp_xdwell), and the decks write every altermod path out in the schematic's form.
+- **Tub diodes out of reach of the decks.** The sign-off flattens the schematic's paths for the extracted core (xcore.xsp.xdwell becomes xcore.xsp_xdwell) only where a deck writes them out literally. A deck that built the altermod paths in a loop left them unchanged, so the p-well diodes of the extracted core kept the kit's series resistance, and a deck written with the flat names failed on the schematic and stalled. The added diodes carry the flat names (xsp_xdwell), and the core feedthrough deck writes every altermod path out in the schematic's form. The whole-circuit decks still build theirs in a loop.
+- **SNDR of the extracted core at ss_cold.** After the changes above the core bench gives 36.7 dB at ss_cold on the extracted core against 43.8 dB on the schematic. Removing the wiring of GATE, TOP, BOTTOM and PGATE from the netlist gave 41.7 dB, and removing that of HP and HN gave 38.9 dB, so most of the loss is the bootstrap's own wiring (24 to 31 fF a node against 4 to 8 fF estimated), which lowers the boosted gate drive. The bootstrap has not been resized for the drawn loads, and the item is open.
 - **LVS of the tub diodes.** Magic extracts no pw2dn or ps2dn, so the check of Magic's own netlist against the schematic reports the eight p-well diodes and the tub diodes as missing, while the project's extracted netlist with the diodes added matches the schematic uniquely. No schematic satisfies both, and the item stays open.
