@@ -32,7 +32,8 @@ foreach tub xsp.xdwell xsp.xdbot xsp.xdguard xsn.xdwell xsn.xdbot xsn.xdguard xh
   altermod x1.xcore.$tub:diodeint rs=1
 end
 
-save v(clk) v(inp) v(inn) v(outp) v(outn) v(vcmt) v(x1.hp) v(x1.hn) v(vdd)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(vcmt) v(x1.hp) v(x1.hn) v(vdd) v(x1.preb)
+save v(x1.xbuf.nap) v(x1.xbuf.nan) v(x1.xbuf.pap) v(x1.xbuf.pan) v(x1.xbuf.tap)
 
 * SOURCE TRIM
 * two periods fit the pin tone over exactly 20 input cycles, track and hold alike

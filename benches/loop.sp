@@ -1,4 +1,4 @@
-* BILT buffer loop gain by double injection, DM and CM, at three input levels
+* BILT buffer loop gain by double injection, DM and CM, in hold at three input levels
 
 .param dap=0 vzd=0 vzc=0 izd=0 izc=0
 
@@ -6,9 +6,11 @@
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
 
-* BIAS AND BUFFER
+* BIAS AND BUFFER IN HOLD
 xbias nb pb vdd 0 bilt_bias
-xdut ap an bp bn outp outn vcm nb pb vdd 0 bilt_fdda
+xdut ap an bp bn outp outn vcm pre preb nb pb vdd 0 bilt_fdda
+vpre pre 0 0
+vpreb preb 0 {vdd}
 
 * HOLD NODES
 * Each hold node is a DC level behind the sampling switch, with its hold capacitor.
@@ -16,13 +18,25 @@ vap aps 0 {vdd/2+dap/2}
 van ans 0 {vdd/2-dap/2}
 rap aps ap 100
 ran ans an 100
-chp ap 0 0.85p ; hold capacitor estimate
-chn an 0 0.85p ; hold capacitor estimate
+chp ap 0 0.75p ; hold capacitor estimate
+chn an 0 0.75p ; hold capacitor estimate
+
+* HOLD-PHASE LEVEL OF THE A DIVIDERS
+* The capacitive dividers have no DC path in hold, so resistive copies in the same ratio set
+* their operating point. 100 Mohm keeps the off reset switches' leakage below 1 mV.
+rnap1 ap xdut.nap 100meg
+rnap2 xdut.nap vdd 100meg
+rnan1 an xdut.nan 100meg
+rnan2 xdut.nan vdd 100meg
+rpap1 ap xdut.pap 100meg
+rpap2 xdut.pap 0 50meg
+rpan1 an xdut.pan 100meg
+rpan2 xdut.pan 0 50meg
 
 * VCM FROM THE CENTRE TAP
 vvcm vcms 0 {vdd/2}
-rvcm vcms vcm 20k
-cvcm vcm 0 10p ; low-pass capacitor estimate
+rvcm vcms vcm 100k
+cvcm vcm 0 2.5p ; low-pass capacitor estimate
 
 * LOADS
 clp outp 0 0.5p
@@ -39,6 +53,8 @@ izn 0 bn dc 0 ac {izc-izd}
 .control
 set noaskquit
 let failed = 0
+set lowest = 1000
+set atzero = 0
 foreach level 0 0.8 -0.8
   alterparam dap = $level
 
@@ -50,7 +66,7 @@ foreach level 0 0.8 -0.8
   alterparam izd = 0
   alterparam izc = 0
   reset
-  ac dec 40 1e5 1e10
+  ac dec 20 10 1e10
   let tv = -(v(outp)-v(outn))/(v(bp)-v(bn))
   set pv = $curplot
 
@@ -58,7 +74,7 @@ foreach level 0 0.8 -0.8
   alterparam vzd = 0
   alterparam izd = 0.5
   reset
-  ac dec 40 1e5 1e10
+  ac dec 20 10 1e10
   let io = -i(vzp)+i(vzn)
   let ti = -io/(io+1)
   let tv = {$pv}.tv
@@ -79,13 +95,14 @@ foreach level 0 0.8 -0.8
   end
   let pm_dm_deg = 180+ph
   let ugb_mhz = ugb/1e6
+  let dc_db = tdb[0]
   set dm = $curplot
 
   * CM voltage injection
   alterparam izd = 0
   alterparam vzc = 0.5
   reset
-  ac dec 40 1e5 1e10
+  ac dec 20 10 1e10
   let tv = -(v(outp)+v(outn))/(v(bp)+v(bn))
   set pv = $curplot
 
@@ -93,7 +110,7 @@ foreach level 0 0.8 -0.8
   alterparam vzc = 0
   alterparam izc = 0.5
   reset
-  ac dec 40 1e5 1e10
+  ac dec 20 10 1e10
   let io = -i(vzp)-i(vzn)
   let ti = -io/(io+1)
   let tv = {$pv}.tv
@@ -118,15 +135,24 @@ foreach level 0 0.8 -0.8
   if failed = 0
     let pm_dm_deg = {$dm}.pm_dm_deg
     let ugb_mhz = {$dm}.ugb_mhz
+    let level_gain_db = {$dm}.dc_db
     print pm_dm_deg
     print pm_cm_deg
     print ugb_mhz
+    if level_gain_db < $lowest
+      set lowest = "$&level_gain_db"
+    end
+    if $level = 0
+      set atzero = "$&level_gain_db"
+    end
   end
 end
 if failed = 1
   echo "ERROR: loop gain never crossed 0 dB"
   quit 1
 end
+echo "gain_db = $lowest"
+echo "gain_zero_db = $atzero"
 shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end

@@ -10,16 +10,22 @@ vref vdd vddref dc 0 ; senses the reference current
 
 * BIAS AND BUFFER IN UNITY-GAIN DIFFERENCE FEEDBACK
 xbias nb pb vddref 0 bilt_bias
-xdut ap an outp outn outp outn vcm nb pb vdd 0 bilt_fdda
+xdut ap an outp outn outp outn vcm pre preb nb pb vdd 0 bilt_fdda
+
+* PRECHARGE STATE
+* With the clock stopped in precharge the A dividers sit on their reset levels, which gives
+* them a defined state from the supply ramp on.
+rpre vdd pre 1k
+vpreb preb 0 0
 
 * STATIC INPUTS
 vcms cms 0 {vdd/2}
 rap cms ap 100
 ran cms an 100
-chp ap 0 0.85p ; hold capacitor estimate
-chn an 0 0.85p ; hold capacitor estimate
-rvcm cms vcm 20k
-cvcm vcm 0 10p ; low-pass capacitor estimate
+chp ap 0 0.75p ; hold capacitor estimate
+chn an 0 0.75p ; hold capacitor estimate
+rvcm cms vcm 100k
+cvcm vcm 0 2.5p ; low-pass capacitor estimate
 
 * LOADS
 clp outp 0 0.5p

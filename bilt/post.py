@@ -63,7 +63,53 @@ def capture(vectors, vdd, folder):
     start, stop = reads[0] - PERIOD, reads[-1]
     figures["pin_vpp"] = 2 * _tone(time, difference(vectors, "inp", "inn"), start, stop, INPUT_HZ)
     figures["vcmt_mean_v"] = measure.time_mean(time, vector(vectors, "v(vcmt)"), start, stop)
+    figures["buffer_hd3_dbc"] = buffer_hd3_dbc(hold, output)
+
+    ends = measure.crossings(time, vector(vectors, "v(x1.preb)"), vdd / 2, rising=True)
+    ends = ends[(ends > start) & (ends < stop)]
+    if ends.size < SAMPLES - 1:
+        raise MeasureError(f"{ends.size} precharge ends in the record, {SAMPLES - 1} needed")
+    supply = vector(vectors, "v(vdd)")
+    figures["precharge_mv"] = 1000 * residue(time, ends, [(supply, vector(vectors, f"v(x1.{node})"))
+                                                         for node in ("hp", "hn")])
+    tap = vector(vectors, "v(x1.xbuf.tap)")
+    figures["divider_reset_mv"] = 1000 * residue(time, ends, [
+        (supply, vector(vectors, "v(x1.xbuf.nap)")),
+        (supply, vector(vectors, "v(x1.xbuf.nan)")),
+        (tap, vector(vectors, "v(x1.xbuf.pap)")),
+        (tap, vector(vectors, "v(x1.xbuf.pan)")),
+    ])
     return figures
+
+
+def residue(time, instants, pairs):
+    """Largest |reference - node| over (reference, node) waveform pairs at the given instants, in volts."""
+    if not len(instants):
+        raise MeasureError("no instants to read the residue at")
+    return max(float(np.max(np.abs(measure.sample(time, reference - node, instants))))
+               for reference, node in pairs)
+
+
+def buffer_hd3_dbc(hold, output):
+    """Third harmonic that the buffer adds, in dBc, from held samples and the outputs read with them.
+
+    The outputs are fitted as offset + a1 h + a2 h^2 + a3 h^3 + b h(n-1), where the last term takes
+    up the part of the previous sample that the A dividers keep, and a sine of amplitude A through
+    that cubic has a third harmonic of a3 A^3 / 4 against a fundamental of about a1 A.
+    """
+    hold = np.asarray(hold, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if hold.shape != output.shape or hold.size < 8:
+        raise MeasureError("held and output samples must be equal in number, at least 8")
+    centred = hold - hold.mean()
+    basis = np.column_stack([np.ones_like(centred), centred, centred ** 2, centred ** 3,
+                             np.roll(centred, 1)])[1:]
+    (_, first, _, third, _), *_ = np.linalg.lstsq(basis, output[1:], rcond=None)
+    amplitude = math.sqrt(2) * float(np.std(centred))
+    if first == 0 or amplitude == 0:
+        raise MeasureError("no signal in the held samples")
+    ratio = abs(third) * amplitude ** 2 / 4 / abs(first)
+    return 20 * math.log10(max(ratio, 1e-12))
 
 
 def stress(vectors, vdd, folder):

@@ -30,7 +30,7 @@ XCLK CLK TRK TRKB BLK BLKB BGND PRE PREB VDD VSS bilt_clkgen
 * BUFFER
 * unity-gain difference feedback: the B port is the outputs
 XBIAS NB PB VDD VSS bilt_bias
-XBUF HP HN OUTP OUTN OUTP OUTN VCM NB PB VDD VSS bilt_fdda
+XBUF HP HN OUTP OUTN OUTP OUTN VCM PRE PREB NB PB VDD VSS bilt_fdda
 CWHP HP VSS 8f    $ estimate: hold node to buffer input
 CWHN HN VSS 8f    $ estimate: hold node to buffer input
 CWOP OUTP VSS 10f $ estimate: output route

@@ -9,20 +9,43 @@ from test_measure import write_raw
 TD = 0.5e-9
 
 
-def capture_record(tmp_path, spur=0.01):
-    """A capture raw file whose held outputs are known: 0.8 V tone, a third harmonic of spur."""
+def capture_record(tmp_path, spur=0.01, cubic=0.0, residues=(0.002, 0.001), drop=()):
+    """A capture raw file whose held samples and outputs are known.
+
+    The held samples are a 0.8 V tone with a third harmonic of spur, and the outputs add cubic
+    times h^3 / (0.4 V)^2 to them. During each precharge, and until a nanosecond after PREB
+    rises, the hold nodes sit below VDD by the two residues and the divider nodes below their
+    reset levels by 0.5, 0.2, 0.3 and 0.4 mV.
+    """
     period = post.PERIOD
     time = np.arange(0, TD + 68.3 * period, 5e-12)
-    clock = np.where(((time - TD) % period < period / 2) & (time >= TD), 1.8, 0.0)
+    phase_time = (time - TD) % period
+    clock = np.where((phase_time < period / 2) & (time >= TD), 1.8, 0.0)
+    precharge = (phase_time < 1.0e-9) & (time >= TD)
+    preb = np.where(precharge, 0.0, 1.8)
+    reset = (phase_time < 2.0e-9) & (time >= TD)
 
     read = np.floor((time - TD) / period + 0.5)
     phase = 2 * np.pi * post.CYCLES * read / post.SAMPLES + 0.4
     held = 0.4 * np.sin(phase) + 0.4 * spur * np.sin(3 * phase)
+    out = held + cubic * held ** 3 / 0.4 ** 2
     pins = 0.4 * np.sin(2 * np.pi * post.INPUT_HZ * time)
-    names = ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcmt)", "v(x1.hp)", "v(x1.hn)"]
-    columns = [time, clock, 0.9 + pins, 0.9 - pins, 0.9 + held, 0.9 - held, np.full_like(time, 0.9),
-               0.9 + held, 0.9 - held]
-    return write_raw(tmp_path / "capture.raw", names, columns)
+    vdd = np.full_like(time, 1.8)
+    tap = np.full_like(time, 0.6)
+    hp = np.where(reset, 1.8 - residues[0], 0.9 + held)
+    hn = np.where(reset, 1.8 - residues[1], 0.9 - held)
+    nodes = {
+        "v(x1.xbuf.nap)": np.where(reset, 1.8 - 0.0005, 1.35),
+        "v(x1.xbuf.nan)": np.where(reset, 1.8 - 0.0002, 1.35),
+        "v(x1.xbuf.pap)": np.where(reset, 0.6 - 0.0003, 0.3),
+        "v(x1.xbuf.pan)": np.where(reset, 0.6 + 0.0004, 0.3),
+    }
+    columns = {"time": time, "v(clk)": clock, "v(inp)": 0.9 + pins, "v(inn)": 0.9 - pins,
+               "v(outp)": 0.9 + out, "v(outn)": 0.9 - out, "v(vcmt)": np.full_like(time, 0.9),
+               "v(x1.hp)": hp, "v(x1.hn)": hn, "v(vdd)": vdd, "v(x1.preb)": preb,
+               "v(x1.xbuf.tap)": tap, **nodes}
+    names = [name for name in columns if name not in drop]
+    return write_raw(tmp_path / "capture.raw", names, [columns[name] for name in names])
 
 
 def test_capture_of_known_record(tmp_path):
@@ -32,6 +55,45 @@ def test_capture_of_known_record(tmp_path):
     assert figures["sndr_hold_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["pin_vpp"] == pytest.approx(1.6, rel=1e-3)
     assert figures["vcmt_mean_v"] == pytest.approx(0.9, abs=1e-9)
+
+
+def test_capture_reads_residues_at_precharge_end(tmp_path):
+    figures = post.capture(post.measure.read_raw(capture_record(tmp_path)), 1.8, tmp_path)
+    assert figures["precharge_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["divider_reset_mv"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_capture_picks_the_worse_hold_node_either_way(tmp_path):
+    figures = post.capture(post.measure.read_raw(capture_record(tmp_path, residues=(0.001, 0.003))),
+                           1.8, tmp_path)
+    assert figures["precharge_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_buffer_hd3_of_known_cubic(tmp_path):
+    figures = post.capture(post.measure.read_raw(capture_record(tmp_path, cubic=0.04)), 1.8, tmp_path)
+    assert figures["buffer_hd3_dbc"] == pytest.approx(-40.0, abs=0.2)
+    figures = post.capture(post.measure.read_raw(capture_record(tmp_path, cubic=0.08)), 1.8, tmp_path)
+    assert figures["buffer_hd3_dbc"] == pytest.approx(-40.0 + 20 * math.log10(2), abs=0.2)
+
+
+def test_buffer_hd3_ignores_the_held_samples_own_harmonic(tmp_path):
+    figures = post.capture(post.measure.read_raw(capture_record(tmp_path, spur=0.03)), 1.8, tmp_path)
+    assert figures["buffer_hd3_dbc"] < -150
+
+
+def test_buffer_hd3_needs_matching_samples():
+    with pytest.raises(post.MeasureError):
+        post.buffer_hd3_dbc(np.zeros(64), np.zeros(63))
+    with pytest.raises(post.MeasureError):
+        post.buffer_hd3_dbc(np.zeros(64), np.zeros(64))
+
+
+def test_main_fails_without_the_precharge_phase(tmp_path, monkeypatch, capsys):
+    capture_record(tmp_path, drop=("v(x1.preb)",))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["capture"]) == 1
+    assert "v(x1.preb) was not saved" in capsys.readouterr().err
 
 
 def test_capture_sees_a_doubled_spur(tmp_path):

@@ -13,6 +13,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 ## Buffer and reference
 
+- **Tail-less cells and return mirrors replaced.** The first cut fed the hold nodes and the outputs to tail-less complementary cells, with mirrors returning half of each port's current. Each cell's pfet half carried the supply ripple at its own signal transconductance, the mirrors' mismatch turned that into a differential error, and the static offset was modulated by the supply-dependent port transconductance. Either path alone held PSRR near 20 dB over the mismatch samples. The FDDA now has complementary tailed, source-degenerated pairs behind dividers on both ports (capacitive on the hold nodes, resistive with matching capacitors on the outputs), a folded cascode and a Miller output stage, and the notes below from "Common-mode pair without headroom" on are about that design. The earlier notes describe the first cut.
 - **Outputs latched at a rail.** The cascode current limit kept the common-mode cancellation mirrors from delivering their current with the outputs at a rail, so the crossed B-port cells held them there. Wider mirrors and cascodes and a lower cascode bias fixed it, and the startup bench now releases the buffer from both rails.
 - **Output common mode 30 to 70 mV above the input common mode.** Channel-length modulation in short mirrors and in the L = 0.15 um cell pfet moved it. Cascoded mirror inputs, a cell pfet at L = 0.25 um and a slow trim loop to VCM fixed it.
 - **Loop gain of 39 dB.** L = 0.15 um cascodes (gm/gds near 7) and the L = 0.15 um output pfet limited it. Cascodes at L = 0.3 um and the output pfet at L = 0.2 um give about 55 dB at zero input.
@@ -23,6 +24,17 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **PSRR of 19 dB under mismatch.** Over mismatch samples at tt the hold nodes reject the 10 MHz ripple by 66 to 93 dB but the outputs by only 19 to 49 dB. Removing the mismatch of one device group at a time showed the path: the cells' pfet halves sit in weak inversion at mid-scale and carry about 116 uA/V of supply ripple each, and the L = 0.15 um nfet return mirror gives it back to XP and XN only to its matching. Once that mirror is enlarged, the pfet return mirror's offset current, modulated by the supply-dependent transconductance of the B port, takes over. A larger nfet mirror (W = 10 um, L = 0.5 um) gave 23 to 48 dB over ten samples, and longer cell pfets or return mirrors raised the static error at ss_cold to 0.3 to 2 % or cost common-mode phase margin. None of the variants was kept, and the row stays open.
 - **Output slewing through the whole hold at ff_cold.** At 1.98 V and -40 C the outputs still reach VDD during the precharge, and the 0.37 mA output sink could not bring them back within the hold: OUTN ramped at about 0.3 V/ns for 4 ns and the capture gave 22.8 dB. A 60 um sink (about 0.63 mA at tt) gives 35.9 dB at ff_cold and 44.6 dB at tt, at 5.3 mW in all at tt. It costs about 1.1 dB at ss_cold (33.7 dB, from 34.8), where the hold nodes alone give 38.1 dB, so the every-corner SNDR row is still open there. A 48 um sink gave 32.7 dB at ff_cold and the same 33.7 dB at ss_cold.
 - **Reference state for the start-up check.** An operating point with `.nodeset` at ss_cold settled in the near-zero-current state (1.3 uA), so it could not be the running value that the start-up is compared with. The running current now comes from a short transient that starts from a forced running state at a steady supply.
+- **Common-mode pair without headroom.** A tailed nfet pair comparing the output common mode with VCM left its tail 57 mV at ss_cold, because VCM is only 0.81 V there, and the buffer latched. VCM and the sensed common mode now each drive a degenerated nfet to VSS, and the difference of their mirrored currents is the correction.
+- **Folding currents that disagree over the corners.** The upper sources copy PB and the lower sinks copy NB, and their ratio moved by 10 to 20 % between corners, so the output common mode sat 50 to 200 mV off VCM. A quarter-scale copy of one folding side now sets the sinks, which brought the needed correction within a few microamperes at every corner.
+- **Common-mode loop unstable with long mirrors.** L = 1 um copies of the sense current put a mirror pole near 40 MHz and the common mode oscillated. The fast path now uses L = 0.5 um mirrors at about one copy per unit of sense current, with enough degeneration for 56 to 59 degrees.
+- **Common-mode offset from the mirrors.** Channel-length modulation in the sense and VCM paths left 10 to 90 mV between the output common mode and VCM, more than the 10 mV that the recovery check allows. A slow integrating path (node Q, zero near 1 MHz) now trims the lower folding nodes, which leaves 2 to 7 mV.
+- **Latch at either rail.** With both outputs near VSS the nfet B pairs' gates fall to VDD/2 and their tails run out of room, so they draw less from the upper folding nodes and hold the outputs down; near VDD the pfet B pairs do the same the other way. The ss_cold release from VSS and the ff_cold release from VDD latched. A follower from the sense node to a mirror now pulls both Miller nodes down, or both outputs down, only within about a threshold of a rail.
+- **Rail release wired between Miller node and sense node.** The first release devices connected XP to the sense node directly, conducted backwards in normal operation and pulled the sense node up, so every corner latched low. The detector is now a follower into a mirror.
+- **Reset-switch leakage in the loop bench.** 10 Gohm copies of the A dividers were biased about 40 mV away from their levels by the off reset pfets' leakage. The benches use 100 Mohm copies.
+- **PSRR of 38 dB from the degeneration resistors.** The pfet pairs' per-leg resistors were 0.35 x 1 um, where the poly heads dominate and match poorly, and they split the pfet tail's ripple unevenly between the sides. Resistors of 2 x 10 um raised the worst of ten samples of the buffer alone to 42 dB.
+- **Cascode bias held to ground.** The current sink that sets the pfet cascode bias PC ran in triode, so PC stayed on ground and the upper folding nodes carried 47 % of the supply ripple into the upper sources. A wider diode keeps the sink in saturation and a 1.3 pF capacitor ties PC to VDD.
+- **Common-mode loop lost through a filtered bias.** A low-pass on NB for the output sinks coupled the outputs into the filtered node through the sinks' gate-drain capacitance and made a slow loop of its own. The output sinks stay on NB, and only the first stage's sinks and tails take the filtered bias.
+- **Resistive split of the common-mode correction.** One correction node feeding both lower folding nodes through matched 5 kohm resistors removed the copies' mismatch, but the resistors loaded the folding nodes, the loop gain at ss_cold fell below 58 dB and some samples lost the trim (28 dB). It was dropped.
 
 ## Sampler core
 
