@@ -16,17 +16,17 @@ XCMPN1 PAN VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XCMPN2 PAN VSS sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6
 
 * DIVIDER RESETS
-XMRNP NAP PREB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMRNN NAN PREB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMRPP PAP PRE TAP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; 0.25 V of drive at ss_cold
-XMRPN PAN PRE TAP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMRNP NAP PREB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+XMRNN NAN PREB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+XMRPP PAP PRE TAP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 AD=2.9 AS=2.9 PD=20.58 PS=20.58 ; 0.25 V of drive at ss_cold
+XMRPN PAN PRE TAP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 
 * VDD/3 TAP
 XRT1 VDD RT1 VSS sky130_fd_pr__res_high_po W=0.35 L=50
 XRT2 RT1 TAP VSS sky130_fd_pr__res_high_po W=0.35 L=50
 XRT3 TAP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=50
-XCT1 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
-XCT2 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCT1 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCT2 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 * B PORT DIVIDERS
 * The same capacitors as the A port, with resistors in the capacitors' ratio across them,

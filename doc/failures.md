@@ -34,6 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **PSRR of 38 dB from the degeneration resistors.** The pfet pairs' per-leg resistors were 0.35 x 1 um, where the poly heads dominate and match poorly, and they split the pfet tail's ripple unevenly between the sides. Resistors of 2 x 10 um raised the worst of ten samples of the buffer alone to 42 dB.
 - **Cascode bias held to ground.** The current sink that sets the pfet cascode bias PC ran in triode, so PC stayed on ground and the upper folding nodes carried 47 % of the supply ripple into the upper sources. A wider diode keeps the sink in saturation and a 1.3 pF capacitor ties PC to VDD.
 - **Common-mode loop lost through a filtered bias.** A low-pass on NB for the output sinks coupled the outputs into the filtered node through the sinks' gate-drain capacitance and made a slow loop of its own. The output sinks stay on NB, and only the first stage's sinks and tails take the filtered bias.
+- **Divider nodes left above their reset levels.** The hold nodes still rise by about 0.4 V/ns late in the precharge, and 2 um and 4 um reset switches could not carry the current that the top capacitors couple in, so the nfet-pair nodes ended the precharge 55 to 70 mV above VDD at tt and ss_cold. The resets are now 10 um each. What remains follows the hold nodes' own residue at the end of the precharge.
 - **Resistive split of the common-mode correction.** One correction node feeding both lower folding nodes through matched 5 kohm resistors removed the copies' mismatch, but the resistors loaded the folding nodes, the loop gain at ss_cold fell below 58 dB and some samples lost the trim (28 dB). It was dropped.
 
 ## Sampler core
