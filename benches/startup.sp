@@ -12,11 +12,20 @@ vref vdd vddref dc 0 ; senses the reference current
 xbias nb pb vddref 0 bilt_bias
 xdut ap an outp outn outp outn vcm pre preb nb pb vdd 0 bilt_fdda
 
-* PRECHARGE STATE
-* With the clock stopped in precharge the A dividers sit on their reset levels, which gives
-* them a defined state from the supply ramp on.
-rpre vdd pre 1k
-vpreb preb 0 0
+* HOLD STATE
+* The clock is stopped in hold. Resistive copies of the A dividers in their ratio give the
+* divider nodes their hold levels from the supply ramp on, and 1 Mohm settles them within
+* 0.2 us.
+vpre pre 0 0
+rpreb vdd preb 1k
+rnap1 ap xdut.nap 1meg
+rnap2 xdut.nap vdd 1meg
+rnan1 an xdut.nan 1meg
+rnan2 xdut.nan vdd 1meg
+rpap1 ap xdut.pap 1meg
+rpap2 xdut.pap 0 500k
+rpan1 an xdut.pan 1meg
+rpan2 xdut.pan 0 500k
 
 * STATIC INPUTS
 vcms cms 0 {vdd/2}
@@ -72,7 +81,7 @@ set rpl = $curplot
 * Without uic the .ic holds the outputs during the operating point and frees them at zero time.
 alterparam clampat = 1
 reset
-tran 10p 300n
+tran 20p 1500n
 let cm = (v(outp)+v(outn))/2-v(vcm)
 let off = abs(cm) gt 0.01
 let recover_high_ns = vecmax(off*time)/1n
@@ -84,7 +93,7 @@ set hpl = $curplot
 * RELEASE FROM BOTH OUTPUTS AT VSS
 alterparam clampat = 0
 reset
-tran 10p 300n
+tran 20p 1500n
 let cm = (v(outp)+v(outn))/2-v(vcm)
 let off = abs(cm) gt 0.01
 let recover_low_ns = vecmax(off*time)/1n

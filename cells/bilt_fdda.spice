@@ -117,14 +117,14 @@ XRSN BN CMS VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XCSP BP CMS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XCSN BN CMS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XMCMS CMG CMS SCMS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
-XRCMS SCMS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=6
+XRCMS SCMS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7.5
 XMCMD CMG CMG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 AD=8.7 AS=8.7 PD=60.58 PS=60.58
 XMCIP CIP CMG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 AD=8.7 AS=8.7 PD=60.58 PS=60.58
 XMCIPC FP PC CIP VDD sky130_fd_pr__pfet_01v8 W=30 L=0.3 AD=8.7 AS=8.7 PD=60.58 PS=60.58 ; holds the copy's drain on VDD
 XMCIN CIN CMG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 AD=8.7 AS=8.7 PD=60.58 PS=60.58
 XMCINC FN PC CIN VDD sky130_fd_pr__pfet_01v8 W=30 L=0.3 AD=8.7 AS=8.7 PD=60.58 PS=60.58
 XMCMV CVG VCM SCMV VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
-XRCMV SCMV VSS VSS sky130_fd_pr__res_high_po W=0.35 L=6
+XRCMV SCMV VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7.5
 XMCVD CVG CVG VDD VDD sky130_fd_pr__pfet_01v8 W=90 L=1 AD=26.1 AS=26.1 PD=180.58 PS=180.58
 XMCVM CVN CVG VDD VDD sky130_fd_pr__pfet_01v8 W=90 L=1 AD=26.1 AS=26.1 PD=180.58 PS=180.58
 XMCVN CVN CVN VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=1 AD=5.22 AS=5.22 PD=36.58 PS=36.58
@@ -138,21 +138,21 @@ XCCVN CVN VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 * needed share from the lower folding nodes, so the output common mode settles on VCM
 * whatever the mirrors' spread. Its zero sits near 1 MHz, well below the common-mode
 * crossover.
-XMQR CVQ VCM SQR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XRQR SQR VSS VSS sky130_fd_pr__res_high_po W=0.35 L=30
-XMQD CVQ CVQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XMQV Q CVQ VDD VDD sky130_fd_pr__pfet_01v8 W=4.2 L=1 AD=1.218 AS=1.218 PD=8.98 PS=8.98
-XMQS Q CMS SQS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XRQS SQS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=30
-XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XMQR CVQ VCM SQR VSS sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XRQR SQR VSS VSS sky130_fd_pr__res_high_po W=0.35 L=37.5
+XMQD CVQ CVQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMQV Q CVQ VDD VDD sky130_fd_pr__pfet_01v8 W=4.12 L=2 AD=1.1948 AS=1.1948 PD=8.82 PS=8.82
+XMQS Q CMS SQS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XRQS SQS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=37.5
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XMQP FP Q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMQN FN Q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * RAIL RELEASE
 * With both outputs near a rail one kind of B pair loses its tail, and the first stage would
 * hold them there. A follower from the common-mode sense node conducts only within about a
-* threshold of either rail, and mirrors of its current pull both Miller nodes down or
-* both outputs down.
+* threshold of either rail, and mirrors of its current drive both Miller nodes toward
+* the opposite rail.
 XMDL DLG NB CMS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XMDLD DLG DLG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 XMDLM DLN DLG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
@@ -161,8 +161,10 @@ XMDLP XP DLN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 P
 XMDLN XN DLN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 XMDH DHG PB CMS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XMDHD DHG DHG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
-XMDHP OUTP DHG VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMDHN OUTN DHG VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMDHM DHP DHG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XMDHE DHP DHP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XMDHP XP DHP VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+XMDHN XN DHP VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 
 * BIASES
 * The supply reaches NB through the reference, so every ground-side source takes it
