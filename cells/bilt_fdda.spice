@@ -136,7 +136,7 @@ XCCVN CVN VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 * A slow integrating path in parallel with the one above. Q integrates the difference
 * between a second VCM current and a second sense current, and its nfets pull the
 * needed share from the lower folding nodes, so the output common mode settles on VCM
-* whatever the mirrors' spread. Its zero sits near 1 MHz, well below the common-mode
+* whatever the mirrors' spread. Its zero sits near 2 MHz, well below the common-mode
 * crossover.
 XMQR CVQ VCM SQR VSS sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XRQR SQR VSS VSS sky130_fd_pr__res_high_po W=0.35 L=37.5

@@ -27,7 +27,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **Common-mode pair without headroom.** A tailed nfet pair comparing the output common mode with VCM left its tail 57 mV at ss_cold, because VCM is only 0.81 V there, and the buffer latched. VCM and the sensed common mode now each drive a degenerated nfet to VSS, and the difference of their mirrored currents is the correction.
 - **Folding currents that disagree over the corners.** The upper sources copy PB and the lower sinks copy NB, and their ratio moved by 10 to 20 % between corners, so the output common mode sat 50 to 200 mV off VCM. A quarter-scale copy of one folding side now sets the sinks, which brought the needed correction within a few microamperes at every corner.
 - **Common-mode loop unstable with long mirrors.** L = 1 um copies of the sense current put a mirror pole near 40 MHz and the common mode oscillated. The fast path now uses L = 0.5 um mirrors at about one copy per unit of sense current, with enough degeneration for 56 to 59 degrees.
-- **Common-mode offset from the mirrors.** Channel-length modulation in the sense and VCM paths left 10 to 90 mV between the output common mode and VCM, more than the 10 mV that the recovery check allows. A slow integrating path (node Q, zero near 1 MHz) now trims the lower folding nodes, which leaves 2 to 7 mV.
+- **Common-mode offset from the mirrors.** Channel-length modulation in the sense and VCM paths left 10 to 90 mV between the output common mode and VCM, more than the 10 mV that the recovery check allows. A slow integrating path (node Q, zero near 2 MHz) now trims the lower folding nodes, and long devices in it leave 0 to 7 mV over the corners.
 - **Latch at either rail.** With both outputs near VSS the nfet B pairs' gates fall to VDD/2 and their tails run out of room, so they draw less from the upper folding nodes and hold the outputs down; near VDD the pfet B pairs do the same the other way. The ss_cold release from VSS and the ff_cold release from VDD latched. A follower from the sense node to a mirror now pulls both Miller nodes down, or both outputs down, only within about a threshold of a rail.
 - **Rail release wired between Miller node and sense node.** The first release devices connected XP to the sense node directly, conducted backwards in normal operation and pulled the sense node up, so every corner latched low. The detector is now a follower into a mirror.
 - **Reset-switch leakage in the loop bench.** 10 Gohm copies of the A dividers were biased about 40 mV away from their levels by the off reset pfets' leakage. The benches use 100 Mohm copies.
@@ -35,6 +35,9 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **Cascode bias held to ground.** The current sink that sets the pfet cascode bias PC ran in triode, so PC stayed on ground and the upper folding nodes carried 47 % of the supply ripple into the upper sources. A wider diode keeps the sink in saturation and a 1.3 pF capacitor ties PC to VDD.
 - **Common-mode loop lost through a filtered bias.** A low-pass on NB for the output sinks coupled the outputs into the filtered node through the sinks' gate-drain capacitance and made a slow loop of its own. The output sinks stay on NB, and only the first stage's sinks and tails take the filtered bias.
 - **Divider nodes left above their reset levels.** The hold nodes still rise by about 0.4 V/ns late in the precharge, and 2 um and 4 um reset switches could not carry the current that the top capacitors couple in, so the nfet-pair nodes ended the precharge 55 to 70 mV above VDD at tt and ss_cold. The resets are now 10 um each. What remains follows the hold nodes' own residue at the end of the precharge.
+- **High-rail release too weak at ss_hot.** The first release from VDD pulled both outputs down through 8 um nfets, which the output pfets, fully on, outran, so the outputs stayed near VDD for 300 ns at ss_hot. The release now pushes both Miller nodes up instead.
+- **Start-up bench in the precharge state.** With the clock stopped in precharge the pfet-pair A nodes sit on VDD/3, where the A pfet pairs lose their tails, and the trim wound up to hold an output common mode 89 mV off VCM at ss_cold. The bench now stops the clock in hold and gives the A dividers their hold levels through 1 Mohm copies.
+- **Slow common-mode recovery at ss_hot (open).** The trim integrator winds up to a rail while the outputs are clamped, and after the release it takes 1.46 us at ss_hot to bring the output common mode within 10 mV of VCM, against 1 us (tt 0.70 us, ss_cold 0.64 us, ff_cold 0.53 us). A four times smaller trim capacitor was tried and cost the common-mode loop 4 degrees, to 52 degrees at ss_cold. The capacitor is now 14 x 14 um, with a little more degeneration in the fast path to keep 55 degrees.
 - **Resistive split of the common-mode correction.** One correction node feeding both lower folding nodes through matched 5 kohm resistors removed the copies' mismatch, but the resistors loaded the folding nodes, the loop gain at ss_cold fell below 58 dB and some samples lost the trim (28 dB). It was dropped.
 
 ## Sampler core
