@@ -10,16 +10,31 @@ vref vdd vddref dc 0 ; senses the reference current
 
 * BIAS AND BUFFER IN UNITY-GAIN DIFFERENCE FEEDBACK
 xbias nb pb vddref 0 bilt_bias
-xdut ap an outp outn outp outn vcm nb pb vdd 0 bilt_fdda
+xdut ap an outp outn outp outn vcm pre preb nb pb vdd 0 bilt_fdda
+
+* HOLD STATE
+* The clock is stopped in hold. Resistive copies of the A dividers in their ratio give the
+* divider nodes their hold levels from the supply ramp on, and 1 Mohm settles them within
+* 0.2 us.
+vpre pre 0 0
+rpreb vdd preb 1k
+rnap1 ap xdut.nap 1meg
+rnap2 xdut.nap vdd 1meg
+rnan1 an xdut.nan 1meg
+rnan2 xdut.nan vdd 1meg
+rpap1 ap xdut.pap 1meg
+rpap2 xdut.pap 0 500k
+rpan1 an xdut.pan 1meg
+rpan2 xdut.pan 0 500k
 
 * STATIC INPUTS
 vcms cms 0 {vdd/2}
 rap cms ap 100
 ran cms an 100
-chp ap 0 0.85p ; hold capacitor estimate
-chn an 0 0.85p ; hold capacitor estimate
-rvcm cms vcm 20k
-cvcm vcm 0 10p ; low-pass capacitor estimate
+chp ap 0 0.75p ; hold capacitor estimate
+chn an 0 0.75p ; hold capacitor estimate
+rvcm cms vcm 100k
+cvcm vcm 0 2.5p ; low-pass capacitor estimate
 
 * LOADS
 clp outp 0 0.5p
@@ -66,7 +81,7 @@ set rpl = $curplot
 * Without uic the .ic holds the outputs during the operating point and frees them at zero time.
 alterparam clampat = 1
 reset
-tran 10p 300n
+tran 20p 1500n
 let cm = (v(outp)+v(outn))/2-v(vcm)
 let off = abs(cm) gt 0.01
 let recover_high_ns = vecmax(off*time)/1n
@@ -78,7 +93,7 @@ set hpl = $curplot
 * RELEASE FROM BOTH OUTPUTS AT VSS
 alterparam clampat = 0
 reset
-tran 10p 300n
+tran 20p 1500n
 let cm = (v(outp)+v(outn))/2-v(vcm)
 let off = abs(cm) gt 0.01
 let recover_low_ns = vecmax(off*time)/1n
