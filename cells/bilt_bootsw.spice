@@ -64,7 +64,7 @@ XMOFF GUARD TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XMHOLD GUARD TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keeps GUARD at VDD against GATE's steps
 XCGUARD GUARD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ damps the TRKB kicks on GUARD and GATE
 XCTRK GUARD TRK sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ larger lifts GUARD 0.3 V forward of GATE at track start
-XDGUARD GUARD VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=27.53 perim=26.38  $ drawn p-well
-XDTUB3 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=64.41 perim=35.86     $ drawn tub
+XDGUARD GUARD VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=33.04 perim=27.42  $ drawn p-well
+XDTUB3 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=71.15 perim=36.9      $ drawn tub
 
 .ends bilt_bootsw

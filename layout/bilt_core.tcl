@@ -3,8 +3,8 @@ set switch_w 6           ;# XM1, XM2P, XM2N: per finger, two fingers
 set bulk_n_w 3           ;# XMBN
 set bulk_p_w 6           ;# XMBP
 set bulk_ground_w 1      ;# XMBG
-set keeper_w 1           ;# XMBK
-set keeper_l 0.3
+set keeper_w 6           ;# XMBK
+set keeper_l 0.15
 set boot_cap 7           ;# XCB
 set charge_w 6           ;# XMC
 set bottom_hold_w 8      ;# XMB
@@ -15,17 +15,18 @@ set ground_n_w 2         ;# XGN
 set ground_p_w 0.42      ;# XGP
 set ground_cap 4         ;# XCG
 set gate_p_w 6           ;# XMT
-set pgate_up_w 1         ;# XMPU
+set pgate_up_w 3         ;# XMPU
 set pgate_down_w 0.42    ;# XMPD
 set pgate_cap 3.5        ;# XCP
 set md_w 6               ;# XMD
 set follower_w 1.5       ;# XMPF
-set protect_w 8          ;# XMPROT
-set off_w 2              ;# XMOFF
+set protect_w 8          ;# XMPROT: per finger, two fingers
+set off_w 4              ;# XMOFF
 set guard_hold_w 2       ;# XMHOLD
 set guard_cap 2          ;# XCGUARD
-set precharge_w 10       ;# XPREP, XPREN
-set dummy_bulk_w 1       ;# XMAP, XMAN
+set track_cap 2          ;# XCTRK
+set precharge_w 10       ;# XPREP, XPREN: per finger, four fingers
+set dummy_bulk_w 4       ;# XMAP, XMAN
 set hold_unit 5          ;# XCHP*, XCHN*
 set hold_units 14        ;# a side, as a 4 x 7 checkerboard
 set hold_rows 4
@@ -99,7 +100,7 @@ proc footprint {item} {
             set w [dict get $item w]
             set l [dict get $item l]
             set nf [expr {[dict exists $item nf] ? [dict get $item nf] : 1}]
-            if {$nf == 2} {set hx 1.26} else {set hx [expr {$l/2.0 + 0.925}]}
+            if {$nf > 1} {set hx [expr {1.26 + ($nf - 2)*0.24}]} else {set hx [expr {$l/2.0 + 0.925}]}
             if {$kind eq "pfet"} {
                 set hx [expr {$hx + 0.055}]
                 return [list $hx [expr {$w/2.0 + 1.095}]]
@@ -179,10 +180,11 @@ proc draw_item {prefix item xc} {
             place $name $xc 0
             set lift [expr {$kind eq "nfet" ? 0.275 : 0.32}]
 
-            # drain and source columns
-            if {$nf == 2} {
-                set columns {-0.48 0 0.48}
-                set rx 1.135
+            # drain and source columns, 0.48 um apart between fingers
+            if {$nf > 1} {
+                set columns {}
+                for {set k 0} {$k <= $nf} {incr k} {lappend columns [expr {($k - $nf/2.0)*0.48}]}
+                set rx [expr {1.135 + ($nf - 2)*0.24}]
             } else {
                 set offset [expr {$l/2.0 + 0.145}]
                 set columns [list -$offset $offset]
@@ -195,21 +197,30 @@ proc draw_item {prefix item xc} {
                 lappend terminals [list $net $xv $yv top m2]
             }
 
-            # gate, from the bottom contact
+            # gate, from the bottom contacts
+            # The generator contacts the fingers' poly at alternate ends, even fingers at the
+            # bottom, so the odd fingers are joined to them by a poly bar under the channel.
+            set fingers {}
+            for {set k 0} {$k < $nf} {incr k} {lappend fingers [expr {$xc + ($k - ($nf - 1)/2.0)*0.48}]}
             set yg [expr {-($w/2.0 + $lift + 0.1)}]
-            set xg [expr {$nf == 2 ? $xc - 0.24 : $xc}]
-            rect m1 [expr {$xg-0.145}] [expr {$yg-0.18}] [expr {$xg+0.145}] [expr {$yg+0.18}]
-            via1 $xg $yg
-            lappend terminals [list [dict get $item gate] $xg $yg bottom m2]
-            if {$nf == 2} {
-                # The generator contacts the two fingers' poly at opposite ends; join them here.
-                rect poly [expr {$xc-0.405}] [expr {-($w/2.0 + 0.44)}] [expr {$xc+0.405}] [expr {-($w/2.0 + 0.13)}]
-            }
-
-            # The unused top gate contact is below metal1's minimum area.
             set yt [expr {$w/2.0 + $lift}]
-            set xt [expr {$nf == 2 ? $xc + 0.24 : $xc}]
-            rect m1 [expr {$xt-0.145}] [expr {$yt-0.115}] [expr {$xt+0.145}] [expr {$yt+0.2}]
+            if {$nf > 1} {
+                set reach [expr {($nf - 1)*0.24 + 0.165}]
+                rect poly [expr {$xc-$reach}] [expr {-($w/2.0 + 0.44)}] [expr {$xc+$reach}] [expr {-($w/2.0 + 0.13)}]
+            }
+            foreach xf $fingers k [lsearch -all $fingers *] {
+                if {$k % 2 == 0} {
+                    rect m1 [expr {$xf-0.145}] [expr {$yg-0.18}] [expr {$xf+0.145}] [expr {$yg+0.18}]
+                    via1 $xf $yg
+                    lappend terminals [list [dict get $item gate] $xf $yg bottom m2]
+                } else {
+                    # the unused top gate contact is below metal1's minimum area
+                    rect m1 [expr {$xf-0.145}] [expr {$yt-0.115}] [expr {$xf+0.145}] [expr {$yt+0.2}]
+                }
+            }
+            if {$nf == 1} {
+                rect m1 [expr {$xc-0.145}] [expr {$yt-0.115}] [expr {$xc+0.145}] [expr {$yt+0.2}]
+            }
 
             # body, from the guard ring
             set ry [expr {$kind eq "nfet" ? $w/2.0 + 0.785 : $w/2.0 + 0.83}]
@@ -321,7 +332,7 @@ set switch_items [list \
         [dict create kind nfet name MD w $md_w l 0.15 columns {IN BOTTOM} gate GATE body BOTTOM] \
         [dict create kind nfet name MPF w $follower_w l 0.15 columns {PGATE BOTTOM} gate GATE body BOTTOM]]] \
     [dict create kind tub name T3 well GUARD items [list \
-        [dict create kind nfet name MPROT w $protect_w l 0.15 columns {GATE GUARD} gate VDD body GUARD]]] \
+        [dict create kind nfet name MPROT w $protect_w l 0.15 nf 2 columns {GUARD GATE GUARD} gate VDD body GUARD]]] \
     [dict create kind pfet name MC w $charge_w l 0.15 columns {VDD TOP} gate GATE body TOP] \
     [dict create kind pfet name MT w $gate_p_w l 0.15 columns {GATE TOP} gate PGATE body TOP] \
     [dict create kind cap name CB size $boot_cap top TOP bottom BOTTOM] \
@@ -332,6 +343,7 @@ set switch_items [list \
     [dict create kind nfet name MOFF w $off_w l 0.15 columns {GUARD VSS} gate TRKB body VSS] \
     [dict create kind pfet name MHOLD w $guard_hold_w l 0.15 columns {GUARD VDD} gate TRKB body VDD] \
     [dict create kind cap name CGUARD size $guard_cap top GUARD bottom VSS] \
+    [dict create kind cap name CTRK size $track_cap top GUARD bottom TRK] \
     [dict create kind nfet name DN w $delay_n_w l 0.15 columns {DELAY VSS} gate TRKB body VSS] \
     [dict create kind pfet name DP w $delay_p_w l 0.15 columns {DELAY VDD} gate TRKB body VDD] \
     [dict create kind cap name CD size $delay_cap top DELAY bottom VSS] \
@@ -342,11 +354,11 @@ set switch_items [list \
 
 # nearest track first; the phases and supplies run on to the cell's inner edge
 set switch_tracks [dict create \
-    top {H WELL VSS IN BOTTOM PGATE TOP GATE VDD GUARD DELAY GROUND} \
+    top {H WELL VSS IN BOTTOM PGATE TOP GATE VDD GUARD DELAY GROUND TRK} \
     bottom {GATE BLK BGND BLKB TRKB TRK PGATE VDD DELAY GROUND}]
 set switch_shared {BLK BGND BLKB TRKB TRK VDD VSS}
 set switch_joined {GATE PGATE}
-set switch_joined_inner {DELAY GROUND}
+set switch_joined_inner {DELAY GROUND TRK}
 
 set row_cell switch
 set tubs {}
@@ -379,7 +391,7 @@ foreach net $switch_joined_inner {
 foreach net $switch_shared {dict lappend extend $net [expr {$switch_width + 1.0}]}
 set switch_ys [draw_buses $switch_terminals $switch_tracks $switch_top -$switch_top $extend]
 foreach net [concat $switch_joined $switch_joined_inner] {
-    set x [dict get $extend $net]
+    set x [lindex [dict get $extend $net] 0]
     set y1 [dict get $switch_ys bottom,$net]
     set y2 [dict get $switch_ys top,$net]
     rect m4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
@@ -398,8 +410,8 @@ set hold_items [list \
     [dict create kind tub name TP well WELLP items [list \
         [dict create kind nfet name M2P w $switch_w l 0.15 nf 2 columns {INN HP INN} gate VSS body WELLP]]] \
     [dict create kind nfet name MAP w $dummy_bulk_w l 0.15 columns {WELLP VSS} gate VDD body VSS] \
-    [dict create kind pfet name PREP w $precharge_w l 0.15 columns {HP VDD} gate PREB body VDD] \
-    [dict create kind pfet name PREN w $precharge_w l 0.15 columns {VDD HN} gate PREB body VDD] \
+    [dict create kind pfet name PREP w $precharge_w l 0.15 nf 4 columns {VDD HP VDD HP VDD} gate PREB body VDD] \
+    [dict create kind pfet name PREN w $precharge_w l 0.15 nf 4 columns {VDD HN VDD HN VDD} gate PREB body VDD] \
     [dict create kind nfet name MAN w $dummy_bulk_w l 0.15 columns {VSS WELLN} gate VDD body VSS] \
     [dict create kind tub name TN well WELLN items [list \
         [dict create kind nfet name M2N w $switch_w l 0.15 nf 2 columns {INP HN INP} gate VSS body WELLN]]] \
