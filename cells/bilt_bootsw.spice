@@ -22,10 +22,11 @@ XMBG WELL BGND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMBK WELL BLKB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * BOOTSTRAP CAPACITOR
-* 7 x 7 um against the load on GATE gives alpha of 0.70 at tt and 0.74 at ss_cold. A larger
-* capacitor left GATE so far above VDD at hold start that the pull-down could not conduct
-* until GUARD had fallen more than VDD + 50 mV below GATE.
-XCB TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Sized for the drawn core, where GATE and TOP carry about 20 fF of wiring each. At 7 x 7 um
+* the extracted core lost 3 dB of SNDR at ss_cold to the lower gate drive. Against the
+* schematic's loads alone a larger capacitor leaves GATE so far above VDD at hold start that
+* the pull-down cannot conduct until GUARD is more than VDD + 50 mV below GATE.
+XCB TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XMC VDD GATE TOP TOP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ refills TOP as BOTTOM falls, so TOP stays within 0.3 V of VDD
 XMB BOTTOM GROUND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds BOTTOM near VSS while GATE draws its first charge
 

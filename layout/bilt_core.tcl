@@ -5,7 +5,7 @@ set bulk_p_w 6           ;# XMBP
 set bulk_ground_w 1      ;# XMBG
 set keeper_w 6           ;# XMBK
 set keeper_l 0.15
-set boot_cap 7           ;# XCB
+set boot_cap 8.5         ;# XCB
 set charge_w 6           ;# XMC
 set bottom_hold_w 8      ;# XMB
 set delay_n_w 0.42       ;# XDN
@@ -267,21 +267,21 @@ proc draw_item {prefix item xc} {
     return $terminals
 }
 
-# Draws the buses and the stubs that reach them. tracks is a dict of side -> nets, nearest
-# first; extend is a dict of net -> x positions that the bus must also reach. Returns a dict of
+# Draws the buses and the stubs that reach them. tracks is a dict of side -> tracks, nearest
+# first, each track a list of nets whose spans do not overlap; extend is a dict of net -> x positions that the bus must also reach. Returns a dict of
 # side,net -> y.
 proc draw_buses {terminals tracks top bottom extend} {
     global track_pitch
     set pitch $track_pitch
     set ys {}
     set k 0
-    foreach net [dict get $tracks top] {
-        dict set ys top,$net [expr {$top + 1.0 + $k*$pitch}]
+    foreach track [dict get $tracks top] {
+        foreach net $track {dict set ys top,$net [expr {$top + 1.0 + $k*$pitch}]}
         incr k
     }
     set k 0
-    foreach net [dict get $tracks bottom] {
-        dict set ys bottom,$net [expr {$bottom - 1.0 - $k*$pitch}]
+    foreach track [dict get $tracks bottom] {
+        foreach net $track {dict set ys bottom,$net [expr {$bottom - 1.0 - $k*$pitch}]}
         incr k
     }
     set spans {}
@@ -333,13 +333,13 @@ set switch_items [list \
         [dict create kind nfet name MPF w $follower_w l 0.15 columns {PGATE BOTTOM} gate GATE body BOTTOM]]] \
     [dict create kind tub name T3 well GUARD items [list \
         [dict create kind nfet name MPROT w $protect_w l 0.15 nf 2 columns {GUARD GATE GUARD} gate VDD body GUARD]]] \
-    [dict create kind pfet name MC w $charge_w l 0.15 columns {VDD TOP} gate GATE body TOP] \
     [dict create kind pfet name MT w $gate_p_w l 0.15 columns {GATE TOP} gate PGATE body TOP] \
+    [dict create kind pfet name MC w $charge_w l 0.15 columns {TOP VDD} gate GATE body TOP] \
     [dict create kind cap name CB size $boot_cap top TOP bottom BOTTOM] \
     [dict create kind nfet name MB w $bottom_hold_w l 0.15 columns {BOTTOM VSS} gate GROUND body VSS] \
     [dict create kind nfet name MPD w $pgate_down_w l 0.15 columns {PGATE BOTTOM} gate TRK body VSS] \
-    [dict create kind cap name CP size $pgate_cap top PGATE bottom VSS] \
     [dict create kind pfet name MPU w $pgate_up_w l 0.15 columns {PGATE VDD} gate TRK body VDD] \
+    [dict create kind cap name CP size $pgate_cap top PGATE bottom VSS] \
     [dict create kind nfet name MOFF w $off_w l 0.15 columns {GUARD VSS} gate TRKB body VSS] \
     [dict create kind pfet name MHOLD w $guard_hold_w l 0.15 columns {GUARD VDD} gate TRKB body VDD] \
     [dict create kind cap name CGUARD size $guard_cap top GUARD bottom VSS] \
@@ -354,11 +354,11 @@ set switch_items [list \
 
 # nearest track first; the phases and supplies run on to the cell's inner edge
 set switch_tracks [dict create \
-    top {H WELL VSS IN BOTTOM PGATE TOP GATE VDD GUARD DELAY GROUND TRK} \
-    bottom {GATE BLK BGND BLKB TRKB TRK PGATE VDD DELAY GROUND}]
+    top {{H GATE} {WELL BOTTOM} {IN TOP} PGATE TRK VDD GUARD DELAY VSS GROUND} \
+    bottom {GATE PGATE BLK BGND BLKB TRKB TRK DELAY VDD GROUND}]
 set switch_shared {BLK BGND BLKB TRKB TRK VDD VSS}
 set switch_joined {GATE PGATE}
-set switch_joined_inner {DELAY GROUND TRK}
+set switch_joined_inner {DELAY GROUND}
 
 set row_cell switch
 set tubs {}
@@ -378,20 +378,20 @@ proc gap_centre {left right} {
     global placed
     return [expr {([lindex [dict get $placed $left] 1] + [lindex [dict get $placed $right] 0])/2.0}]
 }
-set extend [dict create GATE [gap_centre sw_T2 sw_T3] PGATE [gap_centre sw_T3 sw_MC]]
+set extend [dict create GATE [gap_centre sw_T2 sw_T3] PGATE [gap_centre sw_T3 sw_MT]]
 set x_h -2.0
 set x_in [expr {$x_h - 4.0}]
 dict set extend IN $x_in
 dict set extend H $x_h
 set k 0
 foreach net $switch_joined_inner {
-    dict set extend $net [expr {$switch_width + 0.8 + $k*$track_pitch}]
+    dict set extend $net [expr {$switch_width + 0.8 + 2*$k*$track_pitch}]
     incr k
 }
 foreach net $switch_shared {dict lappend extend $net [expr {$switch_width + 1.0}]}
 set switch_ys [draw_buses $switch_terminals $switch_tracks $switch_top -$switch_top $extend]
 foreach net [concat $switch_joined $switch_joined_inner] {
-    set x [lindex [dict get $extend $net] 0]
+    set x [dict get $extend $net]
     set y1 [dict get $switch_ys bottom,$net]
     set y2 [dict get $switch_ys top,$net]
     rect m4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
@@ -510,6 +510,15 @@ foreach net $switch_shared {
         }
     }
 }
+
+# TRK reaches the coupling MIMs in the top channel through one strap at the centre, away from
+# the GROUND and DELAY trunks, which it would kick above VDD
+set x $center
+set y1 [dict get $switch_ys bottom,TRK]
+set y2 [dict get $switch_ys top,TRK]
+rect m4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+via3 $x $y1
+via3 $x $y2
 
 # supply straps in the centre gap, down to the hold row's channels
 foreach net {VDD VSS} x [list [expr {$center - 1.0}] [expr {$center + 1.0}]] {
