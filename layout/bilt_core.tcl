@@ -268,8 +268,8 @@ proc draw_item {prefix item xc} {
 }
 
 # Draws the buses and the stubs that reach them. tracks is a dict of side -> tracks, nearest
-# first, each track a list of nets whose spans do not overlap; extend is a dict of net -> x positions that the bus must also reach. Returns a dict of
-# side,net -> y.
+# first, each track a list of nets whose spans must not overlap; extend is a dict of net -> x
+# positions that the bus must also reach. Returns a dict of side,net -> y.
 proc draw_buses {terminals tracks top bottom extend} {
     global track_pitch
     set pitch $track_pitch
@@ -352,7 +352,9 @@ set switch_items [list \
     [dict create kind cap name CG size $ground_cap top GROUND bottom VSS] \
 ]
 
-# nearest track first; the phases and supplies run on to the cell's inner edge
+# Nearest track first. The bootstrap nets take the nearest tracks, sharing them with H, WELL and
+# IN, which end before them, so that their stubs stay short and their neighbours move with the
+# input in track. The phases and supplies run on to the cell's inner edge.
 set switch_tracks [dict create \
     top {{H GATE} {WELL BOTTOM} {IN TOP} PGATE TRK VDD GUARD DELAY VSS GROUND} \
     bottom {GATE PGATE BLK BGND BLKB TRKB TRK DELAY VDD GROUND}]
@@ -372,7 +374,7 @@ set switch_top [row_height $switch_items]
 
 # Trunks join the nets found on both channels. GATE and PGATE cross the row in the gaps
 # beside the third tub, amid their devices, and DELAY and GROUND stand at the inner end beside
-# theirs, so that every bus stays short. H and IN leave downwards at the outer end, kept apart
+# theirs, two pitches apart, so that every bus stays short. H and IN leave downwards at the outer end, kept apart
 # because every femtofarad from IN to H on one side is differential feedthrough.
 proc gap_centre {left right} {
     global placed
