@@ -45,11 +45,12 @@ CON outn 0 0.5p
 .nodeset v(x1.pre)=0 v(x1.xclk.bgnds)=0 v(x1.xclk.bgndl)=0 v(x1.blk)=0
 .nodeset v(x1.xclk.lead)=0 v(x1.trk)=0 v(x1.xclk.xblko.nb)=0 v(x1.xclk.xtrko.nb)=0
 .nodeset v(x1.xclk.blkd)=0
-.nodeset v(x1.xcore.xsp.top)={vdd} v(x1.xcore.xsp.pgate)={vdd} v(x1.xcore.xsp.ground)={vdd} v(x1.xcore.xsn.top)={vdd}
-.nodeset v(x1.xcore.xsn.pgate)={vdd} v(x1.xcore.xsn.ground)={vdd} v(x1.hp)={vdd} v(x1.hn)={vdd}
-.nodeset v(x1.xcore.xsp.gate)=0 v(x1.xcore.xsp.guard)=0 v(x1.xcore.xsp.bottom)=0 v(x1.xcore.xsp.well)=0
-.nodeset v(x1.xcore.xsp.delay)=0 v(x1.xcore.xsn.gate)=0 v(x1.xcore.xsn.guard)=0 v(x1.xcore.xsn.bottom)=0
-.nodeset v(x1.xcore.xsn.well)=0 v(x1.xcore.xsn.delay)=0
+* the core's inner nodes under their extracted names, like the tub diodes below
+.nodeset v(x1.xcore.xsp_top)={vdd} v(x1.xcore.xsp_pgate)={vdd} v(x1.xcore.xsp_ground)={vdd} v(x1.xcore.xsn_top)={vdd}
+.nodeset v(x1.xcore.xsn_pgate)={vdd} v(x1.xcore.xsn_ground)={vdd} v(x1.hp)={vdd} v(x1.hn)={vdd}
+.nodeset v(x1.xcore.xsp_gate)=0 v(x1.xcore.xsp_guard)=0 v(x1.xcore.xsp_bottom)=0 v(x1.xcore.xsp_well)=0
+.nodeset v(x1.xcore.xsp_delay)=0 v(x1.xcore.xsn_gate)=0 v(x1.xcore.xsn_guard)=0 v(x1.xcore.xsn_bottom)=0
+.nodeset v(x1.xcore.xsn_well)=0 v(x1.xcore.xsn_delay)=0
 
 .control
 * TUB DIODES

@@ -53,6 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **GATE dragged below VSS at track start.** When a falling step met the release of the pull-down, GATE and GUARD floated and followed the input to -54 mV. A larger MIM on GUARD helped (6 x 6 um gave -0.4 mV of headroom at ss_cold) but slowed the pull-down, and 8 x 8 um drove BOTTOM below VSS. A 4 um GUARD pull-up was worse (0.54 V forward). A 2 x 2 um MIM from GUARD to TRK was kept: TRK's rise lifts GUARD and GATE as the pull-down lets go, and TRK's fall pulls GUARD down at hold start, which makes the pull-down fast and nearly independent of the level.
 - **GUARD forward of GATE at track start.** With a 3 x 3 um coupling MIM and an 8 um protection nfet, GUARD rose 0.37 V above GATE before GATE could follow. The coupling MIM is now 2 x 2 um, XMPROT is 16 um in two fingers and XMOFF 4 um.
 - **TOP drained below VDD at hold start.** The faster pull-down drained TOP through XMT before PGATE had turned it off, and XMC's n-well went 0.35 V forward at ff_cold. XMPU is now 3 um.
+- **Bootstrap capacitor against the drawn loads.** The drawn core carries about 20 fF of wiring on GATE and on TOP against the 4 to 8 fF estimated, which lowers the boosted gate drive. Even with the shorter routing the extracted core gave 37.9 dB at ss_cold against 41.0 dB for the schematic (core bench). Scratch runs of the extracted netlist at ss_cold gave 38.8, 39.6 and 40.3 dB with 7.5, 8 and 8.5 um capacitors. XCB is now 8.5 x 8.5 um in the schematic and the layout.
 
 ### Stress attempts
 
@@ -89,5 +90,9 @@ After the fourteenth attempt the stress row is met on the schematic with 11.4 mV
 - **GUARD kicked above VDD.** That order left GUARD's bus beside PGATE's for about 40 um, and GUARD reached 1.858 V at tt. GUARD now runs between VDD and DELAY in the top channel, and its largest coupling is to VDD.
 - **P-well junction counted twice.** Magic adds the p-well's overlap with its deep n-well as a capacitance to VDD (0.12 fF/um2), and the added pw2dn diode carries the same junction. The diode script takes the overlap out again, 3 to 6 fF a tub.
 - **Tub diodes out of reach of the decks.** The sign-off flattens the schematic's paths for the extracted core (xcore.xsp.xdwell becomes xcore.xsp_xdwell) only where a deck writes them out literally. A deck that built the altermod paths in a loop left them unchanged, so the p-well diodes of the extracted core kept the kit's series resistance, and a deck written with the flat names failed on the schematic and stalled. The added diodes carry the flat names (xsp_xdwell), and the core feedthrough deck writes every altermod path out in the schematic's form. The whole-circuit decks still build theirs in a loop.
-- **SNDR of the extracted core at ss_cold.** After the changes above the core bench gives 36.7 dB at ss_cold on the extracted core against 43.8 dB on the schematic. Removing the wiring of GATE, TOP, BOTTOM and PGATE from the netlist gave 41.7 dB, and removing that of HP and HN gave 38.9 dB, so most of the loss is the bootstrap's own wiring (24 to 31 fF a node against 4 to 8 fF estimated), which lowers the boosted gate drive. The bootstrap has not been resized for the drawn loads, and the item is open.
+- **SNDR of the extracted core at ss_cold.** After the changes above the core bench gives 36.7 dB at ss_cold on the extracted core against 43.8 dB on the schematic. Removing the wiring of GATE, TOP, BOTTOM and PGATE from the netlist gave 41.7 dB, and removing that of HP and HN gave 38.9 dB, so most of the loss is the bootstrap's own wiring (24 to 31 fF a node against 4 to 8 fF estimated), which lowers the boosted gate drive. The layout and the bootstrap capacitor were then reworked for these loads (see the bootstrap wiring below).
 - **LVS of the tub diodes.** Magic extracts no pw2dn or ps2dn, so the check of Magic's own netlist against the schematic reports the eight p-well diodes and the tub diodes as missing, while the project's extracted netlist with the diodes added matches the schematic uniquely. No schematic satisfies both, and the item stays open.
+- **Resized sampler in the drawn core.** The schematic was resized after the core was drawn. The layout now follows it: XMPROT is two 8 um fingers with GATE on the shared drain, XMOFF 4 um, XMPU 3 um, XMBK 6/0.15 um, XMAP and XMAN 4 um, and the precharge pfets four 10 um fingers with HP or HN on the two shared drains. The new 2 x 2 um XCTRK stands beside XCGUARD. The row builder now draws any even number of fingers and joins the fingers contacted at the top to the others by a poly bar under the channel. The GUARD tub grew to 33.0 um2 of p-well, and the schematic's diode areas follow it. The first extraction of this layout gave 37.6 dB at ss_cold (extracted, core bench, `signoff sim signoff/bilt.toml core --corner ss_cold --samples 0`).
+- **GROUND kicked by TRK.** XCTRK needs TRK in the top channel. Its first track ran beside GROUND's, and its trunk stood 1.4 um from GROUND's, so the rising TRK lifted GROUND to 1.713 V at ss_cold (extracted, scratch copy of the core bench deck at ss_cold with each pair printed), 93 mV above VDD. TRK now reaches the top channel through a single strap at the centre of the core, its track is away from GROUND's, and the DELAY and GROUND trunks stand two pitches apart. GROUND to DELAY fell from 4.5 to 1.7 fF, and the worst pair at ss_cold is again M1's drain against its p-well (1.662 V).
+- **Bootstrap wiring.** Two scratch runs of the core bench at ss_cold on the extracted netlist showed which wiring costs the SNDR. With the wiring capacitance of GATE and TOP removed the core gave 40.9 dB against 37.5 dB, while with that of BOTTOM and PGATE removed it gave 35.3 dB, because BOTTOM's coupling to TOP works as part of the bootstrap capacitor. H, WELL and IN end before the bootstrap devices, so GATE, BOTTOM and TOP now share the three nearest tracks with them, and PGATE takes the fourth, with TRK beyond it where PGATE ends. XMT stands before XMC and XMPU before XCP, and PGATE is GATE's neighbour in the bottom channel. GATE fell from 24.3 to 18.6 fF (11.8 fF of it to nets that do not follow the input), TOP from 25.2 to 22.0 fF, BOTTOM from 30.7 to 29.1 fF and PGATE from 25.2 to 19.9 fF. This alone gave 37.9 dB at ss_cold (extracted, core bench). The rest came from an 8.5 x 8.5 um bootstrap capacitor (see the sampler core), with which the extracted core gives 40.4 dB at ss_cold against 41.0 dB for the schematic.
+- **Whole-circuit decks on the extracted core.** The stress, feedthrough and pedestal decks set the core's inner nodes with `.nodeset` under the schematic's paths (x1.xcore.xsp.top). The sign-off does not map paths that pass through bilt_top, so ngspice stopped on a nodeset syntax error before any run. The decks now write those nodes under their extracted names (x1.xcore.xsp_top), like the tub diodes' altermod lines.
