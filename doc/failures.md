@@ -75,6 +75,7 @@ Attempts 1 to 3 are runs of the core bench, and attempts 4 on are runs of the wh
 | 12 | XMPROT 16 um, XMOFF 4 um, coupling MIM 2 x 2 um | ss_hot +9.3, ss_cold +9.7, tt +13.3, ff_cold +9.5 mV | 0.35 V at ff_cold (XMC) |
 | 13 | XMPU 3 um | ss_hot +9.3, ss_cold +9.7, tt +13.3, ff_cold +9.5 mV | 0.28 V at ff_cold |
 | 14 | 6/0.15 keeper, 6 um PREB pull-up, TRKB MIM 6 x 6 um, gap retuned | ss_hot +12.7, ss_cold +12.8, tt +14.7, ff_cold +11.4 mV | 0.26 V at ss_cold |
+| 15 | 8.5 x 8.5 um bootstrap capacitor, run on the extracted core with the reworked routing | ss_hot +9.6, ss_cold +9.3, tt +15.2, ff_cold +14.9 mV | 0.27 V at ss_hot |
 
 After the third attempt the worst pairs are at the edges of the phases: the BLKB pfet of the bulk switch (BLKB against a p-well coupled about 30 mV below VSS by a full-scale step) and the PGATE pull-up at track start. The whole-circuit figure is the one that counts, since it carries the real phase edges.
 
@@ -93,6 +94,17 @@ After the fourteenth attempt the stress row is met on the schematic with 11.4 mV
 - **SNDR of the extracted core at ss_cold.** After the changes above the core bench gives 36.7 dB at ss_cold on the extracted core against 43.8 dB on the schematic. Removing the wiring of GATE, TOP, BOTTOM and PGATE from the netlist gave 41.7 dB, and removing that of HP and HN gave 38.9 dB, so most of the loss is the bootstrap's own wiring (24 to 31 fF a node against 4 to 8 fF estimated), which lowers the boosted gate drive. The layout and the bootstrap capacitor were then reworked for these loads (see the bootstrap wiring below).
 - **LVS of the tub diodes.** Magic extracts no pw2dn or ps2dn, so the check of Magic's own netlist against the schematic reports the eight p-well diodes and the tub diodes as missing, while the project's extracted netlist with the diodes added matches the schematic uniquely. No schematic satisfies both, and the item stays open.
 - **Resized sampler in the drawn core.** The schematic was resized after the core was drawn. The layout now follows it: XMPROT is two 8 um fingers with GATE on the shared drain, XMOFF 4 um, XMPU 3 um, XMBK 6/0.15 um, XMAP and XMAN 4 um, and the precharge pfets four 10 um fingers with HP or HN on the two shared drains. The new 2 x 2 um XCTRK stands beside XCGUARD. The row builder now draws any even number of fingers and joins the fingers contacted at the top to the others by a poly bar under the channel. The GUARD tub grew to 33.0 um2 of p-well, and the schematic's diode areas follow it. The first extraction of this layout gave 37.6 dB at ss_cold (extracted, core bench, `signoff sim signoff/bilt.toml core --corner ss_cold --samples 0`).
-- **GROUND kicked by TRK.** XCTRK needs TRK in the top channel. Its first track ran beside GROUND's, and its trunk stood 1.4 um from GROUND's, so the rising TRK lifted GROUND to 1.713 V at ss_cold (extracted, scratch copy of the core bench deck at ss_cold with each pair printed), 93 mV above VDD. TRK now reaches the top channel through a single strap at the centre of the core, its track is away from GROUND's, and the DELAY and GROUND trunks stand two pitches apart. GROUND to DELAY fell from 4.5 to 1.7 fF, and the worst pair at ss_cold is again M1's drain against its p-well (1.662 V).
+- **GROUND kicked by TRK.** XCTRK needs TRK in the top channel. Its first track ran beside GROUND's, and its trunk stood 1.4 um from GROUND's, so the rising TRK lifted GROUND to 1.713 V at ss_cold (extracted, scratch copy of the core bench deck at ss_cold with each pair printed), 93 mV above VDD. TRK now reaches the top channel through a single strap at the centre of the core and its track is away from GROUND's, which left GROUND at 1.671 V through its 4.5 fF to DELAY. The DELAY and GROUND trunks now stand two pitches apart with a supply track between their tracks in both channels, GROUND to DELAY is 1.7 fF, and the worst pair at ss_cold is 1.662 V (extracted, core bench).
 - **Bootstrap wiring.** Two scratch runs of the core bench at ss_cold on the extracted netlist showed which wiring costs the SNDR. With the wiring capacitance of GATE and TOP removed the core gave 40.9 dB against 37.5 dB, while with that of BOTTOM and PGATE removed it gave 35.3 dB, because BOTTOM's coupling to TOP works as part of the bootstrap capacitor. H, WELL and IN end before the bootstrap devices, so GATE, BOTTOM and TOP now share the three nearest tracks with them, and PGATE takes the fourth, with TRK beyond it where PGATE ends. XMT stands before XMC and XMPU before XCP, and PGATE is GATE's neighbour in the bottom channel. GATE fell from 24.3 to 18.6 fF (11.8 fF of it to nets that do not follow the input), TOP from 25.2 to 22.0 fF, BOTTOM from 30.7 to 29.1 fF and PGATE from 25.2 to 19.9 fF. This alone gave 37.9 dB at ss_cold (extracted, core bench). The rest came from an 8.5 x 8.5 um bootstrap capacitor (see the sampler core), with which the extracted core gives 40.4 dB at ss_cold against 41.0 dB for the schematic.
 - **Whole-circuit decks on the extracted core.** The stress, feedthrough and pedestal decks set the core's inner nodes with `.nodeset` under the schematic's paths (x1.xcore.xsp.top). The sign-off does not map paths that pass through bilt_top, so ngspice stopped on a nodeset syntax error before any run. The decks now write those nodes under their extracted names (x1.xcore.xsp_top), like the tub diodes' altermod lines.
+
+With the reworked routing and the 8.5 x 8.5 um bootstrap capacitor, the core bench on the extracted core (`signoff sim signoff/bilt.toml core --corner CORNER --samples 0`) gives the figures below. The worst pair is against VDD + 50 mV (1.67 V at the slow corners, 1.85 V at tt and 2.03 V at ff_cold).
+
+| corner | SNDR (dB) | worst pair (V) | forward bias (V) |
+|---|---|---|---|
+| tt | 44.2 | 1.837 | 0.219 |
+| ss_cold | 40.4 | 1.662 | 0.246 |
+| ss_hot | 42.0 | 1.661 | 0.270 |
+| ff_cold | 49.5 | 2.021 | 0.231 |
+
+The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of headroom (attempt 15 in the stress table), and core_feedthrough gives -59.2 to -60.9 dB over the corners (extracted, `signoff run signoff/bilt_core.toml`).
