@@ -23,8 +23,8 @@ XMBK WELL BLKB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 
 * BOOTSTRAP CAPACITOR
 * Sized for the drawn core, where GATE and TOP carry about 20 fF of wiring each. At 7 x 7 um
-* the extracted core lost 3 dB of SNDR at ss_cold to the lower gate drive. Against the
-* schematic's loads alone a larger capacitor leaves GATE so far above VDD at hold start that
+* the lower gate drive left the extracted core at 37.9 dB at ss_cold against 40.4 dB now.
+* Against lighter loads a larger capacitor leaves GATE so far above VDD at hold start that
 * the pull-down cannot conduct until GUARD is more than VDD + 50 mV below GATE.
 XCB TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XMC VDD GATE TOP TOP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ refills TOP as BOTTOM falls, so TOP stays within 0.3 V of VDD
