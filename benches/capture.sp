@@ -39,7 +39,7 @@ altermod x1.xcore.xsn_xdguard:diodeint rs=1
 altermod x1.xcore.xhold_xdwellp:diodeint rs=1
 altermod x1.xcore.xhold_xdwelln:diodeint rs=1
 
-save v(clk) v(inp) v(inn) v(outp) v(outn) v(vcmt) v(x1.hp) v(x1.hn) v(vdd) v(x1.preb)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(vcmt) v(x1.hp) v(x1.hn) v(vdd) v(x1.pre) v(x1.preb)
 save v(x1.xbuf.nap) v(x1.xbuf.nan) v(x1.xbuf.pap) v(x1.xbuf.pan) v(x1.xbuf.tap)
 
 * SOURCE TRIM

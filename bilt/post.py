@@ -65,7 +65,9 @@ def capture(vectors, vdd, folder):
     figures["vcmt_mean_v"] = measure.time_mean(time, vector(vectors, "v(vcmt)"), start, stop)
     figures["buffer_hd3_dbc"] = buffer_hd3_dbc(hold, output)
 
-    ends = measure.crossings(time, vector(vectors, "v(x1.preb)"), vdd / 2, rising=True)
+    # The residues are read where PRE starts to fall, while the precharge and the divider resets
+    # are still fully on. The turn-off kick that follows is the same every period and on both sides.
+    ends = measure.crossings(time, vector(vectors, "v(x1.pre)"), 0.9 * vdd, rising=False)
     ends = ends[(ends > start) & (ends < stop)]
     if ends.size < SAMPLES - 1:
         raise MeasureError(f"{ends.size} precharge ends in the record, {SAMPLES - 1} needed")

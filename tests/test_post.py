@@ -13,17 +13,21 @@ def capture_record(tmp_path, spur=0.01, cubic=0.0, residues=(0.002, 0.001), drop
     """A capture raw file whose held samples and outputs are known.
 
     The held samples are a 0.8 V tone with a third harmonic of spur, and the outputs add cubic
-    times h^3 / (0.4 V)^2 to them. During each precharge, and until a nanosecond after PREB
-    rises, the hold nodes sit below VDD by the two residues and the divider nodes below their
-    reset levels by 0.5, 0.2, 0.3 and 0.4 mV.
+    times h^3 / (0.4 V)^2 to them. During each precharge the hold nodes sit below VDD by the two
+    residues and the divider nodes below their reset levels by 0.5, 0.2, 0.3 and 0.4 mV. PRE
+    falls from 1.0 to 1.1 ns, and from then until 2 ns the turn-off kick holds every one of them
+    10 mV above its level.
     """
     period = post.PERIOD
     time = np.arange(0, TD + 68.3 * period, 5e-12)
     phase_time = (time - TD) % period
     clock = np.where((phase_time < period / 2) & (time >= TD), 1.8, 0.0)
-    precharge = (phase_time < 1.0e-9) & (time >= TD)
-    preb = np.where(precharge, 0.0, 1.8)
-    reset = (phase_time < 2.0e-9) & (time >= TD)
+    pre = np.where(time >= TD, 1.8 * np.clip((1.1e-9 - phase_time) / 0.1e-9, 0, 1), 0.0)
+    settling = (phase_time < 1.1e-9) & (time >= TD)
+    kick = (phase_time >= 1.1e-9) & (phase_time < 2.0e-9) & (time >= TD)
+
+    def reset_level(level, short, settled):
+        return np.where(settling, level - short, np.where(kick, level + 0.01, settled))
 
     read = np.floor((time - TD) / period + 0.5)
     phase = 2 * np.pi * post.CYCLES * read / post.SAMPLES + 0.4
@@ -32,17 +36,17 @@ def capture_record(tmp_path, spur=0.01, cubic=0.0, residues=(0.002, 0.001), drop
     pins = 0.4 * np.sin(2 * np.pi * post.INPUT_HZ * time)
     vdd = np.full_like(time, 1.8)
     tap = np.full_like(time, 0.6)
-    hp = np.where(reset, 1.8 - residues[0], 0.9 + held)
-    hn = np.where(reset, 1.8 - residues[1], 0.9 - held)
+    hp = reset_level(1.8, residues[0], 0.9 + held)
+    hn = reset_level(1.8, residues[1], 0.9 - held)
     nodes = {
-        "v(x1.xbuf.nap)": np.where(reset, 1.8 - 0.0005, 1.35),
-        "v(x1.xbuf.nan)": np.where(reset, 1.8 - 0.0002, 1.35),
-        "v(x1.xbuf.pap)": np.where(reset, 0.6 - 0.0003, 0.3),
-        "v(x1.xbuf.pan)": np.where(reset, 0.6 + 0.0004, 0.3),
+        "v(x1.xbuf.nap)": reset_level(1.8, 0.0005, 1.35),
+        "v(x1.xbuf.nan)": reset_level(1.8, 0.0002, 1.35),
+        "v(x1.xbuf.pap)": reset_level(0.6, 0.0003, 0.3),
+        "v(x1.xbuf.pan)": reset_level(0.6, -0.0004, 0.3),
     }
     columns = {"time": time, "v(clk)": clock, "v(inp)": 0.9 + pins, "v(inn)": 0.9 - pins,
                "v(outp)": 0.9 + out, "v(outn)": 0.9 - out, "v(vcmt)": np.full_like(time, 0.9),
-               "v(x1.hp)": hp, "v(x1.hn)": hn, "v(vdd)": vdd, "v(x1.preb)": preb,
+               "v(x1.hp)": hp, "v(x1.hn)": hn, "v(vdd)": vdd, "v(x1.pre)": pre,
                "v(x1.xbuf.tap)": tap, **nodes}
     names = [name for name in columns if name not in drop]
     return write_raw(tmp_path / "capture.raw", names, [columns[name] for name in names])
@@ -89,11 +93,11 @@ def test_buffer_hd3_needs_matching_samples():
 
 
 def test_main_fails_without_the_precharge_phase(tmp_path, monkeypatch, capsys):
-    capture_record(tmp_path, drop=("v(x1.preb)",))
+    capture_record(tmp_path, drop=("v(x1.pre)",))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["capture"]) == 1
-    assert "v(x1.preb) was not saved" in capsys.readouterr().err
+    assert "v(x1.pre) was not saved" in capsys.readouterr().err
 
 
 def test_capture_sees_a_doubled_spur(tmp_path):
