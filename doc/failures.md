@@ -53,7 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **GATE dragged below VSS at track start.** When a falling step met the release of the pull-down, GATE and GUARD floated and followed the input to -54 mV. A larger MIM on GUARD helped (6 x 6 um gave -0.4 mV of headroom at ss_cold) but slowed the pull-down, and 8 x 8 um drove BOTTOM below VSS. A 4 um GUARD pull-up was worse (0.54 V forward). A 2 x 2 um MIM from GUARD to TRK was kept: TRK's rise lifts GUARD and GATE as the pull-down lets go, and TRK's fall pulls GUARD down at hold start, which makes the pull-down fast and nearly independent of the level.
 - **GUARD forward of GATE at track start.** With a 3 x 3 um coupling MIM and an 8 um protection nfet, GUARD rose 0.37 V above GATE before GATE could follow. The coupling MIM is now 2 x 2 um, XMPROT is 16 um in two fingers and XMOFF 4 um.
 - **TOP drained below VDD at hold start.** The faster pull-down drained TOP through XMT before PGATE had turned it off, and XMC's n-well went 0.35 V forward at ff_cold. XMPU is now 3 um.
-- **Bootstrap capacitor against the drawn loads.** The drawn core carries about 20 fF of wiring on GATE and on TOP against the 4 to 8 fF estimated, which lowers the boosted gate drive. Even with the shorter routing the extracted core gave 37.9 dB at ss_cold against 41.0 dB for the schematic (core bench). Scratch runs of the extracted netlist at ss_cold gave 38.8, 39.6 and 40.3 dB with 7.5, 8 and 8.5 um capacitors. XCB is now 8.5 x 8.5 um in the schematic and the layout.
+- **Bootstrap capacitor against the drawn loads.** The drawn core carries about 20 fF of wiring on GATE and on TOP against the 4 to 8 fF estimated, which lowers the boosted gate drive. Even with the shorter routing the extracted core gave 37.9 dB at ss_cold against 41.0 dB for the schematic (core bench). Scratch runs of the extracted netlist at ss_cold gave 38.8, 39.6 and 40.3 dB with 7.5, 8 and 8.5 um capacitors. XCB is now 8.5 x 8.5 um in the schematic and the layout. The schematic of a drawn cell can't carry wire-load estimates (the LVS check rejects ideal capacitors in it), so the schematic alone now over-boosts: the core bench gives 43.4 dB and a worst pair of 1.720 V at ss_cold on it (schematic, `signoff sim signoff/bilt.toml core --corner ss_cold --samples 0 --schematic`). The sampler's figures are those of the extracted core.
 
 ### Stress attempts
 
