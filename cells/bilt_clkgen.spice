@@ -57,13 +57,13 @@ XIN CLK CKB VDD VSS bilt_clkgen_inv wn=2 wp=4 ; drives three RC delays and the p
 * NAND3, split and driver shape. The reader's slow-ramp delay then cancels between the two
 * paths, and the TRK to BLK gap follows the difference of the two RC products, which spreads
 * less over the corners than any gate delay.
-XRCK CKB NCK VSS sky130_fd_pr__res_high_po w=0.35 l=5.4 ; about 5.9 kohm, trades PRE width for TRK width
+XRCK CKB NCK VSS sky130_fd_pr__res_high_po w=0.35 l=6.4 ; about 6.3 kohm, trades PRE width for TRK width
 XCCK NCK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; same cap as the gap delay
 XCKD NCK CKD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the gap delay
 XCKDB CKD CKDB VDD VSS bilt_clkgen_inv wn=0.84 wp=1.68 ; same load as the BGND gate input on GAP
 
 * TRK TO BLK FALLING GAP
-XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=9.4 ; about 9.3 kohm, sets the gap
+XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=11.85 ; about 11.7 kohm, sets the gap for the drawn core's gate pull-down
 XCGAP NGAP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
 XGAP NGAP GAP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the sampling clock
 
@@ -73,8 +73,8 @@ XCPRE NPRE VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 75 fF
 XDPRE NPRE DP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
 XPRE CKDB DP PREI VDD VSS bilt_clkgen_nor2 wn=0.84 wp=3.36
 XPREA PREI PREX VDD VSS bilt_clkgen_inv wn=1.5 wp=3 ; taper
-XPREO PREX PRE VDD VSS bilt_clkgen_inv wn=2.5 wp=5 ; 60 fF of divider resets and the PREB driver
-XPREBO PRE PREB VDD VSS bilt_clkgen_inv wn=6 wp=6 ; 190 fF of gates, slow rise to soften the precharge turn-off kick
+XPREO PREX PRE VDD VSS bilt_clkgen_inv wn=2.5 wp=8 ; 60 fF of divider resets and the PREB driver
+XPREBO PRE PREB VDD VSS bilt_clkgen_inv wn=20 wp=6 ; 190 fF of gates; fast fall for the precharge at ss_hot, slow rise to soften the turn-off kick
 
 * BLK AND BGND NON-OVERLAP
 * BGND falls as the precharge ends and rises once BLK has fallen. BLK waits for BGND low and
@@ -90,8 +90,8 @@ XBLKI GAP BGNDL PREB BLKIB VDD VSS bilt_clkgen_nand3 wn=2 wp=2 ; two thirds of t
 XBLKO BLKIB BLKB BLK VDD VSS bilt_clkgen_split wn=1 wp=2 wnd=4 wpd=8 ; 40 fF on each output
 
 * TRK
-XRLEAD BLKB NLEAD VSS sky130_fd_pr__res_high_po w=0.35 l=4.6 ; about 5.5 kohm
-XCLEAD NLEAD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, BLK leads TRK by 0.48 ns at ff_cold
+XRLEAD BLKB NLEAD VSS sky130_fd_pr__res_high_po w=0.35 l=3.6 ; about 3.6 kohm
+XCLEAD NLEAD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, BLK leads TRK by 0.46 ns at ff_cold
 XLEAD NLEAD LEAD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
 XTRKI CKD LEAD PREB TRKIB VDD VSS bilt_clkgen_nand3 wn=3 wp=3 ; PREB input keeps TRK off through the precharge
 XTRKO TRKIB TRKB TRK VDD VSS bilt_clkgen_split wn=0.75 wp=1.5 wnd=4 wpd=8 ; 60 fF on each output
