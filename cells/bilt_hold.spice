@@ -3,8 +3,8 @@
 * PRECHARGE
 * The buffer's dividers keep the hold node's level at the end of PRE, so each node must reach
 * VDD within 1 mV from the lowest sample. Four fingers share two drains to keep HP and HN light.
-XPREP HP PREB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
-XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+XPREP HP PREB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * FEEDTHROUGH DUMMIES
 * copies of M1 from the opposite input, each p-well held at VSS by an always-on copy of the

@@ -20,7 +20,8 @@ now covers it. A second reading of the plan added the cases S1 to S4.
        input common mode sits in the dead zone of both pairs, so the loop has no gain at the peaks
      - blocks sndr, sndr_tt
      - Four identical tail-less complementary cells (nfet degenerated to VSS, pfet to VDD), with
-       the output common mode set from the input's centre tap through a low-pass
+       the output common mode set from the input's centre tap through a low-pass; since replaced
+       by the divider-fed tailed pairs of R10 to R12
      - ``ports`` bench at ss_cold, tt and ff_cold (static_error_pct, gm_floor); ``capture``
    * - R2
      - The precharge returns 0.15 mA to the input each period; a high-impedance divider on VCMT
@@ -104,9 +105,82 @@ now covers it. A second reading of the plan added the cases S1 to S4.
      - No netlist held the p-well to deep n-well junction, so the p-well lag and the stress were
        underestimated
      - risks stress
-     - Every tub carries the kit's pw2dn and ps2dn diodes with drawn-size estimates; the extracted
-       netlist must hold them too once the core is drawn
-     - ``stress``; the extracted core is not built yet and stands in signoff/pending
+     - Every tub carries the kit's pw2dn and ps2dn diodes, now with the drawn areas. Magic extracts
+       neither, so ``layout/tub_diodes.py`` adds them to the extracted netlist from the drawn deep
+       n-well and p-well shapes
+     - ``stress`` and ``forward`` on the extracted core; the pex check of ``signoff/bilt_core.toml``
+       matches the netlist with its diodes against the schematic
+
+Review of the first cut and of the buffer change
+------------------------------------------------
+
+The first cut was run at its worst corners and seeds (R10, R15, R16), and the buffer change that
+answers R10 was then worked by hand against the specification and the plan (R11 to R14). The
+fixes are in the netlists and the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - Tail-less cells at tt over ten seeds: each pfet half draws supply current equal to its
+       signal transconductance, and return-mirror mismatch and the supply-dependent port
+       transconductance each cap PSRR near 20 dB
+     - breaks psrr
+     - Tailed complementary pairs, each kind fed through its own dividers so that its tail keeps
+       room at ss_cold; the return mirrors are gone
+     - ``psrr`` row with ten seeds; the ``buffer_psrr`` design bench
+   * - R11
+     - Any pass gate at mid-supply at ss_cold has no drive, so an output short or a B-port reset
+       leaves about 150 mV of the previous sample
+     - breaks sndr at ss_cold
+     - No switch passes a mid-supply level: the B dividers are resistive DC paths, the nfet-pair
+       nodes reset to VDD through pfets and the pfet-pair nodes to a decoupled VDD/3 tap through
+       nfets
+     - ``divider_reset`` row (capture.divider_reset_mv); ``sndr`` at ss_cold
+   * - R12
+     - pfet pairs at 0.25 VDD with k = 1/2 leave 0.14 to 0.19 V for a tail that needs 0.25 to
+       0.3 V at ss_cold, or lose loop gain at +-0.8 V
+     - risks psrr, sndr at ss_cold
+     - pfet pairs at k = 1/3 with L = 0.15 um pair devices and one L = 1 um tail; nfet pairs on
+       single-device tails to VSS
+     - ``loop_gain`` and ``loop_gain_zero`` rows; ``ports`` at ss_cold and ff_cold; the crossing
+       at ff, 110 C, 1.62 V
+   * - R13
+     - The A dividers keep the hold node's level at the end of PRE, so a precharge that ends short
+       puts part of the previous sample and its cube into the next one
+     - breaks sndr at ss_cold
+     - Precharge pfets of 40 um in four fingers, a PRE of at least 0.86 ns and a faster PREB fall
+     - ``precharge_residue`` row (capture.precharge_mv, read where PRE starts to fall); the
+       clocks bench's precharge_mv
+   * - R14
+     - Benches that take a DC operating point meet A-port nodes whose only DC path is an off
+       switch, so the loop and ports benches judge the wrong bias
+     - pm_dm, pm_cm judged at the wrong bias
+     - The loop bench holds each A divider node at its hold-phase level through a bench-only
+       100 Mohm copy (10 Gohm let the reset switches' leakage move it by 40 mV) and runs at 0 and
+       +-0.8 V; the startup bench stops the clock in hold
+     - ``pm_dm``, ``pm_cm`` and ``loop_gain`` at every corner
+   * - R15
+     - M1 opened 225 ps after the TRK midpoint at ss_cold, after BLK had released the p-well, and
+       the opening spread with the level (HD3 of -38 dBc at the hold nodes)
+     - breaks sndr at ss_cold
+     - Faster, level-independent gate pull-down (a wider protection and pull-down pair, and a MIM
+       from GUARD to TRK), with the TRK-to-BLK gap set for the drawn core's gate load
+     - ``switch_opening`` row on the clocks bench, read at GATE on the extracted core; ``sndr`` at
+       ss_cold; fault ``no_sampling_gap``
+   * - R16
+     - The phase drivers kicked their lines 19 to 56 mV past the rails just before each edge while
+       a fast input pulled the floating p-well below VSS, and stress missed at ss_hot and ss_cold
+     - breaks stress
+     - A MIM on every phase line, TRK included, a weaker TRK split input, a 6 um p-well keeper and
+       4 um dummy well switches
+     - ``stress`` and ``forward`` on the extracted core at every corner; the crossings
 
 Buffer ports
 ------------

@@ -25,7 +25,7 @@ set off_w 4              ;# XMOFF
 set guard_hold_w 2       ;# XMHOLD
 set guard_cap 2          ;# XCGUARD
 set track_cap 2          ;# XCTRK
-set precharge_w 10       ;# XPREP, XPREN: per finger, four fingers
+set precharge_w 12       ;# XPREP, XPREN: per finger, four fingers
 set dummy_bulk_w 4       ;# XMAP, XMAN
 set hold_unit 5          ;# XCHP*, XCHN*
 set hold_units 14        ;# a side, as a 4 x 7 checkerboard
