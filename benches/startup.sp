@@ -112,7 +112,9 @@ if failed = 0
   let recover_ns = recover_low_ns
   print recover_ns
 else
-  echo "ERROR: reference off its running state or buffer not recovered"
+  let ratio_seen = {$rpl}.ref_ratio
+  let high_seen = {$hpl}.recover_high_ns
+  echo "ERROR: reference off its running state or buffer not recovered (reference ratio $&ratio_seen, last excursion from VDD at $&high_seen ns, from VSS at $&recover_low_ns ns)"
   quit 1
 end
 .endc

@@ -155,7 +155,7 @@ fixes are in the netlists and the layout.
      - The A dividers keep the hold node's level at the end of PRE, so a precharge that ends short
        puts part of the previous sample and its cube into the next one
      - breaks sndr at ss_cold
-     - Precharge pfets of 40 um in four fingers, a PRE of at least 0.86 ns and a faster PREB fall
+     - Precharge pfets of 48 um in four fingers, a PRE of at least 0.9 ns and a faster PREB fall
      - ``precharge_residue`` row (capture.precharge_mv, read where PRE starts to fall); the
        clocks bench's precharge_mv
    * - R14
@@ -185,24 +185,29 @@ fixes are in the netlists and the layout.
 Buffer ports
 ------------
 
-The ``ports`` bench sweeps each port of the buffer and the closed loop over +-0.8 V differential,
-with the buffer and its reference alone. It has no row, and it runs with ``make ports``. The
-figures below are from that target on the schematic netlists of this commit. The static loop
-error is above the 0.2 % budget of the plan at every corner, and the gm floor shows that no port
-loses its gain over the range, so the series-split capacitor fallback was not needed.
+The ``ports`` bench sweeps the closed loop of the buffer and its reference alone over +-0.8 V
+differential. It has no row, and it runs with ``make ports``. The figures below are from that
+target on the schematic netlists of commit d152a22. The static error is what is left after the
+straight line through the sweep's ends, and the gain error is that line's slope less one. The gain
+error is above the plan's 0.2 % budget at tt. It is linear, so it costs no SNDR. The gm floor shows
+that no port loses its gain over the range.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - static_error_pct
+     - gain_error_pct
      - gm_floor
    * - ss_cold
-     - 0.336
-     - 0.812
+     - 0.0028
+     - -0.093
+     - 0.866
    * - tt
-     - 0.242
-     - 0.849
+     - 0.0043
+     - -0.254
+     - 0.934
    * - ff_cold
-     - 0.288
-     - 0.865
+     - 0.0015
+     - -0.075
+     - 0.918

@@ -10,12 +10,13 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **BLK stuck low at ss_cold.** A NOR3 with three series pfets drove the split's pass gate, and the keeper held the node at 0.46 V. Each split is now driven from a NAND3 with strong devices.
 - **Gap too large at ss_cold only.** The BLK and TRK paths used different gate types and sizes. Both paths now use the same NAND3 with proportional sizes and equal loads on the two readers.
 - **Hold below 5 ns at ss_cold.** The TRK fall path had more stages than the PREB fall path. PREB now falls from the same delayed clock with an equal stage count.
-
 - **PRE driven straight from its NOR.** With the buffer's four divider resets on PRE and PREB, the NOR's own output was too weak, PREB rose late and TRK at ss_cold shrank to 2.10 ns. PRE now comes from the NOR through a taper and its own driver, and PREB from a driver on PRE sized for about 190 fF.
 - **Kicks on every phase line.** With the real core as load, each line went 25 to 57 mV past a rail just before it switched, TRK worst (56 mV above VDD and 57 mV below VSS at ss_cold). The Miller charge of each driver's input edge lands on a line that carries little else. TRK and BLK now carry a MIM like the other lines, the TRK split has a weaker first stage and TRKB a larger MIM, which keeps the kicks to 15 to 35 mV.
 - **M1 opening after BLK.** Read at GATE with the real core, M1 opened 24 ps after BLK fell at ss_cold and 1 ps before it at ff_cold, since the gate pull-down took 220 ps after TRK at ss_cold. The pull-down is now faster (see the sampler core) and the gap resistor is 9.4 um long. M1 now opens 61 to 119 ps before BLK over the corners and both ends of the input range.
 - **Opening spread against temperature.** The RC gap is longest at ss_cold and the pull-down slowest at ss_hot, so those two corners sit about 45 ps apart inside the 100 ps window. Two inverters in the BLK fall path were tried to offset it, but they moved both corners alike and were dropped.
 - **TRK below 2.2 ns at ss_cold.** The weaker TRK split and the slower PREB rise took 0.15 to 0.45 ns from TRK at ss_cold (1.81 ns with a 2 um PREB pull-up). The BLK lead resistor is shorter (4.6 um), the BLK drivers are larger, and the reference and gap resistors were lengthened together (XRCK 5.4 um), which moves the TRK fall later and takes the width from PRE, whose margin at ff_cold (0.85 ns) is the limit. TRK is now 2.23 ns at ss_cold.
+- **M1 opening late on the drawn core.** The extracted GATE carries about 19 fF of wiring against the 4 fF estimate, so the gate pull-down took longer and M1 opened only 3 ps (ss_hot) to 44 ps (ff_cold) before BLK fell. A gap resistor of 11.8 um overshot to 170 ps at ss_cold. With 11.85 um and the clock delay resistor 1 um longer, M1 opens 68 to 117 ps before BLK at every corner on the extracted core.
+- **TRK below 2.2 ns at ss_cold on the drawn core.** TRK rises after PREB and the BLK lead, so the longer clock delay and the heavier PREB left it at 2.17 ns. A stronger PREB driver (30 um nfet) narrowed it again, because its input loads PRE. The BLK lead resistor is now 3.1 um, which gives 2.22 ns at ss_cold and still 0.45 ns of lead at ff_cold.
 
 ## Buffer and reference
 
@@ -46,6 +47,47 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **Slow common-mode recovery at ss_hot (open).** The trim integrator winds up to a rail while the outputs are clamped, and after the release it takes 1.46 us at ss_hot to bring the output common mode within 10 mV of VCM, against 1 us (tt 0.70 us, ss_cold 0.64 us, ff_cold 0.53 us). A four times smaller trim capacitor was tried and cost the common-mode loop 4 degrees, to 52 degrees at ss_cold. The capacitor is now 14 x 14 um, with a little more degeneration in the fast path to keep 55 degrees.
 - **Resistive split of the common-mode correction.** One correction node feeding both lower folding nodes through matched 5 kohm resistors removed the copies' mismatch, but the resistors loaded the folding nodes, the loop gain at ss_cold fell below 58 dB and some samples lost the trim (28 dB). It was dropped.
 
+### Supply rejection attempts
+
+The psrr row is not met yet. Attempts 1 to 9 ran the buffer_psrr design bench (buffer and reference alone, ten seeds at tt, schematic); the last line is the whole-circuit psrr row.
+
+| attempt | change | lowest of ten seeds |
+|---|---|---|
+| 1 | tailed pairs behind the port dividers, resets sized | 38 dB (up to 55 dB) |
+| 2 | more decoupling on the cascode bias | no change |
+| 3 | pfet-pair degeneration resistors of 2 x 10 um | 42 dB |
+| 4 | low-pass on NB for the output sinks | common-mode margin 48 deg, reverted |
+| 5 | cascoded common-mode injection copies | no change |
+| 6 | larger injection copies | 43 dB, common-mode margin 52 deg, reverted |
+| 7 | larger bias capacitors in the reference | common-mode margin 48 to 50 deg, reverted |
+| 8 | resistive split of the common-mode correction | one seed at 28 dB, loop gain at ss_cold below 50 dB, reverted |
+| 9 | separate bias for the upper sources | lower, reverted |
+| whole circuit | design of attempt 3 with the drawn core | 38.8 dB at sample 4, the other nine 42.3 to 61.8 dB |
+
+Removing the mismatch of one device group at a time points at the common-mode injection copies, which carry supply ripple into the folding nodes.
+
+### Common-mode recovery attempts
+
+The buffer_recovery row, met by the first cut, is missed at ss_hot. Each attempt is a run of the startup bench.
+
+| attempt | change | result |
+|---|---|---|
+| 1 | start-up bench with the clock stopped in the precharge | the trim wound up and held the output common mode 89 mV off VCM at ss_cold |
+| 2 | release pulling both outputs down through 8 um nfets | too weak against the output pfets, outputs near VDD for 300 ns at ss_hot |
+| 3 | release on both Miller nodes | recovers at every corner, 1460 ns at ss_hot |
+| 4 | trim capacitor four times smaller (10 x 10 um) | common-mode margin 45 to 50 deg |
+| 5 | 14 x 14 um trim capacitor and more fast-path degeneration | margin above 55 deg again, still 1460 ns at ss_hot |
+
+### Divider reset attempts
+
+| attempt | change | result (capture) |
+|---|---|---|
+| 1 | reset switches from 2 and 4 um to 10 um | 70 mV down to 29 mV, read at PREB's midpoint (first core) |
+| 2 | residues read where PRE starts to fall, ahead of the turn-off kicks | 2.8 to 4.0 mV over the corners on the drawn core |
+| 3 | precharge pfets of 48 um and a faster PREB fall | unchanged, 2.8 to 4.0 mV, while the hold nodes reach 0.57 to 0.92 mV |
+
+The second is a correction of the measurement rather than of the circuit. What remains is on the pfet-pair nodes alone: they sit 2.5 to 4 mV below the VDD/3 tap in every period, which is about the channel charge that the 10 um reset nfets give up while PRE falls its first 10 % (3.8 mV by hand). Over the 64 samples of a capture that level moves by 0.4 mV at most, so the previous sample leaves less than 1 mV behind.
+
 ## Sampler core
 
 - **Transient stalled on the p-well diodes.** The kit's pw2dn model carries rs = 9e-10 ohm scaled by area, about 3e10 S at a p-well near 1.3 V. Branch currents then carried microamperes of numerical noise and the time step collapsed (a 26 ns run died at 6 ns after 70 s, and no solver option helped). Every deck that holds the core sets rs = 1 ohm on the eight pw2dn models with `altermod`, still negligible against any real well resistance.
@@ -71,6 +113,9 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **TOP drained below VDD at hold start.** The faster pull-down drained TOP through XMT before PGATE had turned it off, and XMC's n-well went 0.35 V forward at ff_cold. XMPU is now 3 um.
 - **Bootstrap capacitor against the drawn loads.** The drawn core carries about 20 fF of wiring on GATE and on TOP against the 4 to 8 fF estimated, which lowers the boosted gate drive. Even with the shorter routing the extracted core gave 37.9 dB at ss_cold against 41.0 dB for the schematic (core bench). Scratch runs of the extracted netlist at ss_cold gave 38.8, 39.6 and 40.3 dB with 7.5, 8 and 8.5 um capacitors. XCB is now 8.5 x 8.5 um in the schematic and the layout. The schematic of a drawn cell can't carry wire-load estimates (the LVS check rejects ideal capacitors in it), so the schematic alone now over-boosts: the core bench gives 43.4 dB and a worst pair of 1.720 V at ss_cold on it (schematic, `signoff sim signoff/bilt.toml core --corner ss_cold --samples 0 --schematic`). The sampler's figures are those of the extracted core.
 
+- **Precharge short at ss_hot on the drawn core.** On the extracted core the hold nodes ended PRE up to 1.78 mV below VDD at ss_hot, the lowest previous sample leaving the most. PREB now falls through a 20 um nfet (6 um before) and the precharge pfets are 48 um in four fingers (40 um before), which gives 0.92 mV at ss_hot.
+- **Residues read through the turn-off kick.** The first precharge and divider figures were read where PREB crosses VDD/2 on its way up. By then the precharge pfets' turn-off kick had lifted every hold node by about 14 mV (ss_cold) and the resets' kick had moved the divider nodes, the same in every period. The capture now reads both where PRE starts to fall (90 % of VDD), while everything is still on.
+
 ### Stress attempts
 
 Attempts 1 to 3 are runs of the core bench, and attempts 4 on are runs of the whole-circuit stress bench (schematic) at the corners named. Where only one corner is named, the variant was not taken further.
@@ -92,10 +137,13 @@ Attempts 1 to 3 are runs of the core bench, and attempts 4 on are runs of the wh
 | 13 | XMPU 3 um | ss_hot +9.3, ss_cold +9.7, tt +13.3, ff_cold +9.5 mV | 0.28 V at ff_cold |
 | 14 | 6/0.15 keeper, 6 um PREB pull-up, TRKB MIM 6 x 6 um, gap retuned | ss_hot +12.7, ss_cold +12.8, tt +14.7, ff_cold +11.4 mV | 0.26 V at ss_cold |
 | 15 | 8.5 x 8.5 um bootstrap capacitor, run on the extracted core with the reworked routing | ss_hot +9.6, ss_cold +9.3, tt +15.2, ff_cold +14.9 mV | 0.27 V at ss_hot |
+| 16 | divider-fed buffer, longer sampling gap, 48 um precharge pfets, faster PREB fall, extracted core (sign-off run of the whole circuit) | ss_hot +8.7, ss_cold +8.5, tt +11.2, ff_cold +7.5 mV | 0.25 V at ss_cold |
 
 After the third attempt the worst pairs are at the edges of the phases: the BLKB pfet of the bulk switch (BLKB against a p-well coupled about 30 mV below VSS by a full-scale step) and the PGATE pull-up at track start. The whole-circuit figure is the one that counts, since it carries the real phase edges.
 
 After the fourteenth attempt the stress row is met on the schematic with 11.4 mV or more to spare at every corner. The worst pairs are M1's drain to its p-well against the precharge kick (ss_hot), the pull-down's gate pair against the TRKB kick (ss_cold) and the dummies' drain pairs (ff_cold).
+
+The row holds at every corner on the extracted core after the sixteenth attempt, with 7.5 mV to spare at ff_cold, short of the 10 mV that we aim at.
 
 ## Layout
 
