@@ -126,7 +126,8 @@ def stress(vectors, vdd, folder):
     }
 
 
-def feedthrough(vectors, vdd, folder):
+def _feedthrough_db(vectors, pairs):
+    """1 GHz tone of each (positive, negative) difference over the pin tone, in dB, and the pin tone."""
     time = vector(vectors, "time")
     start, stop = time[-1] - FEEDTHROUGH_WINDOW, time[-1]
     if start <= time[0]:
@@ -136,21 +137,17 @@ def feedthrough(vectors, vdd, folder):
         return _tone(time, difference(vectors, positive, negative), start, stop, FEEDTHROUGH_HZ)
 
     pins = amplitude("inp", "inn")
-    return {
-        "ft_db": 20 * math.log10(amplitude("x1.hp", "x1.hn") / pins),
-        "ft_out_db": 20 * math.log10(amplitude("outp", "outn") / pins),
-        "ft_pin_vpp": 2 * pins,
-    }
+    return [20 * math.log10(amplitude(*pair) / pins) for pair in pairs], pins
+
+
+def feedthrough(vectors, vdd, folder):
+    (held, out), pins = _feedthrough_db(vectors, [("x1.hp", "x1.hn"), ("outp", "outn")])
+    return {"ft_db": held, "ft_out_db": out, "ft_pin_vpp": 2 * pins}
 
 
 def core_feedthrough(vectors, vdd, folder):
-    time = vector(vectors, "time")
-    start, stop = time[-1] - FEEDTHROUGH_WINDOW, time[-1]
-    if start <= time[0]:
-        raise MeasureError("record shorter than the feedthrough window")
-    pins = _tone(time, difference(vectors, "inp", "inn"), start, stop, FEEDTHROUGH_HZ)
-    held = _tone(time, difference(vectors, "hp", "hn"), start, stop, FEEDTHROUGH_HZ)
-    return {"ft_db": 20 * math.log10(held / pins), "ft_pin_vpp": 2 * pins}
+    (held,), pins = _feedthrough_db(vectors, [("hp", "hn")])
+    return {"ft_db": held, "ft_pin_vpp": 2 * pins}
 
 
 def pedestal(vectors, vdd, folder):
