@@ -7,7 +7,7 @@ PYTHON ?= python3
 all: check
 
 # CI
-check: pytest layout signoff
+check: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

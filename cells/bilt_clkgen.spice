@@ -90,8 +90,8 @@ XBLKI GAP BGNDL PREB BLKIB VDD VSS bilt_clkgen_nand3 wn=2 wp=2 ; two thirds of t
 XBLKO BLKIB BLKB BLK VDD VSS bilt_clkgen_split wn=1 wp=2 wnd=4 wpd=8 ; 40 fF on each output
 
 * TRK
-XRLEAD BLKB NLEAD VSS sky130_fd_pr__res_high_po w=0.35 l=3.1 ; about 3.1 kohm
-XCLEAD NLEAD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, BLK leads TRK by 0.45 ns at ff_cold
+XRLEAD BLKB NLEAD VSS sky130_fd_pr__res_high_po w=0.35 l=2.8 ; about 2.8 kohm
+XCLEAD NLEAD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, BLK leads TRK by 0.43 ns at ff_cold
 XLEAD NLEAD LEAD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
 XTRKI CKD LEAD PREB TRKIB VDD VSS bilt_clkgen_nand3 wn=3 wp=3 ; PREB input keeps TRK off through the precharge
 XTRKO TRKIB TRKB TRK VDD VSS bilt_clkgen_split wn=0.75 wp=1.5 wnd=4 wpd=8 ; 60 fF on each output

@@ -27,11 +27,11 @@ CBUFP hp 0 100f   $ estimate: the buffer's A-port dividers and route
 CBUFN hn 0 100f   $ estimate: the buffer's A-port dividers and route
 
 * BUFFER LOAD
-* the A-port divider resets, two 9 um nfets on PRE and two 4 um pfets on PREB
-XRSTN1 rstn1 pre 0 0 sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XRSTN2 rstn2 pre 0 0 sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XRSTP1 rstp1 preb vddc vddc sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSTP2 rstp2 preb vddc vddc sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the A-port divider resets, two 10 um nfets on PRE and two 10 um pfets on PREB
+XRSTN1 rstn1 pre 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRSTN2 rstn2 pre 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRSTP1 rstp1 preb vddc vddc sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRSTP2 rstp2 preb vddc vddc sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 CRSTN1 rstn1 0 50f
 CRSTN2 rstn2 0 50f
 CRSTP1 rstp1 0 50f

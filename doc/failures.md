@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **Opening spread against temperature.** The RC gap is longest at ss_cold and the pull-down slowest at ss_hot, so those two corners sit about 45 ps apart inside the 100 ps window. Two inverters in the BLK fall path were tried to offset it, but they moved both corners alike and were dropped.
 - **TRK below 2.2 ns at ss_cold.** The weaker TRK split and the slower PREB rise took 0.15 to 0.45 ns from TRK at ss_cold (1.81 ns with a 2 um PREB pull-up). The BLK lead resistor is shorter (4.6 um), the BLK drivers are larger, and the reference and gap resistors were lengthened together (XRCK 5.4 um), which moves the TRK fall later and takes the width from PRE, whose margin at ff_cold (0.85 ns) is the limit. TRK is now 2.23 ns at ss_cold.
 - **M1 opening late on the drawn core.** The extracted GATE carries about 19 fF of wiring against the 4 fF estimate, so the gate pull-down took longer and M1 opened only 3 ps (ss_hot) to 44 ps (ff_cold) before BLK fell. A gap resistor of 11.8 um overshot to 170 ps at ss_cold. With 11.85 um and the clock delay resistor 1 um longer, M1 opens 68 to 117 ps before BLK at every corner on the extracted core.
-- **TRK below 2.2 ns at ss_cold on the drawn core.** TRK rises after PREB and the BLK lead, so the longer clock delay and the heavier PREB left it at 2.17 ns. A stronger PREB driver (30 um nfet) narrowed it again, because its input loads PRE. The BLK lead resistor is now 3.1 um, which gives 2.22 ns at ss_cold and still 0.45 ns of lead at ff_cold.
+- **TRK below 2.2 ns at ss_cold on the drawn core.** TRK rises after PREB and the BLK lead, so the longer clock delay and the heavier PREB left it at 2.17 ns. A stronger PREB driver (30 um nfet) narrowed it again, because its input loads PRE. A BLK lead resistor of 3.1 um gave 2.22 ns, but the clocks bench then loaded PRE and PREB with 9 and 4 um estimates of the buffer's divider resets, which are 10 um each. With the real reset sizes TRK fell to 2.19 ns at ss_cold. The BLK lead resistor is now 2.8 um, which gives 2.22 ns at ss_cold and still 0.43 ns of lead at ff_cold.
 
 ## Buffer and reference
 
