@@ -36,23 +36,23 @@ reference are simulated from their schematics.
 
 ## Results
 
-The figures come from the sign-off `signoff run signoff/bilt.toml` of commit d152a22 over the
-corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 110 C) and ff_cold (1.98 V,
--40 C), with the pedestal, psrr and feedthrough rows also over ten fixed-seed mismatch samples at
-tt. In every whole-circuit row the sampler core is the extracted layout and the other blocks are
-schematics. The sign-off's own table labels these rows "schematic", because not every block is
-drawn. Rows of the buffer and the reference alone (loop, startup) are schematic. Noise is not in
-these figures, because ngspice's devices are silent in transient.
+The figures come from the sign-off `signoff run signoff/bilt.toml` of commit 2e2758d (CI in a clean
+clone) over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 110 C) and
+ff_cold (1.98 V, -40 C), with the pedestal, psrr and feedthrough rows also over ten fixed-seed
+mismatch samples at tt. In every whole-circuit row the sampler core is the extracted layout and the
+other blocks are schematics. The sign-off's own table labels these rows "schematic", because not
+every block is drawn. Rows of the buffer and the reference alone (loop, startup) are schematic.
+Noise is not in these figures, because ngspice's devices are silent in transient.
 
 | figure | specification | result | where | netlist | status |
 |---|---|---|---|---|---|
 | SNDR, 0.95 GHz full-scale capture | at least 36 dB at tt | 43.8 dB | tt | extracted core | met |
-| SNDR, same capture | at least 34 dB at every corner | 40.7 dB (ss_hot 41.9, ff_cold 48.3) | ss_cold | extracted core | met |
-| switch stress, VDD + 50 mV less the largest terminal pair | at least 0 mV | 7.5 mV (ss_cold 8.5, ss_hot 8.7, tt 11.2) | ff_cold | extracted core | met |
+| SNDR, same capture | at least 34 dB at every corner | 40.6 dB (ss_hot 41.8, ff_cold 48.3) | ss_cold | extracted core | met |
+| switch stress, VDD + 50 mV less the largest terminal pair | at least 0 mV | 7.6 mV (ss_cold 8.8, ss_hot 8.8, tt 11.2) | ff_cold | extracted core | met |
 | hold-mode feedthrough, 1 GHz | at most -40 dB | -59.1 dB, -60.1 dB over ten samples | ff_cold | extracted core | met |
 | feedthrough of the core alone | at most -40 dB | -59.2 dB | ff_cold | extracted core | met |
 | pedestal error, ten mismatch samples | at most 6 mV | 4.74 mV | tt | extracted core | met |
-| pedestal error, corners | at most 6 mV | 4.62 mV | ss_hot | extracted core | met |
+| pedestal error, corners | at most 6 mV | 4.63 mV | ss_hot | extracted core | met |
 | PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 38.8 dB at sample 4, the other nine 42.3 to 61.8 dB | tt | extracted core | open |
 | PSRR at 10 MHz, corners | at least 40 dB | 80.0 dB | ss_cold | extracted core | met |
 | buffer phase margin, differential loop | at least 55 deg | 66.7 deg | ff_cold | schematic | met |
@@ -63,7 +63,7 @@ these figures, because ngspice's devices are silent in transient.
 | core LVS | match | the project's extracted netlist matches; Magic's own extraction lacks the tub diodes | | layout | open (tool) |
 | model against transistors | within 1.5 dB | no model yet | | | open |
 
-The project's own rows add the pin level, the wells' forward bias (247 mV at most, against
+The project's own rows add the pin level, the wells' forward bias (245 mV at most, against
 300 mV), the precharge residue (0.92 mV at ss_hot, against 1 mV), the buffer's loop gain in hold
 (55.7 dB at +-0.8 V at ss_hot, 62.7 dB at zero at ss_cold), the reference's running state, the
 buffer's release from both rails, and the phase plan read on the real core. Two of them are
