@@ -1,0 +1,113 @@
+"""Block simulations for the model: decks written around the sign-off's header and netlist."""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from bilt.measure import MeasureError, read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The kit's models need HSPICE compatibility, and every run keeps to one thread.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+# TUB DIODES
+# The kit's p-well diodes carry rs = 9e-10 ohm, which the solver can't resolve, so each gets 1 ohm.
+TUB_DIODES = ("xsp_xdwell", "xsp_xdbot", "xsp_xdguard", "xsn_xdwell", "xsn_xdbot", "xsn_xdguard",
+              "xhold_xdwellp", "xhold_xdwelln")
+
+
+class ModelError(Exception):
+    """A block simulation or a fit of the model failed."""
+
+
+@dataclass
+class Setup:
+    """One corner's simulation context, as the sign-off sets it for a command bench."""
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    vdd: float
+    temp: float
+    seed: int = 0
+
+    @classmethod
+    def from_environment(cls, environment=None):
+        environment = os.environ if environment is None else environment
+        missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                                   "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environment.get(key)]
+        if missing:
+            raise ModelError("not run by the sign-off: " + ", ".join(missing) + " unset")
+        try:
+            vdd = float(environment["SIGNOFF_VDD"])
+            temp = float(environment["SIGNOFF_TEMP"])
+            seed = int(environment.get("SIGNOFF_SEED") or 0)
+        except ValueError as error:
+            raise ModelError(f"garbled corner setting: {error}") from None
+        setup = cls(Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
+                    Path(environment["SIGNOFF_NETLIST"]), environment["SIGNOFF_CORNER"], vdd, temp, seed)
+        for path in (setup.header, setup.netlist):
+            if not path.is_file():
+                raise ModelError(f"{path}: no such file")
+        return setup
+
+
+def tub_diode_fixes(instance):
+    """altermod lines for the core's tub diodes under the given instance path (x1.xcore)."""
+    return "\n".join(f"altermod {instance}.{name}:diodeint rs=1" for name in TUB_DIODES)
+
+
+def simulate(setup, name, circuit, commands, top=True):
+    """Run one deck in the corner's folder and return the vectors of the raw file it writes.
+
+    circuit is the deck's netlist part and commands its control lines, which must end by writing
+    NAME.raw. With top, the deck also reads bilt_top, whose blocks come from the sign-off's netlist.
+    """
+    folder = Path(setup.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    includes = [f".include {setup.header}", f".include {setup.netlist}"]
+    if top:
+        includes.append(f".include {ROOT / 'cells' / 'bilt_top.spice'}")
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    raw.unlink(missing_ok=True)
+    deck.write_text(f"BILT model block deck {name}\n" + "\n".join(includes) + "\n"
+                    + circuit.strip() + "\n\n.control\nset filetype=binary\n"
+                    + commands.strip() + "\n.endc\n.end\n")
+
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ModelError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered \
+                or "timestep too small" in lowered:
+            raise ModelError(f"{name}: {line.strip()} (see {log})")
+    try:
+        return read_raw(raw)
+    except MeasureError as error:
+        raise ModelError(f"{name}: {error}") from None
+
+
+def measures(setup, name):
+    """Values that a deck's meas lines printed as 'name = value' in its log."""
+    values = {}
+    for line in (Path(setup.folder) / f"{name}.log").read_text(errors="replace").splitlines():
+        fields = line.split("=")
+        if len(fields) >= 2 and len(fields[0].split()) == 1:
+            try:
+                values[fields[0].strip().lower()] = float(fields[1].split()[0])
+            except (ValueError, IndexError):
+                continue
+    return values
