@@ -69,27 +69,51 @@ def simulate(setup, name, circuit, commands, top=True):
     circuit is the deck's netlist part and commands its control lines, which must end by writing
     NAME.raw. With top, the deck also reads bilt_top, whose blocks come from the sign-off's netlist.
     """
-    folder = Path(setup.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    text = (f"BILT model block deck {name}\n" + "\n".join(_includes(setup, top)) + "\n"
+            + circuit.strip() + "\n\n.control\nset filetype=binary\n"
+            + commands.strip() + "\n.endc\n.end\n")
+    return _run(setup, name, text, f"{name}.raw")
+
+
+def simulate_bench(setup, name, deck, raw):
+    """Run one of the project's bench decks with the sign-off's header and netlist in place of its includes.
+
+    The deck's own control lines must write the raw file named raw.
+    """
+    deck = ROOT / deck
+    if not deck.is_file():
+        raise ModelError(f"{deck}: no such bench deck")
+    lines = deck.read_text().splitlines()
+    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]
+            if not line.lower().startswith(".include")]
+    text = "\n".join([f"{lines[0]} (model run)"] + _includes(setup, True) + body) + "\n"
+    return _run(setup, name, text, raw)
+
+
+def _includes(setup, top):
     includes = [f".include {setup.header}", f".include {setup.netlist}"]
     if top:
         includes.append(f".include {ROOT / 'cells' / 'bilt_top.spice'}")
+    return includes
+
+
+def _run(setup, name, text, raw_name):
+    folder = Path(setup.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
-    raw = folder / f"{name}.raw"
+    raw = folder / raw_name
     log = folder / f"{name}.log"
     raw.unlink(missing_ok=True)
-    deck.write_text(f"BILT model block deck {name}\n" + "\n".join(includes) + "\n"
-                    + circuit.strip() + "\n\n.control\nset filetype=binary\n"
-                    + commands.strip() + "\n.endc\n.end\n")
+    deck.write_text(text)
 
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    output = log.read_text(errors="replace")
     if result.returncode != 0:
         raise ModelError(f"{name}: ngspice exited with {result.returncode} (see {log})")
-    for line in text.splitlines():
+    for line in output.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered \
                 or "timestep too small" in lowered:
