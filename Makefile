@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bilt.toml
 PYTHON ?= python3
 
-.PHONY: all check pytest signoff capture ports crossings layout layout-png clean
+.PHONY: all check pytest signoff capture ports ets crossings layout layout-png clean
 
 all: check
 
@@ -26,6 +26,12 @@ ports:
 	for corner in ss_cold tt ff_cold; do \
 		$(SIGNOFF) sim $(CONFIG) ports --corner $$corner --samples 0 || exit 1; \
 	done
+
+# EQUIVALENT TIME
+# The model's and the transistors' reconstruction of the Gaussian edge at tt, and its plot.
+ets:
+	$(SIGNOFF) sim ets/bilt.toml ets --corner tt --samples 0
+	cp build/signoff/bilt_ets.sim.ets/spec/ets/tt/ets_edge.png doc/ets_edge.png
 
 # LAYOUT
 # The drawn core, Magic's extraction of it and the netlist with the tub diodes, all in build/layout.

@@ -172,3 +172,7 @@ With the reworked routing and the 8.5 x 8.5 um bootstrap capacitor, the core ben
 | ff_cold | 49.5 | 2.021 | 0.231 |
 
 The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of headroom (attempt 15 in the stress table), and core_feedthrough gives -59.2 to -60.9 dB over the corners (extracted, `signoff run signoff/bilt_core.toml`).
+
+## Model
+
+- **Transistor ETS record slow with an independent PWL source.** The Gaussian edge was first driven by a `pwl(...) r=0` voltage source with 128 corners per 1.05 ns input period. ngspice puts a timestep breakpoint on every corner, so 36 clock periods of bilt_top (tt, extracted core) took 201 090 time points and 6.7 min. With 32 corners the same deck took 131 s. The deck now drives each side from a behavioural source, `v = pwl(time - T floor(time / T), ...)`, which sets no breakpoints: 37 479 points and 70 s with 64 corners, about 110 s for the whole bench with 128. The transistors' edge fidelity was 0.99984 both ways.
