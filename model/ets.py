@@ -125,14 +125,19 @@ def unwrap_latency(latency, reference, input_period):
 
 # MODEL
 
+def checked_outputs(model, source, reads, period, rng=None):
+    """Model.outputs, with one finite value for each read."""
+    outputs = np.asarray(model.outputs(source, reads, period, rng=rng), dtype=float)
+    if outputs.shape != np.shape(reads) or not np.all(np.isfinite(outputs)):
+        raise ModelError(f"the model returned {outputs.shape} outputs for {np.size(reads)} reads, "
+                         "or values that are not finite")
+    return outputs
+
+
 def model_outputs(model, source, plan, rng=None, first=FIRST_READ):
     """The model's outputs over a record after its settling periods: (reads, outputs)."""
     reads = plan.reads(first)
-    outputs = np.asarray(model.outputs(source, reads, plan.period, rng=rng), dtype=float)
-    if outputs.shape != reads.shape or not np.all(np.isfinite(outputs)):
-        raise ModelError(f"the model returned {outputs.shape} outputs for {reads.size} reads, "
-                         "or values that are not finite")
-    return reads[SETTLING:], outputs[SETTLING:]
+    return reads[SETTLING:], checked_outputs(model, source, reads, plan.period, rng)[SETTLING:]
 
 
 def model_fidelity(model, source=EDGE, plan=ETS, rng=None):
@@ -161,7 +166,7 @@ VSUP vsup 0 {setup.vdd}
 RSUP vsup vdd 0.5
 
 * INPUT SOURCE
-* 50 ohm a side around VDD/2; the terminations halve each side's swing at the pins
+* 50 ohm a side around VDD/2, halved at the pins by the terminations
 VMID mid 0 {setup.vdd / 2}
 BSP sp mid {source.pwl_expression(1.0)}
 BSN sn mid {source.pwl_expression(-1.0)}
@@ -251,8 +256,11 @@ def transistor_figures(record):
 
 
 def model_figures(model, record, rng=None):
-    """Fidelity of the model on the sine and the edge over the ETS plan, its own latency removed,
-    and against the transistor record at the same reads: (figures, rows)."""
+    """The model's fidelity figures and its rebuilt edge: (figures, rows).
+
+    The sine and the edge are scored over the ETS plan with the model's own latency removed, and the
+    model's outputs at the transistor record's reads against that record's outputs.
+    """
     figures = {}
     rows = []
     for name, source in (("sine", SINE), ("edge", EDGE)):
@@ -260,8 +268,8 @@ def model_figures(model, record, rng=None):
         figures[f"fidelity_{name}"] = score(outputs, reads, model.latency, source)
         if source is EDGE:
             rows = points("model", outputs, reads, model.latency, EDGE)
-    first = record.reads[0] - SETTLING * SHORT.period
-    _, outputs = model_outputs(model, BENCH_EDGE, SHORT, rng, first=first)
+    reads = np.concatenate([record.reads[0] - SHORT.period * np.arange(SETTLING, 0, -1), record.reads])
+    outputs = checked_outputs(model, BENCH_EDGE, reads, SHORT.period, rng)[SETTLING:]
     figures["fidelity_model_vs_transistors"] = metrics.fidelity(outputs, record.outputs)
     figures["latency_model_ps"] = model.latency * 1e12
     return figures, rows

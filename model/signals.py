@@ -109,7 +109,8 @@ class GaussianEdge(Periodic):
     Phi((t - t_edge) / sigma) and rises from 10 % to 90 % in 2 x 1.2816 sigma. The wave rises at
     delay + k T and falls at delay + (k + duty) T, with T = 1 / frequency, and rise is the wave's
     own 10-90 % time between its extremes. At 0.95 GHz a 300 ps edge reaches into the next one, so
-    sigma is found by bisection (146.2 ps, against 117.0 ps for an isolated edge).
+    sigma is found by bisection (146.2 ps, against 117.0 ps for an isolated edge). Note that the
+    result is close to a sine, whose 10-90 % time is 0.295 T (311 ps at 0.95 GHz).
     """
     amplitude: float = FULL_SCALE / 2
     frequency: float = INPUT_HZ
@@ -163,7 +164,13 @@ class GaussianEdge(Periodic):
                 low = middle
             else:
                 high = middle
-        return 0.5 * (low + high)
+        sigma = 0.5 * (low + high)
+
+        # The rise time saturates near a sine's 0.295 T as sigma grows, so a slow edge can have no filter.
+        if abs(self._rise_time(sigma) - self.rise) > 1e-3 * self.rise:
+            raise ModelError(f"no Gaussian filter gives a {self.rise * 1e12:.0f} ps edge at "
+                             f"{self.frequency / 1e9:.3g} GHz")
+        return sigma
 
     def __call__(self, time):
         phase = np.mod(np.asarray(time, dtype=float) - self.delay + 0.5 * (1 - self.duty) * self.period,

@@ -1,4 +1,8 @@
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -255,3 +259,11 @@ def test_plots_fail_clearly_on_missing_or_garbled_input(tmp_path):
     assert plots.main(["ets", str(tmp_path / "none.csv"), str(tmp_path / "out.png")]) == 1
     assert plots.main(["bode"]) == 2
     assert not (tmp_path / "out.png").exists()
+
+
+def test_bench_outside_the_sign_off_fails_clearly():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "model.ets"], capture_output=True, text=True,
+                            cwd=Path(__file__).parent.parent, env=environment)
+    assert result.returncode == 1
+    assert "not run by the sign-off" in result.stderr and "SIGNOFF_DIR" in result.stderr

@@ -80,6 +80,8 @@ def test_edge_rises_at_its_delay_and_falls_half_a_period_later():
 def test_edge_rejects_bad_settings():
     with pytest.raises(ModelError, match="does not fit"):
         GaussianEdge(rise=600e-12)
+    with pytest.raises(ModelError, match="no Gaussian filter"):
+        GaussianEdge(rise=320e-12)
     with pytest.raises(ModelError, match="duty"):
         GaussianEdge(duty=1.2)
     with pytest.raises(ModelError, match="rise"):
