@@ -96,15 +96,19 @@ def sndr_plot(path, target):
 # LOOP GAIN
 
 def loop_plot(path, target):
-    """Magnitude and phase of a complex loop gain t against frequency from an AC raw file."""
+    """Magnitude and phase of a complex loop gain t against frequency from an AC raw file.
+
+    ngspice writes a vector made by let as v(t), so either name is read.
+    """
     try:
         vectors = measure.read_raw(path)
-        frequency = np.real(vectors["frequency"])
-        gain = vectors["t"]
     except measure.MeasureError as error:
         raise ModelError(f"loop gain: {error}") from None
-    except KeyError as error:
-        raise ModelError(f"{path}: vector {error} was not written") from None
+    names = [name for name in ("t", "v(t)") if name in vectors]
+    if "frequency" not in vectors or not names or not np.iscomplexobj(vectors[names[0]]):
+        raise ModelError(f"{path}: needs the AC vectors frequency and a complex loop gain t")
+    frequency = np.real(vectors["frequency"])
+    gain = vectors[names[0]]
 
     plt, figure, magnitude = _axes()
     phase = magnitude.twinx()
@@ -145,7 +149,7 @@ def ets_plot(path, target):
         (gain, offset), *_ = np.linalg.lstsq(basis, inputs[chosen], rcond=None)
         sorted_index = np.argsort(instants[chosen])
         axes.plot(instants[chosen][sorted_index], gain * outputs[chosen][sorted_index] + offset,
-                  style, markersize=4, label=f"{kind}, x{gain:.2f}")
+                  style, markersize=4, label=f"{kind}, scaled x{gain:.2f}")
     axes.set_xlabel("equivalent time (ps)")
     axes.set_ylabel("differential voltage (V)")
     axes.legend(fontsize=8)
