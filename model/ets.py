@@ -258,21 +258,26 @@ def transistor_figures(record):
 def model_figures(model, record, rng=None):
     """The model's fidelity figures and its rebuilt edge: (figures, rows).
 
-    The sine and the edge are scored over the ETS plan with the model's own latency removed, and the
-    model's outputs at the transistor record's reads against that record's outputs.
+    The sine and the edge are scored over the ETS plan with the model's own latency removed. The
+    edge is scored once more with the delay that an instrument would calibrate on the sine record,
+    and the model's outputs at the transistor record's reads are scored against that record.
     """
-    figures = {}
-    rows = []
-    for name, source in (("sine", SINE), ("edge", EDGE)):
-        reads, outputs = model_outputs(model, source, ETS, rng)
-        figures[f"fidelity_{name}"] = score(outputs, reads, model.latency, source)
-        if source is EDGE:
-            rows = points("model", outputs, reads, model.latency, EDGE)
+    sine_reads, sine_outputs = model_outputs(model, SINE, ETS, rng)
+    edge_reads, edge_outputs = model_outputs(model, EDGE, ETS, rng)
+    calibrated = unwrap_latency(calibrate_latency(sine_outputs, sine_reads, SINE, SINE.period),
+                                model.latency, SINE.period)
+    figures = {
+        "fidelity_sine": score(sine_outputs, sine_reads, model.latency, SINE),
+        "fidelity_edge": score(edge_outputs, edge_reads, model.latency, EDGE),
+        "fidelity_edge_calibrated": score(edge_outputs, edge_reads, calibrated, EDGE),
+        "latency_model_ps": model.latency * 1e12,
+        "latency_calibrated_ps": calibrated * 1e12,
+    }
+
     reads = np.concatenate([record.reads[0] - SHORT.period * np.arange(SETTLING, 0, -1), record.reads])
     outputs = checked_outputs(model, BENCH_EDGE, reads, SHORT.period, rng)[SETTLING:]
     figures["fidelity_model_vs_transistors"] = metrics.fidelity(outputs, record.outputs)
-    figures["latency_model_ps"] = model.latency * 1e12
-    return figures, rows
+    return figures, points("model", edge_outputs, edge_reads, model.latency, EDGE)
 
 
 def main():

@@ -267,3 +267,13 @@ def test_bench_outside_the_sign_off_fails_clearly():
                             cwd=Path(__file__).parent.parent, env=environment)
     assert result.returncode == 1
     assert "not run by the sign-off" in result.stderr and "SIGNOFF_DIR" in result.stderr
+
+
+def test_calibrated_delay_repairs_a_wrong_model_latency():
+    model = OnePole()
+    true_latency = model.latency
+    model.latency = model.hold
+    figures, _ = ets.model_figures(model, synthetic_record(model))
+    assert figures["fidelity_edge"] < 0.99
+    assert figures["latency_calibrated_ps"] == pytest.approx(true_latency * 1e12, abs=0.1)
+    assert figures["fidelity_edge_calibrated"] > 0.9999
