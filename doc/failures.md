@@ -176,3 +176,4 @@ The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of he
 ## Model
 
 - **Transistor ETS record slow with an independent PWL source.** The Gaussian edge was first driven by a `pwl(...) r=0` voltage source with 128 corners per 1.05 ns input period. ngspice puts a timestep breakpoint on every corner, so 36 clock periods of bilt_top (tt, extracted core) took 201 090 time points and 6.7 min. With 32 corners the same deck took 131 s. The deck now drives each side from a behavioural source, `v = pwl(time - T floor(time / T), ...)`, which sets no breakpoints: 37 479 points and 70 s with 64 corners, about 110 s for the whole bench with 128. The transistors' edge fidelity was 0.99984 both ways.
+- **Latency taken at the switch's opening.** A trial of the ETS bench at tt (extracted core) with the fitted sampler, an ideal buffer and the latency read as half the clock period less the sampling instant after the clock's fall (4462 ps) gave an edge fidelity of 0.863 and a sine fidelity of 0.863. The track RC delays what the hold node holds, so the effective instant lies about 90 ps before the switch opens (4551 ps calibrated on the model's own 0.95 GHz sine record, 4562 ps on the transistors' edge record). With the calibrated delay the same model gives 0.99987, and its outputs at the transistor record's reads correlate with the transistors' to 0.99976. The latency must therefore include the track RC's delay at the input frequency, and it must be taken at the ETS clock period, because the opening follows the clock's falling edge and half the period differs by 6 ps between the capture and the ETS plan.
