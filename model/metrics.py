@@ -4,7 +4,8 @@ import math
 
 import numpy as np
 
-from bilt import measure
+from bilt import measure, post
+from model.signals import Sine
 from model.spice import ModelError
 
 
@@ -18,10 +19,7 @@ def capture_bin(cycles, count):
                          f"not {cycles} over {count}")
     if math.gcd(int(cycles), int(count)) != 1:
         raise ModelError(f"{cycles} cycles over {count} samples repeat within the record")
-    signal_bin = measure.alias_bin(int(cycles), int(count))
-    if signal_bin == 0:
-        raise ModelError(f"{cycles} cycles over {count} samples put the tone at DC")
-    return signal_bin
+    return measure.alias_bin(int(cycles), int(count))
 
 
 def sndr_db(samples, signal_bin):
@@ -92,9 +90,11 @@ def coherent_period(frequency, count, nominal_period):
     if not (frequency > 0 and nominal_period > 0):
         raise ModelError(f"no coherent record at {frequency} Hz and a {nominal_period} s clock")
     cycles = 2 * int(round((frequency * count * nominal_period - 1) / 2)) + 1
-    while math.gcd(cycles, count) != 1:
+    for _ in range(count):
+        if math.gcd(cycles, count) == 1:
+            return cycles, cycles / (count * frequency)
         cycles += 2
-    return cycles, cycles / (count * frequency)
+    raise ModelError(f"no odd cycle count coprime with {count} samples")
 
 
 def model_sndr_db(model, frequency, amplitude=0.8, count=64, nominal_period=None, rng=None, settling=4):
@@ -102,9 +102,6 @@ def model_sndr_db(model, frequency, amplitude=0.8, count=64, nominal_period=None
 
     The clock is the capture's (641 / 64 input periods at 0.95 GHz) moved to the nearest coherent period.
     """
-    from bilt import post
-    from model.signals import Sine
-
     cycles, period = coherent_period(frequency, count, post.PERIOD if nominal_period is None else nominal_period)
     reads = 0.55e-9 + period * np.arange(settling + count)
     outputs = np.asarray(model.outputs(Sine(amplitude, frequency), reads, period, rng=rng), dtype=float)
