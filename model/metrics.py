@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from bilt import measure, post
-from model.signals import Sine
+from model.signals import FULL_SCALE, Sine
 from model.spice import ModelError
 
 
@@ -97,7 +97,7 @@ def coherent_period(frequency, count, nominal_period):
     raise ModelError(f"no odd cycle count coprime with {count} samples")
 
 
-def model_sndr_db(model, frequency, amplitude=0.8, count=64, nominal_period=None, rng=None, settling=4):
+def model_sndr_db(model, frequency, amplitude=FULL_SCALE / 2, count=64, nominal_period=None, rng=None, settling=4):
     """SNDR of the model's coherent record of a full-scale sine at frequency, read from the end of hold.
 
     The clock is the capture's (641 / 64 input periods at 0.95 GHz) moved to the nearest coherent period.
