@@ -52,7 +52,7 @@ altermod xcore.xsn_xdguard:diodeint rs=1
 altermod xcore.xhold_xdwellp:diodeint rs=1
 altermod xcore.xhold_xdwelln:diodeint rs=1
 
-save v(vdd) i(vsup) i(vcore) i(vclock) i(vbuffer)
+save v(vdd) i(vsup) i(vcore) i(vclock) i(vbuffer) i(vsp) i(vsn)
 tran 10p 148.2n 0 10p
 
 * ten periods after four settling ones
@@ -64,6 +64,10 @@ meas tran total_w avg total from=42.671n to=148.099n
 meas tran core_w avg core from=42.671n to=148.099n
 meas tran clock_w avg clock from=42.671n to=148.099n
 meas tran buffer_w avg buffer from=42.671n to=148.099n
+
+* the precharged hold nodes return their charge to the driver at each track start
+let returned = i(vsp) + i(vsn)
+meas tran driver_a avg returned from=42.671n to=148.099n
 let power_mw = total_w*1000
 let core_mw = core_w*1000
 let clock_mw = clock_w*1000
@@ -72,6 +76,10 @@ echo "power_mw = $&power_mw"
 echo "core_mw = $&core_mw"
 echo "clock_mw = $&clock_mw"
 echo "buffer_mw = $&buffer_mw"
+let driver_ma = driver_a*1000
+let kick_pc = driver_a*10.5428e3
+echo "driver_ma = $&driver_ma"
+echo "kick_pc = $&kick_pc"
 shell sh $ROOT/benches/cputime.sh cpu_s.txt
 .endc
 .end
