@@ -407,6 +407,7 @@ class Buffer:
             "slew_v_per_ns": self.slew * 1e-9,
             "residue": self.residue,
             "supply_gain_db": 20 * math.log10(max(abs(self.supply_gain), 1e-12)),
+            "supply_slope_db": 20 * math.log10(max(abs(self.supply_slope), 1e-12)),
             "hold_ns": self.hold_time() * 1e9,
         })
         return figures
@@ -448,6 +449,22 @@ write {name}.raw coupling
 
 
 STEP_SOURCES = "vlev lev 0 pwl(0 LOW 5n LOW 5.1n HIGH)"
+
+
+def step_response(setup, span):
+    """Output for a held step of span volts differential, rising, in hold: (time, output)."""
+    name = f"buffer_step{int(round(span * 1000))}"
+    vectors = simulate(setup, name, hold_bench(level_source=STEP_SOURCES.replace("LOW", f"{-span / 2}")
+                                                 .replace("HIGH", f"{span / 2}")), f"""
+{OPERATING_POINT}
+tran 5p 15n 0 5p
+write {name}.raw v(outp) v(outn)
+""", top=False)
+    time = _vector(vectors, "time").real
+    keep = time >= 5e-9
+    return time[keep], _difference(vectors, "outp", "outn")[keep]
+
+
 def settled_transfer(setup):
     """Settled transfer with the A dividers reset by the clock generator's PRE and PREB.
 

@@ -172,3 +172,10 @@ With the reworked routing and the 8.5 x 8.5 um bootstrap capacitor, the core ben
 | ff_cold | 49.5 | 2.021 | 0.231 |
 
 The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of headroom (attempt 15 in the stress table), and core_feedthrough gives -59.2 to -60.9 dB over the corners (extracted, `signoff run signoff/bilt_core.toml`).
+
+## Model
+
+- **Gmin stepping reported as failed.** At ss_cold and ff_cold ngspice's dynamic gmin stepping fails on the buffer before true gmin stepping finds the operating point, and the model's deck runner rejects any run whose log reports a failure. The buffer's block decks now take a 5 us transient operating point (`optran`), which lands within 1 mV of the gmin result with the common-mode trim settled, and the whole-circuit level deck tries source stepping first and gmin stepping second.
+- **Precharge still on when the settled deck moved the hold nodes.** At ss_cold PRE ends about 3.5 ns after the CLK rise, so hold nodes moved at 2.2 ns were reset into the A dividers and the settled gain came out at 0.047. The hold nodes now move 6 ns after the CLK rise.
+- **Static transfer from a DC sweep.** A DC sweep with resistive copies of the A dividers, as in the ports bench, gave an HD3 near -90 dBc at tt, because at DC both ports divide resistively and the pair gates' capacitance does not enter. The static transfer now comes from a clocked deck whose A dividers are reset by the clock generator's PRE and PREB and read after a 34 ns hold.
+- **Buffer distortion at the reads (open).** Fed with the extracted-core capture's held samples, the model gives 44.55 dB at tt against 43.81 dB on transistors, 40.19 against 40.56 at ss_cold, 41.89 against 41.76 at ss_hot and 49.58 against 48.33 at ff_cold. The transistors' buffer adds a cubic of about +0.005 /V^2 at the reads (-0.005 at ss_cold) that neither the settled transfer nor the linear settling carries. A step train from rest in the hold bench shows a compressive cubic at the read, the opposite sign, so the likely source is the large-signal response during track, which the model takes in only through the mean track level.
