@@ -19,6 +19,10 @@ CLOCK_DELAY = 0.5e-9
 LEVELS = (0.0, 0.6, -0.6, -0.6, 0.6, 0.6, 0.0, -0.6, 0.3)
 SETTLED_PERIOD = 40e-9                       # a hold long enough for the divider doublet to settle
 SETTLED_LEVELS = (0.0, 0.8, -0.8, 0.6, -0.6, 0.4, -0.4, 0.2, -0.2, 0.7, -0.7, 0.0)
+TRACK_CYCLES = 10 + 3 / 16                   # input cycles a period in the sampled-sine deck: 16 phases
+TRACK_AMPLITUDE = 0.7                        # differential, at the hold nodes
+TRACK_SAMPLES = 16
+TRACK_SETTLING = 4
 STEP_SPAN = 1.6                              # full-scale step for the slew
 AC_BAND = (3e5, 1.5e9)                       # the fit's band; the A dividers' DC copies act below it
 FREQUENCY_SCALE = 1e8                        # s is taken in units of 2 pi x 100 MHz
@@ -509,6 +513,68 @@ write buffer_settled.raw
     reads = reads[1:len(SETTLED_LEVELS) + 1]
     return (measure.sample(time, _difference(vectors, "hp", "hn"), reads),
             measure.sample(time, _difference(vectors, "outp", "outn"), reads))
+
+
+def sampled_sine(setup, buffer):
+    """The buffer driven as the sampler drives it: each hold node at VDD through the precharge,
+    a sine near 0.95 GHz through track, and the sine's value at the sampling instant through hold.
+
+    The clock generator sets PRE and PREB from the bench clock, and the hold-node waveform follows
+    the buffer's clock plan. Returns held levels, track means and outputs at TRACK_SAMPLES reads
+    after TRACK_SETTLING periods.
+    """
+    frequency = TRACK_CYCLES / PERIOD
+    step = 20e-12
+
+    def wave(sign):
+        points = ["0 {vdd}"]
+        for index in range(TRACK_SAMPLES + TRACK_SETTLING):
+            rise = CLOCK_DELAY + index * PERIOD
+            track = rise + buffer.track_delay
+            sample = rise + PERIOD / 2 + buffer.sample_delay
+            held = f"{{vdd/2+({sign * TRACK_AMPLITUDE / 2 * math.sin(2 * math.pi * frequency * sample):.6g})}}"
+            points.append(f"{rise + 0.1e-9:.6g} {{vdd}} {track:.6g} {{vdd}}")
+            for instant in np.arange(track + step, sample, step):
+                level = sign * TRACK_AMPLITUDE / 2 * math.sin(2 * math.pi * frequency * instant)
+                points.append(f"{instant:.6g} {{vdd/2+({level:.6g})}}")
+            points.append(f"{sample:.6g} {held} {rise + PERIOD + 0.05e-9:.6g} {held}")
+        return " ".join(points)
+
+    circuit = BUFFER + f"""
+VCK ck 0 pulse(0 {{vdd}} {CLOCK_DELAY} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
+RCK ck clk 50
+XCLK clk trk trkb blk blkb bgnd pre preb vdd 0 bilt_clkgen
+vhp hps 0 pwl({wave(1)})
+vhn hns 0 pwl({wave(-1)})
+rhp hps hp 100
+rhn hns hn 100
+rkeepnp xdut.nap vdd 10g
+rkeepnn xdut.nan vdd 10g
+rkeeppp xdut.pap xdut.tap 10g
+rkeeppn xdut.pan xdut.tap 10g
+""" + BIAS_STATE.replace("NB", "nb").replace("PB", "pb") + CLOCK_STATE.replace("x1.", "")
+    stop = CLOCK_DELAY + (TRACK_SAMPLES + TRACK_SETTLING) * PERIOD + 0.2e-9
+    vectors = simulate(setup, "buffer_sine", circuit, f"""
+{OPERATING_POINT}
+save v(clk) v(hp) v(hn) v(outp) v(outn)
+tran 10p {stop:.6g} 0 10p
+write buffer_sine.raw
+""", top=False)
+    time = _vector(vectors, "time").real
+    reads = measure.crossings(time, np.real(_vector(vectors, "v(clk)")), setup.vdd / 2, rising=True)
+    if reads.size < TRACK_SAMPLES + TRACK_SETTLING + 1:
+        raise ModelError(f"sampled sine: {reads.size} reads, {TRACK_SAMPLES + TRACK_SETTLING + 1} needed")
+    reads = reads[TRACK_SETTLING + 1:TRACK_SETTLING + TRACK_SAMPLES + 1]
+    held_wave = _difference(vectors, "hp", "hn")
+    return (measure.sample(time, held_wave, reads), track_levels(time, held_wave, reads, PERIOD, buffer),
+            measure.sample(time, _difference(vectors, "outp", "outn"), reads))
+
+
+def track_levels(time, held, reads, period, buffer):
+    """Mean of HP - HN over each track phase, from TRK rising to the sampling instant before each read."""
+    return np.array([np.mean(measure.sample(time, held, np.linspace(read - period + buffer.track_delay,
+                                                                    read - buffer.hold_time(period), 64)))
+                     for read in reads])
 
 
 # HOLD STATE AT TIME ZERO
