@@ -16,13 +16,13 @@ PERIOD = 641 / (64 * INPUT_HZ)               # 10.5428 ns, the capture's clock
 CLOCK_DELAY = 0.5e-9
 
 # DECK PLANS
-LEVELS = (0.0, 0.6, -0.6, -0.6, 0.6, 0.6, 0.0, -0.6, 0.3)
+LEVELS = (0.0, 0.6, -0.6, -0.6, 0.6, 0.3)
 SETTLED_PERIOD = 40e-9                       # a hold long enough for the divider doublet to settle
 SETTLED_LEVELS = (0.0, 0.8, -0.8, 0.6, -0.6, 0.4, -0.4, 0.2, -0.2, 0.7, -0.7, 0.0)
 TRACK_CYCLES = 10 + 3 / 16                   # input cycles a period in the sampled-sine deck: 16 phases
 TRACK_AMPLITUDE = 0.7                        # differential, at the hold nodes
 TRACK_SAMPLES = 16
-TRACK_SETTLING = 4
+TRACK_SETTLING = 3
 STEP_SPAN = 1.6                              # full-scale step for the slew
 AC_BAND = (3e5, 1.5e9)                       # the fit's band; the A dividers' DC copies act below it
 FREQUENCY_SCALE = 1e8                        # s is taken in units of 2 pi x 100 MHz
@@ -193,6 +193,22 @@ def fit_residue(held, divider):
     return previous / gain
 
 
+def fit_settling_cubic(kept, residual):
+    """Cubic c of residual = a + b u[n] + d u[n-1] + c u[n]^3 over a coherent record; the linear
+    terms are fitted alongside so that a gain or memory error does not leak into c."""
+    kept = np.asarray(kept, dtype=float)
+    residual = np.asarray(residual, dtype=float)
+    if kept.shape != residual.shape or kept.size < 8:
+        raise ModelError("settling fit: held levels and residuals must be equal in number, at least 8")
+    if not np.all(np.isfinite(residual)):
+        raise ModelError("settling fit: residuals hold non-finite values")
+    basis = np.column_stack([np.ones_like(kept), kept, np.roll(kept, 1), kept ** 3])
+    if np.linalg.matrix_rank(basis) < 4:
+        raise ModelError("settling fit: the held levels do not separate a cubic")
+    coefficients, *_ = np.linalg.lstsq(basis, residual, rcond=None)
+    return float(coefficients[3])
+
+
 # LINEAR DYNAMICS
 
 def expm(matrix, terms=24):
@@ -260,21 +276,6 @@ class StateSpace:
     def dc_gain(self):
         return self.d - self.c @ np.linalg.solve(self.a, self.b)
 
-    def largest_step_slope(self, duration=5e-9, count=1000):
-        """Steepest slope of the step response to the first input, in 1/s."""
-        state = np.zeros(len(self.c))
-        inputs = np.zeros(self.b.shape[1])
-        inputs[0] = 1.0
-        step = duration / count
-        previous = self.output(state, inputs)
-        steepest = 0.0
-        for _ in range(count):
-            state = self.advance(state, inputs, step)
-            value = self.output(state, inputs)
-            steepest = max(steepest, abs(value - previous) / step)
-            previous = value
-        return steepest
-
 
 # THE BUFFER
 
@@ -291,6 +292,7 @@ class Buffer:
     fast_numerator: tuple          # F(s), F(0) = 1, s in FREQUENCY_SCALE units
     fast_denominator: tuple
     slew: float                    # V/s at the differential output
+    settling_cubic: float          # large-signal settling at the read, V/V^3 of held level
     residue: float                 # share of the previous held level that the A dividers keep
     supply_gain: float             # differential output per volt of VDD at 10 MHz, zero level
     supply_slope: float            # change of that gain per volt of held level
@@ -336,9 +338,14 @@ class Buffer:
         d = np.array([fast.d[0] * self.high_gain, 0.0])
         return StateSpace(a, b, c, d)
 
-    def slew_time(self, step, linear_slope):
-        """Time lost to the slew limit on an output step: |step|/SR - 1/S, S the linear slope a volt."""
-        return max(0.0, abs(step) / self.slew - 1 / linear_slope)
+    def slew_bound(self, start, read, hold):
+        """The read no farther from the hold's starting output than SR x hold.
+
+        The sampled-sine deck shows no slewing loss at the reads at any corner, so the slew rate
+        enters only as this bound, which a much shorter hold would reach.
+        """
+        reach = self.slew * hold
+        return start + max(-reach, min(reach, read - start))
 
     def settle(self, levels, period=PERIOD, track=None, periodic=True):
         """Outputs at the reads, the dynamics driven period by period by the level from the
@@ -349,7 +356,6 @@ class Buffer:
         levels = np.asarray(levels, dtype=float)
         track = np.zeros_like(levels) if track is None else np.asarray(track, dtype=float)
         system = self.dynamics()
-        linear_slope = system.largest_step_slope() / self.high_gain
         hold = self.hold_time(period)
         reset = self.track_delay - self.precharge_delay
         rest = period - hold - self.track_delay
@@ -362,11 +368,9 @@ class Buffer:
         outputs = np.zeros_like(levels)
         for _ in range(PASSES if periodic else 1):
             for index in range(levels.size):
-                target = self.high_gain * levels[index] + state[0]
-                lost = min(self.slew_time(target - system.output(state, drive[index]), linear_slope), hold / 2)
-                state = system.advance(state, tracking[index], lost)
-                state = system.advance(state, drive[index], hold - lost)
-                outputs[index] = system.output(state, drive[index])
+                start = system.output(state, tracking[index])
+                state = system.advance(state, drive[index], hold)
+                outputs[index] = self.slew_bound(start, system.output(state, drive[index]), hold)
                 state = system.advance(state, drive[index], self.precharge_delay)
                 state = system.advance(state, idle, reset)
                 state = system.advance(state, tracking[(index + 1) % levels.size], rest)
@@ -394,7 +398,8 @@ class Buffer:
             raise ModelError("held values hold non-finite numbers")
         if track is not None and np.shape(track) != held.shape:
             raise ModelError("track levels: need one for each held value")
-        result = self.settle(self.kept(held), period, track)
+        kept = self.kept(held)
+        result = self.settle(kept, period, track) + self.settling_cubic * kept ** 3
         if supply is not None:
             result = result + self.supply(held, supply)
         return result
@@ -409,6 +414,7 @@ class Buffer:
             figures[f"zero{index + 1}_mhz"] = abs(zero) / 1e6
         figures.update({
             "slew_v_per_ns": self.slew * 1e-9,
+            "settling_cubic": self.settling_cubic,
             "residue": self.residue,
             "supply_gain_db": 20 * math.log10(max(abs(self.supply_gain), 1e-12)),
             "supply_slope_db": 20 * math.log10(max(abs(self.supply_slope), 1e-12)),
@@ -503,7 +509,7 @@ rkeeppn xdut.pan xdut.tap 10g
     vectors = simulate(setup, "buffer_settled", circuit, f"""
 {OPERATING_POINT}
 save v(clk) v(hp) v(hn) v(outp) v(outn)
-tran 20p {stop:.5g} 0 20p
+tran 20p {stop:.5g} 0 100p
 write buffer_settled.raw
 """, top=False)
     time = _vector(vectors, "time").real
@@ -723,9 +729,13 @@ def characterise(setup):
 
     # The ac response's low end sees the A dividers' resistive copies, so the settled gain
     # comes from the clocked deck and the ac response gives only the doublet's ratio.
-    return Buffer(offset, quadratic, cubic, quintic, low_gain, low_gain * ac_high / ac_low, doublet_hz,
-                  fast_numerator, fast_denominator, slew, residue, supply_gain, supply_slope,
-                  sample_delay, precharge_delay, track_delay)
+    buffer = Buffer(offset, quadratic, cubic, quintic, low_gain, low_gain * ac_high / ac_low, doublet_hz,
+                    fast_numerator, fast_denominator, slew, 0.0, residue, supply_gain, supply_slope,
+                    sample_delay, precharge_delay, track_delay)
+
+    held, track, outputs = sampled_sine(setup, buffer)
+    residual = outputs - buffer.output(held, track=track)
+    return replace(buffer, settling_cubic=fit_settling_cubic(buffer.kept(held), residual))
 
 
 def main():

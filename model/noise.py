@@ -94,13 +94,14 @@ def hold_ktc(setup):
 
     A copy of M1 on each side is held on from the terminated input, its p-well on its source as
     in track, and drives the real hold node: the extracted core in hold with the buffer's A port.
+    The 50 ohm source resistors are left noisy, as a real driver's are.
     The integral does not depend on the copy's on-resistance, so its gate is simply held at
     VDD above the input.
     """
     circuit = BUFFER.replace("chp hp 0 0.75p\nchn hn 0 0.75p\n", "") + STATIC_HOLD.split("vlev")[0] + """
 vsrc src 0 dc {vdd/2} ac 1
-rsp src inp 50 noisy=0
-rsn src inn 50 noisy=0
+rsp src inp 50
+rsn src inn 50
 vtap vcmt 0 {vdd/2}
 xtp1 inp vcmt 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
 xtp2 inp vcmt 0 sky130_fd_pr__res_high_po w=5.73 l=2.24

@@ -13,7 +13,7 @@ def simple_buffer(**changes):
     """A buffer whose doublet and fast poles settle long before the read."""
     fields = dict(offset=0.0, quadratic=0.0, cubic=0.0, quintic=0.0, low_gain=1.0, high_gain=1.0,
                   doublet_hz=1e9, fast_numerator=(1.0,), fast_denominator=(1.0, 0.01), slew=1e12,
-                  residue=0.0, supply_gain=0.0, supply_slope=0.0, sample_delay=0.7e-9,
+                  settling_cubic=0.0, residue=0.0, supply_gain=0.0, supply_slope=0.0, sample_delay=0.7e-9,
                   precharge_delay=0.6e-9, track_delay=2.7e-9)
     fields.update(changes)
     return Buffer(**fields)
@@ -171,11 +171,34 @@ def test_doublet_carries_only_the_slow_path():
     assert late == pytest.approx(np.full(4, 0.9 * 0.4), rel=1e-3)
 
 
-def test_slew_limit_costs_settling():
+def test_slew_bounds_the_read():
     held = np.array([0.8, -0.8, 0.8, -0.8])
-    slow = simple_buffer(fast_denominator=(1.0, 5.0), slew=0.05e9).output(held)
-    fast = simple_buffer(fast_denominator=(1.0, 5.0)).output(held)
-    assert np.all(np.abs(slow) < np.abs(fast))
+    hold = simple_buffer().hold_time()
+    bounded = simple_buffer(slew=0.1 / hold).output(held)
+    free = simple_buffer().output(held)
+    assert free == pytest.approx(held, abs=1e-6)
+    assert np.abs(bounded) == pytest.approx(np.full(4, 0.1), abs=1e-3)   # the output starts each hold near zero
+
+
+def test_settling_cubic_adds_at_the_read():
+    held = np.array([0.5, -0.3, 0.1, 0.6])
+    added = simple_buffer(settling_cubic=0.005).output(held) - simple_buffer().output(held)
+    assert added == pytest.approx(0.005 * held ** 3, abs=1e-12)
+
+
+@pytest.mark.parametrize("cubic", [0.005, -0.004])
+def test_settling_cubic_fit_ignores_linear_errors(cubic):
+    kept = 0.35 * np.sin(2 * math.pi * 3 * np.arange(16) / 16 + 0.2)
+    residual = 0.0003 - 0.01 * kept + 0.02 * np.roll(kept, 1) + cubic * kept ** 3
+    assert buffer.fit_settling_cubic(kept, residual) == pytest.approx(cubic, rel=1e-6)
+
+
+def test_settling_cubic_fit_rejects_garbled_input():
+    kept = np.linspace(-0.5, 0.5, 16)
+    with pytest.raises(ModelError, match="non-finite"):
+        buffer.fit_settling_cubic(kept, np.full(16, np.nan))
+    with pytest.raises(ModelError, match="equal in number"):
+        buffer.fit_settling_cubic(kept, np.zeros(15))
 
 
 def test_supply_coupling_adds_at_the_reads():
