@@ -178,4 +178,7 @@ The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of he
 - **Gmin stepping reported as failed.** At ss_cold and ff_cold ngspice's dynamic gmin stepping fails on the buffer before true gmin stepping finds the operating point, and the model's deck runner rejects any run whose log reports a failure. The buffer's block decks now take a 5 us transient operating point (`optran`), which lands within 1 mV of the gmin result with the common-mode trim settled, and the whole-circuit level deck tries source stepping first and gmin stepping second.
 - **Precharge still on when the settled deck moved the hold nodes.** At ss_cold PRE ends about 3.5 ns after the CLK rise, so hold nodes moved at 2.2 ns were reset into the A dividers and the settled gain came out at 0.047. The hold nodes now move 6 ns after the CLK rise.
 - **Static transfer from a DC sweep.** A DC sweep with resistive copies of the A dividers, as in the ports bench, gave an HD3 near -90 dBc at tt, because at DC both ports divide resistively and the pair gates' capacitance does not enter. The static transfer now comes from a clocked deck whose A dividers are reset by the clock generator's PRE and PREB and read after a 34 ns hold.
-- **Buffer distortion at the reads (open).** Fed with the extracted-core capture's held samples, the model gives 44.55 dB at tt against 43.81 dB on transistors, 40.19 against 40.56 at ss_cold, 41.89 against 41.76 at ss_hot and 49.58 against 48.33 at ff_cold. The transistors' buffer adds a cubic of about +0.005 /V^2 at the reads (-0.005 at ss_cold) that neither the settled transfer nor the linear settling carries. A step train from rest in the hold bench shows a compressive cubic at the read, the opposite sign, so the likely source is the large-signal response during track, which the model takes in only through the mean track level.
+- **Buffer distortion at the reads.** Fed with the held samples of the capture records of the sign-off of commit 2e2758d (extracted core), the model, with its parameters from its own block decks at each corner and only the settled transfer and linear settling, gave 44.55 dB at tt against 43.81 dB on transistors (ss_cold 40.19 against 40.56, ss_hot 41.89 against 41.76, ff_cold 49.58 against 48.33). The transistors' buffer adds a cubic of about +0.005 /V^2 at the reads (-0.005 at ss_cold) during its large-signal settling. Attempts that did not close it: the settled cubic on both the fast and the slow path (tt 44.68 dB), a tanh slew limit on the fast path (tt 44.69 dB), the same with the output's lag fed to the doublet (tt 46.16 dB), and a cubic fitted to the whole-circuit level record through the dynamics, whose coefficients changed sign with the basis. A deck that drives the hold nodes as the sampler does (precharge, a 0.966 GHz sine through track, the held value through hold) shows the same cubic, and the model now takes it from there as an output-referred term at the read. The model then gives 43.85 dB at tt, 40.45 at ss_cold, 42.04 at ss_hot and 48.45 at ff_cold.
+- **Slew limit as a delayed start.** Applying the 1.6 V step's slew rate (0.36 V/ns at ss_hot) as a delay of the linear settling cut the model's SNDR on the sampled-sine deck at ss_hot to 43 dB, where the transistors give 63 dB. The slew rate now only bounds how far the output can move within the hold.
+- **Supply coupling with a held level (not fixed).** At the nominal circuit the differential output per volt of VDD at 10 MHz is zero at zero input by symmetry, but at +-0.4 V held it is 0.031 at tt and 0.28 at ss_hot (-30 dB and -11 dB), from the schematic buffer's hold bench. The B dividers return to VDD and the A dividers do not, so the ripple is a common mode on one port only, which a held level converts to a differential output. The psrr row is run at zero input and does not see it. It has not been checked on the whole circuit.
+- **Buffer noise (estimate, not fixed).** The .noise estimate of the buffer's own output noise in hold, from 1.5 MHz up, is 2.06 mV rms at tt (1.65 to 2.10 mV over the corners), mostly from the folded cascode's lower sinks and upper sources (XMBP, XMBN, XMTP, XMTN). With the 0.45 V rms capture tone it alone limits the SNR near 47 dB at tt.
