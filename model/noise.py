@@ -1,7 +1,6 @@
 """Noise of the clocked circuit at the reads, each part an estimate from .noise runs."""
 
 import math
-import sys
 from dataclasses import dataclass
 
 import numpy as np
