@@ -22,6 +22,10 @@ TUB_DIODES = ("xsp_xdwell", "xsp_xdbot", "xsp_xdguard", "xsn_xdwell", "xsn_xdbot
               "xhold_xdwellp", "xhold_xdwelln")
 
 
+# A gmin or source stepping that fails is followed by the next method, so only these end a run.
+FAILURES = ("fatal", "timestep too small", "aborted")
+
+
 class ModelError(Exception):
     """A block simulation or a fit of the model failed."""
 
@@ -115,23 +119,9 @@ def _run(setup, name, text, raw_name):
         raise ModelError(f"{name}: ngspice exited with {result.returncode} (see {log})")
     for line in output.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered \
-                or "timestep too small" in lowered:
+        if lowered.startswith("error") or any(phrase in lowered for phrase in FAILURES):
             raise ModelError(f"{name}: {line.strip()} (see {log})")
     try:
         return read_raw(raw)
     except MeasureError as error:
         raise ModelError(f"{name}: {error}") from None
-
-
-def measures(setup, name):
-    """Values that a deck's meas lines printed as 'name = value' in its log."""
-    values = {}
-    for line in (Path(setup.folder) / f"{name}.log").read_text(errors="replace").splitlines():
-        fields = line.split("=")
-        if len(fields) >= 2 and len(fields[0].split()) == 1:
-            try:
-                values[fields[0].strip().lower()] = float(fields[1].split()[0])
-            except (ValueError, IndexError):
-                continue
-    return values
