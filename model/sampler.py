@@ -40,19 +40,25 @@ class Sampler:
     feedthrough_gain: float
     feedthrough_phase_rad: float
     feedthrough_hz: float = FEEDTHROUGH_HZ
-    pin_f: float = 0.0                  # input-side junctions, from the same fit
+    pin_f: float = 0.0                  # bootstrap capacitor and wells on the input side in track
+    turn_on_s: float = 0.0              # switch still open this long after TRK rises
+    turn_on_tau_s: float = 0.0          # then its conductance rises as 1 - b exp(-t / tau)
+    turn_on_depth: float = 1.0          # b
     fit_rms: dict = field(default_factory=dict)
 
     # EQUATIONS
 
-    def switch_conductance(self, pin, drop):
-        """G(V_pin, V_DS) = sum g_ij (V_pin - VDD/2)^i d^j, with d held to the fitted range."""
+    def switch_conductance(self, pin, drop, age=None):
+        """G(V_pin, V_DS, t) = u(t) sum g_ij (V_pin - VDD/2)^i d^j, with d held to the fitted range
+        and u the bootstrap's turn-on against the time since TRK rose."""
         level = np.asarray(pin) - self.vdd / 2
         drop = np.clip(drop, -DROP_LIMIT, DROP_LIMIT)
         total = np.zeros(np.broadcast(level, drop).shape)
         for i in range(self.conductance.shape[0]):
             for j in range(self.conductance.shape[1]):
                 total = total + self.conductance[i, j] * level ** i * drop ** j
+        if age is not None:
+            total = total * turn_on(age, self.turn_on_s, self.turn_on_tau_s, self.turn_on_depth)
         return np.maximum(total, 1e-6)
 
     def ron_ohm(self, pin, drop=0.0):
@@ -62,7 +68,7 @@ class Sampler:
         """C_H(V_H) = C0 + C1 (V_H - VDD/2)."""
         return self.chold_f + self.chold_slope_f_per_v * (np.asarray(hold) - self.vdd / 2)
 
-    def switch_current(self, thevenin, hold, iterations=4):
+    def switch_current(self, thevenin, hold, age=None, iterations=4):
         """Current into the hold node from a side whose source is thevenin behind R_s.
 
         i = G (V_pin - V_H) with V_pin = V_th - R_s i, solved by fixed-point iteration on G.
@@ -70,11 +76,11 @@ class Sampler:
         current = np.zeros(np.broadcast(thevenin, hold).shape)
         for _ in range(iterations):
             pin = thevenin - self.source_ohm * current
-            conductance = self.switch_conductance(pin, pin - hold)
+            conductance = self.switch_conductance(pin, pin - hold, age)
             current = conductance * (thevenin - hold) / (1 + self.source_ohm * conductance)
         return current
 
-    def slopes(self, thevenin, pin, hold):
+    def slopes(self, thevenin, pin, hold, age=None):
         """dV_pin/dt and dV_H/dt of one side.
 
         C_H(V_H) dV_H/dt = i and C_pin dV_pin/dt = (V_th - V_pin) / R_s - i, where C_pin is the
@@ -82,10 +88,10 @@ class Sampler:
         follows the source drop at once, and its slope is returned as zero.
         """
         if self.pin_f > 0:
-            current = self.switch_conductance(pin, pin - hold) * (pin - hold)
+            current = self.switch_conductance(pin, pin - hold, age) * (pin - hold)
             pin_slope = (thevenin - pin - self.source_ohm * current) / (self.source_ohm * self.pin_f)
         else:
-            current = self.switch_current(thevenin, hold)
+            current = self.switch_current(thevenin, hold, age)
             pin_slope = np.zeros_like(current)
         return pin_slope, current / self.capacitance(hold)
 
@@ -117,10 +123,11 @@ class Sampler:
             hold[:, 0] = self.start_v
             pin = thevenin[:, 0].copy()
             for k in range(steps):
-                pin_first, hold_first = self.slopes(thevenin[:, k], pin, hold[:, k])
+                pin_first, hold_first = self.slopes(thevenin[:, k], pin, hold[:, k], delta * k)
                 pin_guess = pin + delta * pin_first
                 hold_guess = hold[:, k] + delta * hold_first
-                pin_second, hold_second = self.slopes(thevenin[:, k + 1], pin_guess, hold_guess)
+                pin_second, hold_second = self.slopes(thevenin[:, k + 1], pin_guess, hold_guess,
+                                                      delta * (k + 1))
                 pin = pin + delta * (pin_first + pin_second) / 2
                 hold[:, k + 1] = hold[:, k] + delta * (hold_first + hold_second) / 2
             sides.append(hold)
@@ -161,11 +168,11 @@ class Sampler:
     def pin_gain(self, frequency, period=PERIOD):
         """Tone at the pins over the Thevenin tone, averaged over a period.
 
-        In track the pin sees Y = jwC_pin + 1 / (R_on + 1 / jwC_H) behind R_s, linearised at
-        mid-scale, and in hold the pin carries the source unloaded.
+        Once the switch conducts the pin sees Y = jwC_pin + 1 / (R_on + 1 / jwC_H) behind R_s,
+        linearised at mid-scale, and otherwise it carries the source unloaded.
         """
         omega = 2 * math.pi * frequency
-        share = (period / 2 + self.instant_s - self.track_start_s) / period
+        share = (period / 2 + self.instant_s - self.track_start_s - self.turn_on_s) / period
         admittance = 1j * omega * self.pin_f + 1 / (self.ron_ohm(self.vdd / 2) + 1 / (1j * omega * self.chold_f))
         return abs(1 - share + share / (1 + self.source_ohm * admittance))
 
@@ -183,6 +190,9 @@ class Sampler:
             "pin_ff": 1e15 * self.pin_f,
             "track_start_ns": 1e9 * self.track_start_s,
             "start_v": self.start_v,
+            "turn_on_ps": 1e12 * self.turn_on_s,
+            "turn_on_tau_ps": 1e12 * self.turn_on_tau_s,
+            "turn_on_depth": self.turn_on_depth,
             "instant_ps": 1e12 * self.instant_s,
             **{f"instant_c{k}_ps": 1e12 * value for k, value in enumerate(self.instant_poly)},
             **{f"pedestal_k{k}_mv": 1e3 * value for k, value in enumerate(self.pedestal_poly)},
@@ -191,25 +201,52 @@ class Sampler:
         }
 
 
+def turn_on(age, delay, tau, depth=1.0):
+    """u(t) = 1 - b exp(-(t - delay) / tau) after the delay and 0 before it.
+
+    The switch conducts once GATE has passed the threshold, and the bootstrap then goes on
+    charging GATE more slowly, so the conductance starts at 1 - b of its final value.
+    """
+    age = np.asarray(age, dtype=float)
+    if tau <= 0:
+        return np.where(age >= delay, 1.0, 0.0)
+    return np.where(age >= delay, 1 - depth * np.exp(-np.maximum(age - delay, 0.0) / tau), 0.0)
+
+
 # FITS
 
-def fit_conductance(pin, drop, current, vdd, orders=CONDUCTANCE_ORDERS):
-    """Least-squares g_ij of i = sum g_ij (V_pin - VDD/2)^i d^(j+1) over |d| within DROP_LIMIT."""
+def fit_conductance(pin, drop, current, vdd, orders=CONDUCTANCE_ORDERS, age=None,
+                    delays=(0.0,), taus=(0.0,), depths=(1.0,)):
+    """Least-squares g_ij of i = u(t) sum g_ij (V_pin - VDD/2)^i d^(j+1) over |d| within DROP_LIMIT.
+
+    The turn-on u takes the (delay, tau, depth) of the given grids that leaves the smallest
+    residual. Returns (g, (delay, tau, depth), rms residual).
+    """
     pin, drop, current = (np.asarray(values, dtype=float).ravel() for values in (pin, drop, current))
-    if not (pin.size == drop.size == current.size):
-        raise ModelError("conductance fit needs equal numbers of levels, drops and currents")
+    age = np.full(pin.shape, np.inf) if age is None else np.asarray(age, dtype=float).ravel()
+    if not (pin.size == drop.size == current.size == age.size):
+        raise ModelError("conductance fit needs equal numbers of levels, drops, currents and ages")
     keep = np.abs(drop) <= DROP_LIMIT
-    level, drop, current = pin[keep] - vdd / 2, drop[keep], current[keep]
+    level, drop, current, age = pin[keep] - vdd / 2, drop[keep], current[keep], age[keep]
     terms = [(i, j) for i in range(orders[0] + 1) for j in range(orders[1] + 1)]
     if level.size < 4 * len(terms):
         raise ModelError(f"conductance fit needs at least {4 * len(terms)} points, has {level.size}")
     basis = np.column_stack([level ** i * drop ** (j + 1) for i, j in terms])
-    solution, *_ = np.linalg.lstsq(basis, current, rcond=None)
+
+    best = None
+    for delay in delays:
+        for tau in taus:
+            for depth in depths:
+                weighted = basis * turn_on(age, delay, tau, depth)[:, None]
+                solution, *_ = np.linalg.lstsq(weighted, current, rcond=None)
+                rms = float(np.sqrt(np.mean((current - weighted @ solution) ** 2)))
+                if best is None or rms < best[-1]:
+                    best = (solution, (delay, tau, depth), rms)
+    solution, turn, rms = best
     conductance = np.zeros((orders[0] + 1, orders[1] + 1))
     for (i, j), value in zip(terms, solution):
         conductance[i, j] = value
-    residual = current - basis @ solution
-    return conductance, float(np.sqrt(np.mean(residual ** 2)))
+    return conductance, turn, rms
 
 
 def fit_capacitance(current, pin_slope, hold_slope, hold, vdd):
@@ -226,23 +263,30 @@ def fit_capacitance(current, pin_slope, hold_slope, hold, vdd):
 
 
 def pair_instant(time, rising, falling, held_rising, held_falling):
-    """Instant at which two model trajectories, of a rising and a falling ramp through the same
-    level, differ by as much as their held values do, and the pedestal left at that instant.
+    """Instant at which two model trajectories, one rising and one falling through the same level,
+    differ by as much as their held values do, and the pedestal left at that instant.
 
-    rising and falling are the model's differential hold voltages on the grid time (no
-    pedestal); the held values are the transistors'. Returns (instant, pedestal).
+    rising and falling are the model's differential hold voltages (no pedestal) on a grid of
+    time from the nominal instant, and the held values are the transistors'. The crossing nearest
+    to the nominal instant is taken. Returns (instant, pedestal).
     """
     time, rising, falling = (np.asarray(values, dtype=float) for values in (time, rising, falling))
-    gap = rising - falling
-    target = held_rising - held_falling
-    if not np.all(np.diff(time) > 0) or gap.shape != time.shape:
+    if time.size < 3 or not np.all(np.diff(time) > 0) or rising.shape != time.shape \
+            or falling.shape != time.shape:
         raise ModelError("pair fit needs trajectories on one increasing time grid")
-    if not np.all(np.diff(gap) > -1e-6 * max(np.ptp(gap), 1e-12)):
-        raise ModelError("the rising ramp does not pull ahead of the falling one: slopes swapped")
-    if not gap[0] <= target <= gap[-1]:
-        raise ModelError(f"held difference {target:.4g} V outside the ramps' span "
-                         f"{gap[0]:.4g} to {gap[-1]:.4g} V")
-    instant = float(np.interp(target, gap, time))
+    gap = rising - falling
+    centre = int(np.argmin(np.abs(time)))
+    centre = min(max(centre, 1), time.size - 2)
+    if not gap[centre + 1] > gap[centre - 1]:
+        raise ModelError("the rising trajectory does not pull ahead of the falling one: slopes swapped")
+    residual = gap - (held_rising - held_falling)
+    index = np.nonzero((residual[:-1] <= 0) & (residual[1:] > 0))[0]
+    if index.size == 0:
+        raise ModelError(f"held difference {held_rising - held_falling:.4g} V outside the pair's span "
+                         f"{gap.min():.4g} to {gap.max():.4g} V")
+    share = residual[index] / (residual[index] - residual[index + 1])
+    crossings = time[index] + share * (time[index + 1] - time[index])
+    instant = float(crossings[np.argmin(np.abs(crossings))])
     model = np.interp(instant, time, rising) + np.interp(instant, time, falling)
     return instant, float((held_rising + held_falling - model) / 2)
 
@@ -274,6 +318,26 @@ def source_pwl(points, vdd, sign):
     """PWL of one side's source, VDD/2 + sign x, from (time, differential level) points."""
     return "pwl(" + " ".join(f"{t:.6e} {vdd / 2 + sign * x:.6f}" for t, x in points) + ")"
 
+# HOLD STATE AT TIME ZERO
+# CLK starts low, so the clock generator and the switches start in hold.
+HOLD_STATE = """
+.nodeset v(x1.xclk.ckb)={vdd} v(x1.xclk.nck)={vdd} v(x1.xclk.ckdb)={vdd} v(x1.xclk.ngap)={vdd}
+.nodeset v(x1.xclk.npre)={vdd} v(x1.xclk.prex)={vdd} v(x1.preb)={vdd} v(x1.xclk.bgndi)={vdd}
+.nodeset v(x1.bgnd)={vdd} v(x1.xclk.blkib)={vdd} v(x1.blkb)={vdd} v(x1.xclk.nlead)={vdd}
+.nodeset v(x1.xclk.trkib)={vdd} v(x1.trkb)={vdd} v(x1.xclk.xblko.nt)={vdd} v(x1.xclk.xtrko.nt)={vdd}
+.nodeset v(x1.xclk.blkd1)={vdd}
+.nodeset v(x1.xclk.ckd)=0 v(x1.xclk.gap)=0 v(x1.xclk.dp)=0 v(x1.xclk.prei)=0
+.nodeset v(x1.pre)=0 v(x1.xclk.bgnds)=0 v(x1.xclk.bgndl)=0 v(x1.blk)=0
+.nodeset v(x1.xclk.lead)=0 v(x1.trk)=0 v(x1.xclk.xblko.nb)=0 v(x1.xclk.xtrko.nb)=0
+.nodeset v(x1.xclk.blkd)=0
+.nodeset v(x1.xcore.xsp_top)={vdd} v(x1.xcore.xsp_pgate)={vdd} v(x1.xcore.xsp_ground)={vdd}
+.nodeset v(x1.xcore.xsn_top)={vdd} v(x1.xcore.xsn_pgate)={vdd} v(x1.xcore.xsn_ground)={vdd}
+.nodeset v(x1.hp)={vdd} v(x1.hn)={vdd}
+.nodeset v(x1.xcore.xsp_gate)=0 v(x1.xcore.xsp_guard)=0 v(x1.xcore.xsp_bottom)=0 v(x1.xcore.xsp_well)=0
+.nodeset v(x1.xcore.xsp_delay)=0 v(x1.xcore.xsn_gate)=0 v(x1.xcore.xsn_guard)=0 v(x1.xcore.xsn_bottom)=0
+.nodeset v(x1.xcore.xsn_well)=0 v(x1.xcore.xsn_delay)=0
+"""
+
 
 def bench_circuit(vdd, points):
     """The capture's source, clock, supply and loads around bilt_top, with a PWL input."""
@@ -290,30 +354,31 @@ RCK ck clk 50
 X1 inp inn clk outp outn vcmt vdd 0 bilt_top
 COP outp 0 0.5p
 CON outn 0 0.5p
-"""
+""" + HOLD_STATE
 
 
 SAVES = "save v(clk) v(sp) v(sn) v(inp) v(inn) v(vcmt) v(x1.hp) v(x1.hn) v(x1.trk)"
 CLOCK_RISE = 0.55e-9              # first VDD/2 crossing of the bench clock
 STEPS = ((-0.8, 0.8), (0.8, -0.8), (-0.4, 0.4), (0.4, -0.4), (0.0, 0.8), (0.0, -0.8),
          (0.8, 0.0), (-0.8, 0.0), (-0.6, 0.2), (0.6, -0.2))
-STEP_LEAD = 0.9e-9                # step starts this long before the clock falls
 STEP_RISE = 0.33e-9               # 2.4 V/ns a side for a full-scale step
-RAMP_LEVELS = (-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7)
-RAMP_REACH = 0.35e-9
+STEP_AHEAD = 1.2e-9               # step starts this long before TRK falls
+PAIR_LEVELS = (-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7)
+SEGMENT_AFTER = 0.3e-9
+PAIR_WINDOW = 0.15e-9             # the pair fit looks for the instant this far either side
 
 
 def clock_rise(k):
     return CLOCK_RISE + k * PERIOD
 
 
-def step_points(steps):
+def step_points(steps, trk_fall):
     """Per period: move to the first level during PRE, then step to the second late in track."""
     points = [(0.0, 0.0)]
     for k, (first, second) in enumerate(steps, start=1):
-        fall = clock_rise(k) + PERIOD / 2
+        start = clock_rise(k) + PERIOD / 2 + trk_fall - STEP_AHEAD
         points += [(clock_rise(k) + 0.2e-9, points[-1][1]), (clock_rise(k) + 1.0e-9, first),
-                   (fall - STEP_LEAD, first), (fall - STEP_LEAD + STEP_RISE, second)]
+                   (start, first), (start + STEP_RISE, second)]
     return points
 
 
@@ -322,28 +387,49 @@ def ramp_slope(level):
     return 2 * math.pi * INPUT_HZ * math.sqrt(max(FULL_SCALE ** 2 - level ** 2, 0.0))
 
 
-def ramp_points(ramps, instant):
-    """Per period: a ramp of the given slope through the level at the nominal instant, flat
-    outside and kept within full scale."""
+def segment_points(pairs, instant):
+    """Per period: the full-scale 0.95 GHz sine from the precharge on, through the level at the
+    nominal instant rising or falling, and held flat in hold."""
     points = [(0.0, 0.0)]
-    for k, (level, slope) in enumerate(ramps, start=1):
+    omega = 2 * math.pi * INPUT_HZ
+    for k, (level, sign) in enumerate(pairs, start=1):
         centre = clock_rise(k) + PERIOD / 2 + instant
-        sign = math.copysign(1.0, slope)
-        before = min(RAMP_REACH, (FULL_SCALE + sign * level) / abs(slope))
-        after = min(RAMP_REACH, (FULL_SCALE - sign * level) / abs(slope))
-        start = level - slope * before
-        points += [(clock_rise(k) + 0.2e-9, points[-1][1]), (clock_rise(k) + 1.0e-9, start),
-                   (centre - before, start), (centre + after, level + slope * after)]
+        angle = math.asin(level / FULL_SCALE)
+        phase = angle if sign > 0 else math.pi - angle
+        times = np.arange(clock_rise(k) + 1.0e-9, centre + SEGMENT_AFTER, 10e-12)
+        values = FULL_SCALE * np.sin(omega * (times - centre) + phase)
+        points.append((clock_rise(k) + 0.2e-9, points[-1][1]))
+        points += [(float(t), float(x)) for t, x in zip(times, values)]
     return points
 
 
+# OPERATING POINT
+# The whole circuit's operating point needs one of ngspice's fallbacks, and which one converges
+# changes with the corner and the stimulus. The deck runner takes the warning of a fallback that
+# failed as an error, so each deck first runs 10 ps with each of these settings in turn and keeps
+# the first that converges without a warning.
+CONVERGENCE = ("", ".options gminsteps=0", ".options gminsteps=20")
+
+
+def run_deck(setup, name, circuit, saves, stop):
+    """Run a deck to stop with the first convergence setting that starts it cleanly."""
+    tail = f"""{tub_diode_fixes("x1.xcore")}
+{saves}
+tran 5p {{stop}} 0 5p
+write {{name}}.raw"""
+    failures = []
+    for setting in CONVERGENCE:
+        try:
+            simulate(setup, f"{name}_start", circuit + setting, tail.format(stop="10p", name=f"{name}_start"))
+        except ModelError as error:
+            failures.append(str(error))
+            continue
+        return simulate(setup, name, circuit + setting, tail.format(stop=f"{stop:.6e}", name=name))
+    raise ModelError(f"{name}: no operating point without a failed fallback: " + "; ".join(failures))
+
+
 def run_periods(setup, name, points, periods):
-    stop = clock_rise(periods + 1) + 0.2e-9
-    commands = f"""{tub_diode_fixes("x1.xcore")}
-{SAVES}
-tran 5p {stop:.6e} 0 5p
-write {name}.raw"""
-    return simulate(setup, name, bench_circuit(setup.vdd, points), commands)
+    return run_deck(setup, name, bench_circuit(setup.vdd, points), SAVES, clock_rise(periods + 1) + 0.2e-9)
 
 
 def feedthrough_circuit(vdd):
@@ -361,7 +447,7 @@ RCK ck clk 50
 X1 inp inn clk outp outn vcmt vdd 0 bilt_top
 COP outp 0 0.5p
 CON outn 0 0.5p
-"""
+""" + HOLD_STATE
 
 
 # MEASUREMENTS ON THE DECKS
@@ -427,16 +513,22 @@ def read_record(vectors, vdd, step=1e-12):
     return Record(time, thevenin, pins, holds, currents, reads, trk_rises, trk_falls, ratio, source_ohm)
 
 
-def track_windows(record, skip=0.6e-9, margin=0.1e-9):
-    """Mask of the settled part of each track: from skip after TRK rises to margin before it falls."""
-    mask = np.zeros(record.time.shape, dtype=bool)
+def track_windows(record, margin=0.1e-9):
+    """Each track from TRK rising to margin before it falls: (time since TRK rose, fall) per point.
+
+    Points outside every track get an age of -1.
+    """
+    age = np.full(record.time.shape, -1.0)
+    fall = np.zeros(record.time.shape)
     for rise in record.trk_rises:
         later = record.trk_falls[record.trk_falls > rise]
         if later.size:
-            mask |= (record.time > rise + skip) & (record.time < later[0] - margin)
-    if not mask.any():
+            inside = (record.time > rise) & (record.time < later[0] - margin)
+            age[inside] = record.time[inside] - rise
+            fall[inside] = later[0]
+    if not np.any(age >= 0):
         raise ModelError("no track phase in the record")
-    return mask
+    return age, fall
 
 
 def timing(record):
@@ -465,46 +557,59 @@ def characterise(setup):
     """Run the sampler's decks at the setup's corner and fit a Sampler."""
     vdd = setup.vdd
 
-    # TRACK: conductance and capacitance from steps in track
-    steps = run_periods(setup, "sampler_steps", step_points(STEPS), len(STEPS))
-    record = read_record(steps, vdd)
+    # FEEDTHROUGH: one sample, then the clock stopped in hold and a 1 GHz tone at the pins
+    tone = run_deck(setup, "sampler_feedthrough", feedthrough_circuit(vdd),
+                    "save v(clk) v(inp) v(inn) v(x1.hp) v(x1.hn) v(x1.trk)", 26e-9)
+    time = vector(tone, "time")
+    grid = np.arange(time[-1] - 10e-9, time[-1], 2e-12)
+    gain, phase = feedthrough_fit(
+        grid, np.interp(grid, time, vector(tone, "v(inp)") - vector(tone, "v(inn)")),
+        np.interp(grid, time, vector(tone, "v(x1.hp)") - vector(tone, "v(x1.hn)")))
+
+    # The one sample places the later decks' stimuli against TRK.
+    falls = measure.crossings(time, vector(tone, "v(x1.trk)"), vdd / 2, rising=False)
+    if falls.size != 1:
+        raise ModelError(f"{falls.size} TRK falls in the feedthrough deck, one expected")
+    first_fall = float(falls[0] - CLOCK_RISE - PERIOD / 2)
+
+    # TRACK: steps late in track, after the discharge from the precharge level
+    record = read_record(run_periods(setup, "sampler_steps", step_points(STEPS, first_fall), len(STEPS)), vdd)
     track_start, trk_fall, start_v = timing(record)
-    mask = track_windows(record)
-    pins, holds, currents, pin_slopes, hold_slopes = [], [], [], [], []
+    age, fall = track_windows(record)
+    settled = (age >= 0) & (record.time > fall - STEP_AHEAD - 0.05e-9)
+    inside = age >= 0
+    columns = {name: [] for name in ("pin", "hold", "current", "pin_slope", "hold_slope")}
     for pin, hold, current in zip(record.pins, record.holds, record.currents):
-        pins.append(pin[mask])
-        holds.append(hold[mask])
-        currents.append(current[mask])
-        pin_slopes.append(np.gradient(pin, record.time)[mask])
-        hold_slopes.append(np.gradient(hold, record.time)[mask])
-    pins, holds, currents, pin_slopes, hold_slopes = map(np.concatenate,
-                                                         (pins, holds, currents, pin_slopes, hold_slopes))
-    pin_f, chold_f, chold_slope = fit_capacitance(currents, pin_slopes, hold_slopes, holds, vdd)
-    switch = (chold_f + chold_slope * (holds - vdd / 2)) * hold_slopes
-    conductance, rms = fit_conductance(pins, pins - holds, switch, vdd)
+        columns["pin"].append(pin)
+        columns["hold"].append(hold)
+        columns["current"].append(current)
+        columns["pin_slope"].append(np.gradient(pin, record.time))
+        columns["hold_slope"].append(np.gradient(hold, record.time))
+    both = {name: np.concatenate(values) for name, values in columns.items()}
+    settled, inside, age = np.tile(settled, 2), np.tile(inside, 2), np.tile(age, 2)
+
+    # The bootstrap capacitor draws from the pin while GATE rises, so C comes from the settled part.
+    pin_f, chold_f, chold_slope = fit_capacitance(*(both[name][settled] for name in
+                                                    ("current", "pin_slope", "hold_slope", "hold")), vdd)
+    # every fourth point of the 1 ps grid is enough for the turn-on search
+    sparse = np.flatnonzero(inside)[::4]
+    hold = both["hold"][sparse]
+    switch = (chold_f + chold_slope * (hold - vdd / 2)) * both["hold_slope"][sparse]
+    conductance, (delay, tau, depth), rms = fit_conductance(
+        both["pin"][sparse], both["pin"][sparse] - hold, switch, vdd, age=age[sparse],
+        delays=np.linspace(0, 1.2e-9, 13), taus=np.geomspace(20e-12, 1.2e-9, 12), depths=(0.25, 0.5, 0.75, 1.0))
 
     sampler = Sampler(vdd=vdd, source_ohm=record.source_ohm, conductance=conductance,
                       chold_f=chold_f, chold_slope_f_per_v=chold_slope, track_start_s=track_start,
                       start_v=start_v, instant_s=trk_fall + 60e-12, instant_poly=np.zeros(1),
-                      pedestal_poly=np.zeros(1), feedthrough_gain=0.0, feedthrough_phase_rad=0.0,
-                      pin_f=pin_f, fit_rms={"conductance_ua": 1e6 * rms})
+                      pedestal_poly=np.zeros(1), feedthrough_gain=gain, feedthrough_phase_rad=phase,
+                      pin_f=pin_f, turn_on_s=delay, turn_on_tau_s=tau, turn_on_depth=depth,
+                      fit_rms={"conductance_ua": 1e6 * rms})
 
-    # FEEDTHROUGH: the clock stopped in hold and a 1 GHz tone at the pins
-    commands = f"""{tub_diode_fixes("x1.xcore")}
-save v(inp) v(inn) v(x1.hp) v(x1.hn)
-tran 5p 26n 0 5p
-write sampler_feedthrough.raw"""
-    tone = simulate(setup, "sampler_feedthrough", feedthrough_circuit(vdd), commands)
-    time = vector(tone, "time")
-    grid = np.arange(time[-1] - 10e-9, time[-1], 2e-12)
-    sampler.feedthrough_gain, sampler.feedthrough_phase_rad = feedthrough_fit(
-        grid, np.interp(grid, time, vector(tone, "v(inp)") - vector(tone, "v(inn)")),
-        np.interp(grid, time, vector(tone, "v(x1.hp)") - vector(tone, "v(x1.hn)")))
-
-    # INSTANT AND PEDESTAL: ramp pairs through each level at a full-scale sine's slope
-    ramps = [(level, sign * ramp_slope(level)) for level in RAMP_LEVELS for sign in (1, -1)]
-    ramp_vectors = run_periods(setup, "sampler_ramps", ramp_points(ramps, sampler.instant_s), len(ramps))
-    fit_instant_and_pedestal(sampler, read_record(ramp_vectors, vdd), ramps)
+    # INSTANT AND PEDESTAL: pairs of sine stretches through each level, rising and falling
+    pairs = [(level, sign) for level in PAIR_LEVELS for sign in (1, -1)]
+    segments = run_periods(setup, "sampler_pairs", segment_points(pairs, sampler.instant_s), len(pairs))
+    fit_instant_and_pedestal(sampler, read_record(segments, vdd), pairs)
 
     # CHECK: the step deck's held values, which no fit above has seen at the instant
     reads = record.reads[2:len(STEPS) + 2]
@@ -513,33 +618,33 @@ write sampler_feedthrough.raw"""
     return sampler
 
 
-def fit_instant_and_pedestal(sampler, record, ramps):
-    """Instant shift and pedestal against level, from ramp pairs with the model's RC in the loop."""
+def fit_instant_and_pedestal(sampler, record, pairs):
+    """Instant shift and pedestal against level, from rising and falling pairs with the model's
+    RC in the loop."""
     source = record.differential_source()
     # the first rise starts the settling period, whose sample is read at the second
-    reads = record.reads[2:len(ramps) + 2]
-    if reads.size != len(ramps):
-        raise ModelError(f"{reads.size} reads in the ramp record, {len(ramps)} needed")
+    reads = record.reads[2:len(pairs) + 2]
+    if reads.size != len(pairs):
+        raise ModelError(f"{reads.size} reads in the pair record, {len(pairs)} needed")
     held = np.interp(reads, record.time, record.holds[0] - record.holds[1]) - sampler.feedthrough(source, reads)
     nominal = reads - PERIOD / 2 + sampler.instant_s
     starts = reads - PERIOD + sampler.track_start_s
-    time, positive, negative = sampler.track(source, starts, nominal + RAMP_REACH)
+    time, positive, negative = sampler.track(source, starts, nominal + PAIR_WINDOW)
     trajectory = positive - negative
 
     levels, shifts, pedestals, weights = [], [], [], []
-    for k in range(0, len(ramps), 2):
-        (level, slope), (other_level, other_slope) = ramps[k], ramps[k + 1]
-        if other_level != level or not slope > 0 > other_slope:
-            raise ModelError("ramps must come in rising and falling pairs through one level")
-        window = (time[k] >= nominal[k] - RAMP_REACH) & (time[k] <= nominal[k] + RAMP_REACH)
-        offset = time[k + 1][0] - time[k][0]
-        rising = trajectory[k][window]
-        falling = np.interp(time[k][window] + offset, time[k + 1], trajectory[k + 1])
-        instant, pedestal = pair_instant(time[k][window] - nominal[k], rising, falling, held[k], held[k + 1])
+    for k in range(0, len(pairs), 2):
+        (level, sign), (other_level, other_sign) = pairs[k], pairs[k + 1]
+        if other_level != level or not sign > 0 > other_sign:
+            raise ModelError("pairs must be a rising and a falling stretch through one level")
+        window = time[k] >= nominal[k] - PAIR_WINDOW
+        relative = time[k][window] - nominal[k]
+        falling = np.interp(relative, time[k + 1] - nominal[k + 1], trajectory[k + 1])
+        instant, pedestal = pair_instant(relative, trajectory[k][window], falling, held[k], held[k + 1])
         levels.append(level)
         shifts.append(instant)
         pedestals.append(pedestal)
-        weights.append(slope)
+        weights.append(ramp_slope(level))
     levels, shifts, pedestals, weights = map(np.array, (levels, shifts, pedestals, weights))
     sampler.instant_poly = fit_poly(levels, shifts, INSTANT_ORDER, weights / weights.max())
     sampler.pedestal_poly = fit_poly(levels, pedestals, PEDESTAL_ORDER)
@@ -547,7 +652,7 @@ def fit_instant_and_pedestal(sampler, record, ramps):
         (shifts - sampler.instant_shift(levels)) ** 2)))
     sampler.fit_rms["pedestal_mv"] = 1e3 * float(np.sqrt(np.mean(
         (pedestals - sampler.pedestal(levels)) ** 2)))
-    sampler.fit_rms["pairs"] = [(float(a), 1e12 * float(b), 1e3 * float(c))
+    sampler.fit_rms["pairs"] = [(float(a), round(1e12 * float(b), 2), round(1e3 * float(c), 3))
                                 for a, b, c in zip(levels, shifts, pedestals)]
     return sampler
 

@@ -38,7 +38,7 @@ def test_discharge_gives_its_r_and_c():
     assert chold_f == pytest.approx(0.85e-12, rel=0.01)
     assert abs(slope_f) < 0.01e-12
     switch = chold_f * hold_slope
-    conductance, _ = model.fit_conductance(pin, pin - hold, switch, VDD, orders=(0, 0))
+    conductance, *_ = model.fit_conductance(pin, pin - hold, switch, VDD, orders=(0, 0))
     assert 1 / conductance[0, 0] == pytest.approx(120.0, rel=0.01)
 
 
@@ -49,12 +49,25 @@ def test_conductance_fit_recovers_level_and_drop_terms():
     truth = np.zeros((4, 3))
     truth[0, 0], truth[1, 0], truth[0, 1], truth[2, 0] = 1 / 80, -4e-3, 2e-3, 1e-3
     current = sum(truth[i, j] * (pin - VDD / 2) ** i * drop ** (j + 1) for i in range(4) for j in range(3))
-    conductance, rms = model.fit_conductance(pin, drop, current, VDD)
+    conductance, _, rms = model.fit_conductance(pin, drop, current, VDD)
     assert np.allclose(conductance, truth, atol=1e-9)
     assert rms < 1e-9
     fitted = linear_sampler(conductance=conductance)
     assert fitted.ron_ohm(VDD / 2 + 0.2, 0.1) == pytest.approx(
         1 / (1 / 80 - 4e-3 * 0.2 + 2e-3 * 0.1 + 1e-3 * 0.04), rel=1e-6)
+
+
+def test_conductance_fit_finds_the_turn_on():
+    rng = np.random.default_rng(5)
+    age = rng.uniform(0, 2e-9, 4000)
+    pin = VDD / 2 + rng.uniform(-0.4, 0.4, age.size)
+    drop = rng.uniform(-0.4, 0.4, age.size)
+    current = model.turn_on(age, 0.3e-9, 150e-12, 0.5) * drop / 90
+    conductance, (delay, tau, depth), _ = model.fit_conductance(
+        pin, drop, current, VDD, age=age, delays=np.linspace(0, 0.6e-9, 7), taus=(50e-12, 150e-12, 400e-12),
+        depths=(0.25, 0.5, 1.0))
+    assert (delay, tau, depth) == (pytest.approx(0.3e-9), 150e-12, 0.5)
+    assert 1 / conductance[0, 0] == pytest.approx(90, rel=1e-6)
 
 
 def test_conductance_fit_needs_points():
@@ -158,6 +171,19 @@ def test_hold_adds_pedestal_instant_and_feedthrough():
     assert advanced[0] == pytest.approx(0.25, rel=1e-6)
 
 
+def test_turn_on_delays_the_discharge():
+    instant = linear_sampler(resistance=100.0, source=0.0, capacitance=1e-12)
+    slow = linear_sampler(resistance=100.0, source=0.0, capacitance=1e-12, turn_on_s=0.2e-9,
+                          turn_on_tau_s=50e-12)
+    level = lambda t: np.zeros_like(np.asarray(t, dtype=float))
+    _, fast_hold, _ = instant.track(level, np.zeros(1), np.array([0.3e-9]))
+    _, slow_hold, _ = slow.track(level, np.zeros(1), np.array([0.3e-9]))
+    assert fast_hold[0, -1] - VDD / 2 == pytest.approx((VDD / 2) * math.exp(-3), rel=0.01)
+    # switch open until 0.2 ns, then 100 ps of a conductance rising with a 50 ps constant
+    exponent = (0.1e-9 - 50e-12 * (1 - math.exp(-2))) / 100e-12
+    assert slow_hold[0, -1] - VDD / 2 == pytest.approx((VDD / 2) * math.exp(-exponent), rel=0.01)
+
+
 def test_hold_rejects_a_bad_source():
     sampler = linear_sampler()
     with pytest.raises(ModelError, match="finite"):
@@ -190,6 +216,9 @@ def test_record_reads_termination_and_edges():
     rise, fall, start = model.timing(record)
     assert rise == pytest.approx(3e-9, abs=10e-12)
     assert fall == pytest.approx(0.6e-9, abs=10e-12)
+    age, ends = model.track_windows(record)
+    assert age.max() == pytest.approx(model.PERIOD / 2 + 0.6e-9 - 3e-9 - 0.1e-9, abs=10e-12)
+    assert np.all(ends[age >= 0] > 0)
 
 
 def test_missing_deck_vector_fails_clearly():
