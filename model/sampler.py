@@ -207,10 +207,10 @@ def turn_on(age, delay, tau, depth=1.0):
     The switch conducts once GATE has passed the threshold, and the bootstrap then goes on
     charging GATE more slowly, so the conductance starts at 1 - b of its final value.
     """
-    age = np.asarray(age, dtype=float)
-    if tau <= 0:
-        return np.where(age >= delay, 1.0, 0.0)
-    return np.where(age >= delay, 1 - depth * np.exp(-np.maximum(age - delay, 0.0) / tau), 0.0)
+    age, delay, tau, depth = (np.asarray(value, dtype=float) for value in (age, delay, tau, depth))
+    late = np.maximum(age - delay, 0.0)
+    decay = np.where(tau > 0, depth * np.exp(-late / np.where(tau > 0, tau, 1.0)), 0.0)
+    return np.where(age >= delay, 1 - decay, 0.0)
 
 
 # FITS
@@ -220,7 +220,8 @@ def fit_conductance(pin, drop, current, vdd, orders=CONDUCTANCE_ORDERS, age=None
     """Least-squares g_ij of i = u(t) sum g_ij (V_pin - VDD/2)^i d^(j+1) over |d| within DROP_LIMIT.
 
     The turn-on u takes the (delay, tau, depth) of the given grids that leaves the smallest
-    residual. Returns (g, (delay, tau, depth), rms residual).
+    residual, and the delay is then refined in tenths of its grid step. Returns
+    (g, (delay, tau, depth), rms residual).
     """
     pin, drop, current = (np.asarray(values, dtype=float).ravel() for values in (pin, drop, current))
     age = np.full(pin.shape, np.inf) if age is None else np.asarray(age, dtype=float).ravel()
@@ -233,15 +234,26 @@ def fit_conductance(pin, drop, current, vdd, orders=CONDUCTANCE_ORDERS, age=None
         raise ModelError(f"conductance fit needs at least {4 * len(terms)} points, has {level.size}")
     basis = np.column_stack([level ** i * drop ** (j + 1) for i, j in terms])
 
+    def residual(delay, tau, depth):
+        weighted = basis * turn_on(age, delay, tau, depth)[:, None]
+        solution, *_ = np.linalg.lstsq(weighted, current, rcond=None)
+        return float(np.sqrt(np.mean((current - weighted @ solution) ** 2))), solution
+
     best = None
     for delay in delays:
         for tau in taus:
             for depth in depths:
-                weighted = basis * turn_on(age, delay, tau, depth)[:, None]
-                solution, *_ = np.linalg.lstsq(weighted, current, rcond=None)
-                rms = float(np.sqrt(np.mean((current - weighted @ solution) ** 2)))
+                rms, solution = residual(delay, tau, depth)
                 if best is None or rms < best[-1]:
                     best = (solution, (delay, tau, depth), rms)
+    if len(delays) > 1:
+        step = delays[1] - delays[0]
+        _, (centre, tau, depth), _ = best
+        for delay in centre + step * np.arange(-10, 11) / 10:
+            if delay >= 0:
+                rms, solution = residual(delay, tau, depth)
+                if rms < best[-1]:
+                    best = (solution, (float(delay), tau, depth), rms)
     solution, turn, rms = best
     conductance = np.zeros((orders[0] + 1, orders[1] + 1))
     for (i, j), value in zip(terms, solution):
@@ -363,7 +375,7 @@ STEPS = ((-0.8, 0.8), (0.8, -0.8), (-0.4, 0.4), (0.4, -0.4), (0.0, 0.8), (0.0, -
          (0.8, 0.0), (-0.8, 0.0), (-0.6, 0.2), (0.6, -0.2))
 STEP_RISE = 0.33e-9               # 2.4 V/ns a side for a full-scale step
 STEP_AHEAD = 1.2e-9               # step starts this long before TRK falls
-PAIR_LEVELS = (-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7)
+PAIR_LEVELS = (-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75)
 SEGMENT_AFTER = 0.3e-9
 PAIR_WINDOW = 0.15e-9             # the pair fit looks for the instant this far either side
 
@@ -396,7 +408,7 @@ def segment_points(pairs, instant):
         centre = clock_rise(k) + PERIOD / 2 + instant
         angle = math.asin(level / FULL_SCALE)
         phase = angle if sign > 0 else math.pi - angle
-        times = np.arange(clock_rise(k) + 1.0e-9, centre + SEGMENT_AFTER, 10e-12)
+        times = np.arange(clock_rise(k) + 1.0e-9, centre + SEGMENT_AFTER, 20e-12)
         values = FULL_SCALE * np.sin(omega * (times - centre) + phase)
         points.append((clock_rise(k) + 0.2e-9, points[-1][1]))
         points += [(float(t), float(x)) for t, x in zip(times, values)]
@@ -411,11 +423,11 @@ def segment_points(pairs, instant):
 CONVERGENCE = ("", ".options gminsteps=0", ".options gminsteps=20")
 
 
-def run_deck(setup, name, circuit, saves, stop):
+def run_deck(setup, name, circuit, saves, stop, largest_step=5e-12):
     """Run a deck to stop with the first convergence setting that starts it cleanly."""
     tail = f"""{tub_diode_fixes("x1.xcore")}
 {saves}
-tran 5p {{stop}} 0 5p
+tran 5p {{stop}} 0 {largest_step:.3g}
 write {{name}}.raw"""
     failures = []
     for setting in CONVERGENCE:
@@ -428,8 +440,9 @@ write {{name}}.raw"""
     raise ModelError(f"{name}: no operating point without a failed fallback: " + "; ".join(failures))
 
 
-def run_periods(setup, name, points, periods):
-    return run_deck(setup, name, bench_circuit(setup.vdd, points), SAVES, clock_rise(periods + 1) + 0.2e-9)
+def run_periods(setup, name, points, periods, largest_step=5e-12):
+    return run_deck(setup, name, bench_circuit(setup.vdd, points), SAVES, clock_rise(periods + 1) + 0.2e-9,
+                    largest_step)
 
 
 def feedthrough_circuit(vdd):
@@ -591,7 +604,8 @@ def characterise(setup):
     # The bootstrap capacitor draws from the pin while GATE rises, so C comes from the settled part.
     pin_f, chold_f, chold_slope = fit_capacitance(*(both[name][settled] for name in
                                                     ("current", "pin_slope", "hold_slope", "hold")), vdd)
-    # every fourth point of the 1 ps grid is enough for the turn-on search
+    # CONDUCTANCE AND TURN-ON
+    # every fourth point of the 1 ps grid is enough for the search
     sparse = np.flatnonzero(inside)[::4]
     hold = both["hold"][sparse]
     switch = (chold_f + chold_slope * (hold - vdd / 2)) * both["hold_slope"][sparse]
@@ -608,8 +622,9 @@ def characterise(setup):
 
     # INSTANT AND PEDESTAL: pairs of sine stretches through each level, rising and falling
     pairs = [(level, sign) for level in PAIR_LEVELS for sign in (1, -1)]
-    segments = run_periods(setup, "sampler_pairs", segment_points(pairs, sampler.instant_s), len(pairs))
-    fit_instant_and_pedestal(sampler, read_record(segments, vdd), pairs)
+    segments = read_record(run_periods(setup, "sampler_pairs", segment_points(pairs, sampler.instant_s),
+                                       len(pairs), largest_step=10e-12), vdd)
+    fit_instant_and_pedestal(sampler, segments, pairs)
 
     # CHECK: the step deck's held values, which no fit above has seen at the instant
     reads = record.reads[2:len(STEPS) + 2]

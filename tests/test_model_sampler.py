@@ -229,3 +229,23 @@ def test_missing_deck_vector_fails_clearly():
 def test_garbled_termination_fails_clearly():
     with pytest.raises(ModelError, match="termination ratio"):
         model.read_record(deck_vectors(ratio=0.05), VDD)
+
+
+def test_deck_runner_falls_back_and_fails_clearly(monkeypatch):
+    calls = []
+
+    def fake(setup, name, circuit, commands, top=True):
+        calls.append((name, circuit.splitlines()[-1]))
+        if name.endswith("_start") and "gminsteps=0" not in circuit:
+            raise ModelError(f"{name}: Warning: Dynamic gmin stepping failed")
+        return {"time": np.zeros(2)}
+
+    monkeypatch.setattr(model, "simulate", fake)
+    model.run_deck(None, "deck", "X1 a b c bilt_top\n", "save v(a)", 1e-9)
+    assert calls == [("deck_start", "X1 a b c bilt_top"), ("deck_start", ".options gminsteps=0"),
+                     ("deck", ".options gminsteps=0")]
+
+    monkeypatch.setattr(model, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
+        ModelError("deck_start: Warning: source stepping failed")))
+    with pytest.raises(ModelError, match="no operating point"):
+        model.run_deck(None, "deck", "X1 a b c bilt_top\n", "save v(a)", 1e-9)

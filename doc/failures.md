@@ -172,3 +172,11 @@ With the reworked routing and the 8.5 x 8.5 um bootstrap capacitor, the core ben
 | ff_cold | 49.5 | 2.021 | 0.231 |
 
 The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of headroom (attempt 15 in the stress table), and core_feedthrough gives -59.2 to -60.9 dB over the corners (extracted, `signoff run signoff/bilt_core.toml`).
+
+## Model
+
+- **Short ramps pushed the RC error into the pedestal.** The first sampler fit took the instant and the pedestal from linear ramps of at most 0.35 ns either side of the instant, at the slopes of the full-scale sine. The hold node was still in its transient when the switch opened, where the RC model is least accurate, and the pair fit turned that error into a pedestal slope of -53 mV/V and an instant curving by 24 ps at ss_hot. The model gave 31.9 dB there against 41.6 dB on the extracted core. Each pair is now a stretch of the full-scale 0.95 GHz sine from the precharge to just past the instant, so the hold node tracks as it does in the capture.
+- **Switch taken as on from TRK rising.** At ss_hot M1 conducts only about 0.8 ns after TRK rises (0.5 ns at tt, 1.0 ns at ss_cold), while the bootstrap charges GATE, so the first fit spread the turn-on over the conductance. The conductance now carries a delay and a rising exponential, searched on a fixed grid against the discharge from the precharge level.
+- **Operating point of the block decks.** The whole circuit needs one of ngspice's fallbacks for its operating point, and which one converges changes with the corner and the stimulus (dynamic gmin failed at ss_cold, source stepping at ss_hot). The deck runner takes a failed fallback's warning as an error. Each deck now starts with a 10 ps run under each of three settings in turn and keeps the first that starts cleanly.
+- **Source level of the capture.** A tone fit to the pins over the clock-low half of each period takes in the end of the track, where the switch loads the pins, and gave 0.809 V for the capture's Thevenin tone at tt. Fitted where only the hold-mode load is present (0.3 to 1.8 ns after each read) it is 0.820 V, and the model then matches the held fundamental within 0.1 %. The model trims its own source for 1.6 Vpp at the pins from the linearised pin load, which lands within 0.1 % of the capture's level at tt and ss_hot.
+- **Pedestal at DC (open).** The pedestal slope fitted at the sine's slopes (-19 mV/V at tt) is steeper than the one that the step deck's flat inputs show (about -7 mV/V), so the model's held values for DC inputs are off by up to 10 mV at full scale (12 mV at ss_hot). The difference is a gain error of about 1.2 % of the RC model at 0.95 GHz, which the fit moves into the pedestal. The likely cause is a slow part of the switch turn-on, seen as a 250 to 350 ps tail in the discharge from the precharge level, which a single exponential does not follow. Frequencies far from 0.95 GHz and slow waveforms inherit that error.
