@@ -19,7 +19,9 @@ STEP = 1e-12                      # integration step of the track RC
 CONDUCTANCE_ORDERS = (3, 2)       # powers of the pin level and of the drop in G
 DROP_LIMIT = 0.5                  # largest |V_DS| that the conductance fit covers, V
 INSTANT_ORDER = 3
-PEDESTAL_ORDER = 1
+# The pedestal that the pairs show at ss_cold bends by some 10 mV over the range, so it
+# carries a cubic term, against the k0 + k1 V_IN that the other corners would need.
+PEDESTAL_ORDER = 3
 
 
 # PARAMETERS
@@ -138,7 +140,7 @@ class Sampler:
         return np.polyval(self.instant_poly[::-1], level)
 
     def pedestal(self, level):
-        """Differential pedestal, k0 + k1 V_IN."""
+        """Differential pedestal, k0 + k1 V_IN + k2 V_IN^2 + k3 V_IN^3."""
         return np.polyval(self.pedestal_poly[::-1], level)
 
     def feedthrough(self, source, reads):
@@ -375,7 +377,7 @@ STEPS = ((-0.8, 0.8), (0.8, -0.8), (-0.4, 0.4), (0.4, -0.4), (0.0, 0.8), (0.0, -
          (0.8, 0.0), (-0.8, 0.0), (-0.6, 0.2), (0.6, -0.2))
 STEP_RISE = 0.33e-9               # 2.4 V/ns a side for a full-scale step
 STEP_AHEAD = 1.2e-9               # step starts this long before TRK falls
-PAIR_LEVELS = (-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75)
+PAIR_SHARES = (-0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9)  # of the source amplitude
 SEGMENT_AFTER = 0.3e-9
 PAIR_WINDOW = 0.15e-9             # the pair fit looks for the instant this far either side
 
@@ -394,22 +396,22 @@ def step_points(steps, trk_fall):
     return points
 
 
-def ramp_slope(level):
-    """Slope of the full-scale 0.95 GHz sine as it passes level, V/s."""
-    return 2 * math.pi * INPUT_HZ * math.sqrt(max(FULL_SCALE ** 2 - level ** 2, 0.0))
+def sine_slope(level, amplitude=FULL_SCALE):
+    """Slope of the 0.95 GHz sine of the given amplitude as it passes level, V/s."""
+    return 2 * math.pi * INPUT_HZ * math.sqrt(max(amplitude ** 2 - level ** 2, 0.0))
 
 
-def segment_points(pairs, instant):
-    """Per period: the full-scale 0.95 GHz sine from the precharge on, through the level at the
-    nominal instant rising or falling, and held flat in hold."""
+def segment_points(pairs, instant, amplitude=FULL_SCALE):
+    """Per period: the 0.95 GHz sine of the given amplitude from the precharge on, through the
+    level at the nominal instant rising or falling, and held flat in hold."""
     points = [(0.0, 0.0)]
     omega = 2 * math.pi * INPUT_HZ
     for k, (level, sign) in enumerate(pairs, start=1):
         centre = clock_rise(k) + PERIOD / 2 + instant
-        angle = math.asin(level / FULL_SCALE)
+        angle = math.asin(level / amplitude)
         phase = angle if sign > 0 else math.pi - angle
         times = np.arange(clock_rise(k) + 1.0e-9, centre + SEGMENT_AFTER, 20e-12)
-        values = FULL_SCALE * np.sin(omega * (times - centre) + phase)
+        values = amplitude * np.sin(omega * (times - centre) + phase)
         points.append((clock_rise(k) + 0.2e-9, points[-1][1]))
         points += [(float(t), float(x)) for t, x in zip(times, values)]
     return points
@@ -621,10 +623,12 @@ def characterise(setup):
                       fit_rms={"conductance_ua": 1e6 * rms})
 
     # INSTANT AND PEDESTAL: pairs of sine stretches through each level, rising and falling
-    pairs = [(level, sign) for level in PAIR_LEVELS for sign in (1, -1)]
-    segments = read_record(run_periods(setup, "sampler_pairs", segment_points(pairs, sampler.instant_s),
+    # The source is trimmed as the capture's is, so that the pins carry full scale.
+    amplitude = FULL_SCALE / sampler.pin_gain(INPUT_HZ)
+    pairs = [(amplitude * share, sign) for share in PAIR_SHARES for sign in (1, -1)]
+    segments = read_record(run_periods(setup, "sampler_pairs", segment_points(pairs, sampler.instant_s, amplitude),
                                        len(pairs), largest_step=10e-12), vdd)
-    fit_instant_and_pedestal(sampler, segments, pairs)
+    fit_instant_and_pedestal(sampler, segments, pairs, amplitude)
 
     # CHECK: the step deck's held values, which no fit above has seen at the instant
     reads = record.reads[2:len(STEPS) + 2]
@@ -633,7 +637,7 @@ def characterise(setup):
     return sampler
 
 
-def fit_instant_and_pedestal(sampler, record, pairs):
+def fit_instant_and_pedestal(sampler, record, pairs, amplitude=FULL_SCALE):
     """Instant shift and pedestal against level, from rising and falling pairs with the model's
     RC in the loop."""
     source = record.differential_source()
@@ -659,7 +663,7 @@ def fit_instant_and_pedestal(sampler, record, pairs):
         levels.append(level)
         shifts.append(instant)
         pedestals.append(pedestal)
-        weights.append(ramp_slope(level))
+        weights.append(sine_slope(level, amplitude))
     levels, shifts, pedestals, weights = map(np.array, (levels, shifts, pedestals, weights))
     sampler.instant_poly = fit_poly(levels, shifts, INSTANT_ORDER, weights / weights.max())
     sampler.pedestal_poly = fit_poly(levels, pedestals, PEDESTAL_ORDER)
