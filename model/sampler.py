@@ -1,5 +1,6 @@
 """Sampler of BILT as a nonlinear RC, with its parameters fitted to block decks at one corner."""
 
+import copy
 import math
 import sys
 from dataclasses import dataclass, field
@@ -19,9 +20,10 @@ STEP = 1e-12                      # integration step of the track RC
 CONDUCTANCE_ORDERS = (3, 2)       # powers of the pin level and of the drop in G
 DROP_LIMIT = 0.5                  # largest |V_DS| that the conductance fit covers, V
 INSTANT_ORDER = 3
-# The pedestal that the pairs show at ss_cold bends by some 10 mV over the range, so it
-# carries a cubic term, against the k0 + k1 V_IN that the other corners would need.
-PEDESTAL_ORDER = 3
+PEDESTAL_ORDER = 1
+# The second difference over 250 ps follows w^2 up to about 1 GHz and stays bounded above,
+# where the correction, a Taylor term of the tracking error, would otherwise run away.
+CURVATURE_STEP = 250e-12
 
 
 # PARAMETERS
@@ -46,6 +48,7 @@ class Sampler:
     turn_on_s: float = 0.0              # switch still open this long after TRK rises
     turn_on_tau_s: float = 0.0          # then its conductance rises as 1 - b exp(-t / tau)
     turn_on_depth: float = 1.0          # b
+    curvature_poly: np.ndarray = field(default_factory=lambda: np.zeros(1))  # s^2, powers of level
     fit_rms: dict = field(default_factory=dict)
 
     # EQUATIONS
@@ -140,8 +143,23 @@ class Sampler:
         return np.polyval(self.instant_poly[::-1], level)
 
     def pedestal(self, level):
-        """Differential pedestal, k0 + k1 V_IN + k2 V_IN^2 + k3 V_IN^3."""
+        """Differential pedestal, k0 + k1 V_IN."""
         return np.polyval(self.pedestal_poly[::-1], level)
+
+    def curvature(self, source, instants):
+        """x'' of the source at the instants, (x(t + h) - 2 x(t) + x(t - h)) / h^2."""
+        instants = np.asarray(instants, dtype=float)
+        values = [np.asarray(source(instants + shift), dtype=float)
+                  for shift in (-CURVATURE_STEP, 0.0, CURVATURE_STEP)]
+        return (values[0] - 2 * values[1] + values[2]) / CURVATURE_STEP ** 2
+
+    def tracking_correction(self, level, curvature):
+        """c(V_IN) x'', the second-order part of the tracking error that the RC leaves out.
+
+        The pedestal holds for a still input, and at the instant of a sine x'' = -w^2 x, so the
+        term carries the gain error of the RC model at the frequency of the pairs.
+        """
+        return np.polyval(self.curvature_poly[::-1], level) * curvature
 
     def feedthrough(self, source, reads):
         """Hold-mode feedthrough a x(t + phase / omega), the input at the read advanced by its phase."""
@@ -165,7 +183,9 @@ class Sampler:
         instants, level = self.instants(source, reads, period)
         starts = reads - period + self.track_start_s
         _, positive, negative = self.track(source, starts, instants)
-        return positive[:, -1] - negative[:, -1] + self.pedestal(level) + self.feedthrough(source, reads)
+        curvature = self.curvature(source, reads - period / 2 + self.instant_s)
+        return (positive[:, -1] - negative[:, -1] + self.pedestal(level)
+                + self.tracking_correction(level, curvature) + self.feedthrough(source, reads))
 
     def pin_gain(self, frequency, period=PERIOD):
         """Tone at the pins over the Thevenin tone, averaged over a period.
@@ -198,6 +218,7 @@ class Sampler:
             "instant_ps": 1e12 * self.instant_s,
             **{f"instant_c{k}_ps": 1e12 * value for k, value in enumerate(self.instant_poly)},
             **{f"pedestal_k{k}_mv": 1e3 * value for k, value in enumerate(self.pedestal_poly)},
+            **{f"curvature_c{k}_ps2": 1e24 * value for k, value in enumerate(self.curvature_poly)},
             "feedthrough_db": 20 * math.log10(max(self.feedthrough_gain, 1e-12)),
             "feedthrough_deg": math.degrees(self.feedthrough_phase_rad),
         }
@@ -628,18 +649,20 @@ def characterise(setup):
     pairs = [(amplitude * share, sign) for share in PAIR_SHARES for sign in (1, -1)]
     segments = read_record(run_periods(setup, "sampler_pairs", segment_points(pairs, sampler.instant_s, amplitude),
                                        len(pairs), largest_step=10e-12), vdd)
-    fit_instant_and_pedestal(sampler, segments, pairs, amplitude)
+    levels, pedestals, curvatures = fit_instant_and_pedestal(sampler, segments, pairs, amplitude)
 
-    # CHECK: the step deck's held values, which no fit above has seen at the instant
-    reads = record.reads[2:len(STEPS) + 2]
-    error = sampler.hold(record.differential_source(), reads, PERIOD) - held_values(record)[:len(STEPS)]
-    sampler.fit_rms["steps_error_mv"] = [round(1e3 * float(value), 3) for value in error]
+    # The still inputs of the step deck set the pedestal, and what the pairs show beyond it is
+    # the RC model's own tracking error, which grows with the input's curvature.
+    fit_static_pedestal(sampler, record, len(STEPS))
+    fit_curvature(sampler, levels, pedestals, curvatures)
     return sampler
 
 
 def fit_instant_and_pedestal(sampler, record, pairs, amplitude=FULL_SCALE):
-    """Instant shift and pedestal against level, from rising and falling pairs with the model's
-    RC in the loop."""
+    """Instant shift against level from rising and falling pairs with the model's RC in the loop.
+
+    Returns each pair's level, the pedestal left at its instant and the source's x'' there.
+    """
     source = record.differential_source()
     # the first rise starts the settling period, whose sample is read at the second
     reads = record.reads[2:len(pairs) + 2]
@@ -666,13 +689,36 @@ def fit_instant_and_pedestal(sampler, record, pairs, amplitude=FULL_SCALE):
         weights.append(sine_slope(level, amplitude))
     levels, shifts, pedestals, weights = map(np.array, (levels, shifts, pedestals, weights))
     sampler.instant_poly = fit_poly(levels, shifts, INSTANT_ORDER, weights / weights.max())
-    sampler.pedestal_poly = fit_poly(levels, pedestals, PEDESTAL_ORDER)
     sampler.fit_rms["instant_ps"] = 1e12 * float(np.sqrt(np.mean(
         (shifts - sampler.instant_shift(levels)) ** 2)))
-    sampler.fit_rms["pedestal_mv"] = 1e3 * float(np.sqrt(np.mean(
-        (pedestals - sampler.pedestal(levels)) ** 2)))
     sampler.fit_rms["pairs"] = [(float(a), round(1e12 * float(b), 2), round(1e3 * float(c), 3))
                                 for a, b, c in zip(levels, shifts, pedestals)]
+    return levels, pedestals, sampler.curvature(source, nominal[::2])
+
+
+def fit_static_pedestal(sampler, record, count):
+    """Pedestal against level from the held values of still inputs, with the model's RC in the loop."""
+    source = record.differential_source()
+    reads = record.reads[2:count + 2]
+    if reads.size != count:
+        raise ModelError(f"{reads.size} reads in the step record, {count} needed")
+    still = copy.copy(sampler)
+    still.pedestal_poly, still.curvature_poly = np.zeros(1), np.zeros(1)
+    levels = source(reads - PERIOD / 2 + sampler.instant_s)
+    pedestals = held_values(record)[:count] - still.hold(source, reads, PERIOD)
+    sampler.pedestal_poly = fit_poly(levels, pedestals, PEDESTAL_ORDER)
+    sampler.fit_rms["still_mv"] = 1e3 * float(np.sqrt(np.mean((pedestals - sampler.pedestal(levels)) ** 2)))
+    return sampler
+
+
+def fit_curvature(sampler, levels, pedestals, curvatures):
+    """c0 + c2 V_IN^2 of the pedestal that the pairs show beyond the still one, against x''."""
+    excess = np.asarray(pedestals) - sampler.pedestal(levels)
+    basis = np.column_stack([curvatures, curvatures * np.asarray(levels) ** 2])
+    (first, second), *_ = np.linalg.lstsq(basis, excess, rcond=None)
+    sampler.curvature_poly = np.array([first, 0.0, second])
+    sampler.fit_rms["pairs_mv"] = 1e3 * float(np.sqrt(np.mean(
+        (excess - sampler.tracking_correction(np.asarray(levels), curvatures)) ** 2)))
     return sampler
 
 

@@ -249,3 +249,46 @@ def test_deck_runner_falls_back_and_fails_clearly(monkeypatch):
         ModelError("deck_start: Warning: source stepping failed")))
     with pytest.raises(ModelError, match="no operating point"):
         model.run_deck(None, "deck", "X1 a b c bilt_top\n", "save v(a)", 1e-9)
+
+
+def test_curvature_of_a_sine_and_its_correction():
+    sampler = linear_sampler(curvature_poly=np.array([400e-24, 0.0, 0.0]))
+    omega = 2 * math.pi * 1e9
+    instants = np.array([0.1e-9, 0.37e-9])
+    source = model.capture_source(0.8, 1e9)
+    curvature = sampler.curvature(source, instants)
+    step = model.CURVATURE_STEP
+    difference = 4 * math.sin(omega * step / 2) ** 2 / step ** 2
+    assert np.allclose(curvature, -difference * source(instants), rtol=1e-6)
+    assert 0.7 * omega ** 2 < difference < omega ** 2
+    # (20 ps)^2 of second-order lag takes 1.6 % off a 1 GHz tone
+    assert sampler.tracking_correction(0.5, -omega ** 2 * 0.5) == pytest.approx(-0.5 * 0.0158, rel=0.01)
+
+
+def test_curvature_fit_separates_the_still_pedestal():
+    sampler = linear_sampler(pedestal_poly=np.array([0.0, -6e-3]))
+    levels = np.linspace(-0.7, 0.7, 7)
+    curvatures = -(2 * math.pi * 0.95e9) ** 2 * levels
+    pedestals = -6e-3 * levels + (900e-24 - 300e-24 * levels ** 2) * curvatures
+    model.fit_curvature(sampler, levels, pedestals, curvatures)
+    assert sampler.curvature_poly[0] == pytest.approx(900e-24, rel=1e-6)
+    assert sampler.curvature_poly[2] == pytest.approx(-300e-24, rel=1e-6)
+    assert sampler.fit_rms["pairs_mv"] < 1e-6
+
+
+def test_static_pedestal_from_still_levels():
+    period = model.PERIOD
+    levels = np.array([-0.8, -0.3, 0.2, 0.7])
+    reads = 0.55e-9 + period * np.arange(len(levels) + 2)
+    time = np.arange(0, reads[-1] + 1e-9, 2e-12)
+    index = np.clip(np.searchsorted(reads, time - 0.5e-9) - 2, 0, len(levels) - 1)
+    level = levels[index]
+    held = level + 2e-3 - 5e-3 * level
+    half = np.full_like(time, VDD / 2)
+    record = model.Record(time, (half + level / 2, half - level / 2), (half, half),
+                          (half + held / 2, half - held / 2), (half, half), reads, np.array([]),
+                          np.array([]), 0.5, 25.0)
+    sampler = linear_sampler()
+    model.fit_static_pedestal(sampler, record, len(levels))
+    assert sampler.pedestal(0.0) == pytest.approx(2e-3, abs=0.05e-3)
+    assert sampler.pedestal(0.8) - sampler.pedestal(-0.8) == pytest.approx(-8e-3, abs=0.1e-3)
