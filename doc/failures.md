@@ -179,4 +179,7 @@ The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of he
 - **Switch taken as on from TRK rising.** At ss_hot M1 conducts only about 0.8 ns after TRK rises (0.5 ns at tt, 1.0 ns at ss_cold), while the bootstrap charges GATE, so the first fit spread the turn-on over the conductance. The conductance now carries a delay and a rising exponential, searched on a fixed grid against the discharge from the precharge level.
 - **Operating point of the block decks.** The whole circuit needs one of ngspice's fallbacks for its operating point, and which one converges changes with the corner and the stimulus (dynamic gmin failed at ss_cold, source stepping at ss_hot). The deck runner takes a failed fallback's warning as an error. Each deck now starts with a 10 ps run under each of three settings in turn and keeps the first that starts cleanly.
 - **Source level of the capture.** A tone fit to the pins over the clock-low half of each period takes in the end of the track, where the switch loads the pins, and gave 0.809 V for the capture's Thevenin tone at tt. Fitted where only the hold-mode load is present (0.3 to 1.8 ns after each read) it is 0.820 V, and the model then matches the held fundamental within 0.1 %. The model trims its own source for 1.6 Vpp at the pins from the linearised pin load, which lands within 0.1 % of the capture's level at tt and ss_hot.
-- **Pedestal at DC (open).** The pedestal slope fitted at the sine's slopes (-19 mV/V at tt) is steeper than the one that the step deck's flat inputs show (about -7 mV/V), so the model's held values for DC inputs are off by up to 10 mV at full scale (12 mV at ss_hot). The difference is a gain error of about 1.2 % of the RC model at 0.95 GHz, which the fit moves into the pedestal. The likely cause is a slow part of the switch turn-on, seen as a 250 to 350 ps tail in the discharge from the precharge level, which a single exponential does not follow. Frequencies far from 0.95 GHz and slow waveforms inherit that error.
+- **Pedestal fitted at one frequency.** With the pedestal taken from the pairs alone, its slope came out at -19 mV/V at tt and -64 mV/V at ss_cold, against -7 mV/V from the step deck's still inputs, so the model's held values for DC inputs were off by up to 10 mV at tt and 48 mV at ss_cold. The pairs had moved the RC model's own gain error at 0.95 GHz (1 to 8 %) into the pedestal. The pedestal now comes from the still inputs, and the pairs' excess is carried by a tracking term against the input's second derivative, which is zero for a still input.
+- **Turn-on refined against the tracks (not kept).** Fitting the turn-on delay and time constant to the simulated discharge, rather than to the current, followed the transistors' tracks more closely at tt and ss_hot but moved the capture's SNDR by +4.9 dB at ss_cold and -3.7 dB at ff_cold, because the turn-on of the sine stimulus differs from that of the still levels. The current fit with a finer delay search stayed.
+- **Fast corner over-distorted (open).** At ff_cold the model gives 47.0 dB for the capture against 49.35 dB on the extracted core, with the third harmonic 2.2 dB high and 13 degrees off. The model follows the pairs there within 0.1 mV rms, so the capture and the pairs differ on the transistors in a way that the model does not carry. The hold-phase input, which the pairs keep still and the capture does not, and the sample history are the remaining differences, and neither was tested.
+- **Frequencies away from 0.95 GHz (open).** The instant, the pedestal and the tracking term are fitted on pairs at 0.95 GHz only. We ran the capture once outside the sign-off at 1.5013 GHz (1013 input cycles over the 64 samples, extracted core): it gave 37.8 dB at the hold nodes at ss_cold and 42.0 dB at ss_hot, where the model gives 28.2 dB and 38.4 dB. Without the tracking term the model reads 43.6 dB and 38.8 dB, so the bare RC misses the distortion there as well. A second set of pairs near 1.9 GHz would let the instant's dependence on the slope and the tracking term be told apart, at about 70 s of CPU a corner. Until then the model's ERBW is not to be trusted at the slow corners.
