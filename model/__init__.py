@@ -12,15 +12,15 @@ class Model:
     buffer: object
     noise: object
 
-    @property
-    def latency(self):
+    def latency(self, period):
         """Delay from a read instant back to the effective sampling instant of its sample, in seconds."""
-        return self.sampler.latency
+        return self.sampler.latency(period)
 
     def outputs(self, source, reads, period, rng=None, supply=None):
         """Differential outputs at the reads for a differential input source(t) at the pins."""
-        held = self.sampler.hold(source, np.asarray(reads, dtype=float), period)
-        outputs = self.buffer.output(held, supply)
+        reads = np.asarray(reads, dtype=float)
+        held, track = self.sampler.hold_and_track(source, reads, period)
+        outputs = self.buffer.output(held, supply, period, track)
         if rng is not None:
             outputs = outputs + self.noise.draw(rng, outputs.size)
         return outputs
@@ -30,4 +30,5 @@ def characterise(setup):
     """The model of one corner, every parameter fitted to block decks run at that corner."""
     from . import buffer, noise, sampler
 
-    return Model(sampler.characterise(setup), buffer.characterise(setup), noise.characterise(setup))
+    follower = buffer.characterise(setup)
+    return Model(sampler.characterise(setup), follower, noise.characterise(setup, follower.read_gain()))

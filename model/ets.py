@@ -143,7 +143,7 @@ def model_outputs(model, source, plan, rng=None, first=FIRST_READ):
 def model_fidelity(model, source=EDGE, plan=ETS, rng=None):
     """Fidelity of the model's reconstruction of source, its own latency removed."""
     reads, outputs = model_outputs(model, source, plan, rng)
-    return score(outputs, reads, model.latency, source)
+    return score(outputs, reads, model.latency(ETS.period), source)
 
 
 # TRANSISTORS
@@ -265,19 +265,19 @@ def model_figures(model, record, rng=None):
     sine_reads, sine_outputs = model_outputs(model, SINE, ETS, rng)
     edge_reads, edge_outputs = model_outputs(model, EDGE, ETS, rng)
     calibrated = unwrap_latency(calibrate_latency(sine_outputs, sine_reads, SINE, SINE.period),
-                                model.latency, SINE.period)
+                                model.latency(ETS.period), SINE.period)
     figures = {
-        "fidelity_sine": score(sine_outputs, sine_reads, model.latency, SINE),
-        "fidelity_edge": score(edge_outputs, edge_reads, model.latency, EDGE),
+        "fidelity_sine": score(sine_outputs, sine_reads, model.latency(ETS.period), SINE),
+        "fidelity_edge": score(edge_outputs, edge_reads, model.latency(ETS.period), EDGE),
         "fidelity_edge_calibrated": score(edge_outputs, edge_reads, calibrated, EDGE),
-        "latency_model_ps": model.latency * 1e12,
+        "latency_model_ps": model.latency(ETS.period) * 1e12,
         "latency_calibrated_ps": calibrated * 1e12,
     }
 
     reads = np.concatenate([record.reads[0] - SHORT.period * np.arange(SETTLING, 0, -1), record.reads])
     outputs = checked_outputs(model, BENCH_EDGE, reads, SHORT.period, rng)[SETTLING:]
     figures["fidelity_model_vs_transistors"] = metrics.fidelity(outputs, record.outputs)
-    return figures, points("model", edge_outputs, edge_reads, model.latency, EDGE)
+    return figures, points("model", edge_outputs, edge_reads, model.latency(ETS.period), EDGE)
 
 
 def main():

@@ -19,10 +19,13 @@ class Ideal:
     """Samples the input exactly latency before each read, with a gain and an offset."""
 
     def __init__(self, latency, gain=0.8, offset=0.05):
-        self.latency, self.gain, self.offset = latency, gain, offset
+        self.delay, self.gain, self.offset = latency, gain, offset
+
+    def latency(self, period):
+        return self.delay
 
     def outputs(self, source, reads, period, rng=None):
-        return self.gain * source(np.asarray(reads) - self.latency) + self.offset
+        return self.gain * source(np.asarray(reads) - self.delay) + self.offset
 
 
 class OnePole:
@@ -35,7 +38,10 @@ class OnePole:
     def __init__(self, tau=90e-12, hold=5.3e-9, track=2.2e-9, frequency=0.95e9):
         self.tau, self.hold, self.track = tau, hold, track
         omega = 2 * math.pi * frequency
-        self.latency = hold + math.atan(omega * tau) / omega
+        self.delay = hold + math.atan(omega * tau) / omega
+
+    def latency(self, period):
+        return self.delay
 
     def outputs(self, source, reads, period, rng=None):
         age = np.linspace(0, self.track, 1001)
@@ -125,7 +131,7 @@ def test_latency_error_on_a_sine_costs_its_cosine(error):
 def test_one_pole_sine_is_rebuilt_exactly_with_its_latency():
     model = OnePole()
     assert ets.model_fidelity(model, Sine()) == pytest.approx(1.0, abs=1e-6)
-    model.latency = model.hold - (model.latency - model.hold)
+    model.delay = model.hold - (model.delay - model.hold)
     assert ets.model_fidelity(model, Sine()) < 0.99
 
 
@@ -271,8 +277,8 @@ def test_bench_outside_the_sign_off_fails_clearly():
 
 def test_calibrated_delay_repairs_a_wrong_model_latency():
     model = OnePole()
-    true_latency = model.latency
-    model.latency = model.hold
+    true_latency = model.delay
+    model.delay = model.hold
     figures, _ = ets.model_figures(model, synthetic_record(model))
     assert figures["fidelity_edge"] < 0.99
     assert figures["latency_calibrated_ps"] == pytest.approx(true_latency * 1e12, abs=0.1)
