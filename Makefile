@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bilt.toml
 PYTHON ?= python3
 
-.PHONY: all check pytest signoff capture ports ets crossings layout layout-png clean
+.PHONY: all check pytest signoff capture ports ets frequencies crossings layout layout-png clean
 
 all: check
 
@@ -32,6 +32,13 @@ ports:
 ets:
 	$(SIGNOFF) sim ets/bilt.toml ets --corner tt --samples 0
 	cp build/signoff/bilt_ets.sim.ets/spec/ets/tt/ets_edge.png doc/ets_edge.png
+
+# SNDR AGAINST FREQUENCY
+# The model's curve and transistor captures at three input frequencies at tt, and its plot.
+frequencies:
+	$(SIGNOFF) sim ets/bilt.toml frequencies --corner tt --samples 0
+	cp build/signoff/bilt_ets.sim.frequencies/spec/frequencies/tt/sndr_frequency.csv doc/sndr_frequency.csv
+	cp build/signoff/bilt_ets.sim.frequencies/spec/frequencies/tt/sndr_frequency.png doc/sndr_frequency.png
 
 # LAYOUT
 # The drawn core, Magic's extraction of it and the netlist with the tub diodes, all in build/layout.

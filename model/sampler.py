@@ -201,6 +201,23 @@ class Sampler:
         lag = (self.source_ohm + self.ron_ohm(self.vdd / 2)) * self.chold_f
         return period / 2 - self.instant_s - self.instant_shift(0.0) + lag
 
+    def settling_mv(self, period=PERIOD):
+        """Distance of the hold nodes from a still full-scale input when the switch opens, in mV.
+
+        Each track starts from the precharged level, so the lowest input asks the most of it and
+        the highest gives the switch the least gate drive; the worse side of either sign is given.
+        """
+        worst = 0.0
+        for level in (FULL_SCALE, -FULL_SCALE):
+            def still(time):
+                return np.full(np.shape(time), level)
+            start = self.track_start_s - period
+            stop = -period / 2 + self.instant_s + self.instant_shift(level)
+            _, positive, negative = self.track(still, [start], [stop])
+            worst = max(worst, abs(positive[0, -1] - (self.vdd + level) / 2),
+                        abs(negative[0, -1] - (self.vdd - level) / 2))
+        return 1000 * worst
+
     def pin_gain(self, frequency, period=PERIOD):
         """Tone at the pins over the Thevenin tone, averaged over a period.
 
@@ -233,6 +250,7 @@ class Sampler:
             **{f"instant_c{k}_ps": 1e12 * value for k, value in enumerate(self.instant_poly)},
             **{f"pedestal_k{k}_mv": 1e3 * value for k, value in enumerate(self.pedestal_poly)},
             **{f"curvature_c{k}_ps2": 1e24 * value for k, value in enumerate(self.curvature_poly)},
+            "settling_mv": self.settling_mv(),
             "feedthrough_db": 20 * math.log10(max(self.feedthrough_gain, 1e-12)),
             "feedthrough_deg": math.degrees(self.feedthrough_phase_rad),
         }

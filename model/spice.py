@@ -79,15 +79,21 @@ def simulate(setup, name, circuit, commands, top=True):
     return _run(setup, name, text, f"{name}.raw")
 
 
-def simulate_bench(setup, name, deck, raw):
+def simulate_bench(setup, name, deck, raw, changes=()):
     """Run one of the project's bench decks with the sign-off's header and netlist in place of its includes.
 
-    The deck's own control lines must write the raw file named raw.
+    changes are (old, new) text replacements, each of which must match. The deck's own control
+    lines must write the raw file named raw.
     """
     deck = ROOT / deck
     if not deck.is_file():
         raise ModelError(f"{deck}: no such bench deck")
-    lines = deck.read_text().splitlines()
+    text = deck.read_text()
+    for old, new in changes:
+        if old not in text:
+            raise ModelError(f"{deck}: no '{old}' to change")
+        text = text.replace(old, new)
+    lines = text.splitlines()
     body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]
             if not line.lower().startswith(".include")]
     text = "\n".join([f"{lines[0]} (model run)"] + _includes(setup, True) + body) + "\n"
