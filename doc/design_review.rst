@@ -71,7 +71,8 @@ now covers it. A second reading of the plan added the cases S1 to S4.
      - risks pedestal, pedestal_corners
      - M1 sized from the pedestal rather than the bandwidth: 12 um in two fingers sharing the
        hold-side drain gives 4.1 mV at ff_cold; ERBW stays a stretch row
-     - ``pedestal_corners`` at ff_cold; ``capture`` at ss_hot
+     - ``pedestal_corners`` at ff_cold; ``capture`` at ss_hot; the ``erbw`` stretch row from the
+       ``model`` bench at the slow corners
    * - R9
      - A whole-circuit startup deck runs past 5 us, about 22 min a corner, and one sign-off would
        take 100 to 130 CPU minutes
@@ -157,7 +158,8 @@ fixes are in the netlists and the layout.
      - breaks sndr at ss_cold
      - Precharge pfets of 48 um in four fingers, a PRE of at least 0.9 ns and a faster PREB fall
      - ``precharge_residue`` row (capture.precharge_mv, read where PRE starts to fall); the
-       clocks bench's precharge_mv
+       clocks bench's precharge_mv; the buffer model's previous-sample term, fitted on the
+       ``model`` bench and used by ``make ets``
    * - R14
      - Benches that take a DC operating point meet A-port nodes whose only DC path is an off
        switch, so the loop and ports benches judge the wrong bias

@@ -24,12 +24,12 @@ def capture_changes(frequency):
     cycles = round(frequency * 2 * post.PERIOD)
     stop = TRIM_START + cycles / frequency
     return (
-        (".param fin=0.95e9 per={641/(64*fin)}", f".param fin={frequency:.6e} per={post.PERIOD:.6e}"),
-        ("*cos(2*pi*0.95e9*time)", f"*cos(2*pi*{frequency:.6e}*time)"),
-        ("*sin(2*pi*0.95e9*time)", f"*sin(2*pi*{frequency:.6e}*time)"),
-        ("fit_cos integ pin_cos from=11.0428n to=32.0954n", f"fit_cos integ pin_cos from=11.0428n to={stop:.6e}"),
-        ("fit_sin integ pin_sin from=11.0428n to=32.0954n", f"fit_sin integ pin_sin from=11.0428n to={stop:.6e}"),
-        ("/21.0526e-9", f"/{stop - TRIM_START:.6e}"),
+        (".param fin=0.95e9 per={641/(64*fin)}", f".param fin={frequency:.10e} per={post.PERIOD:.10e}"),
+        ("*cos(2*pi*0.95e9*time)", f"*cos(2*pi*{frequency:.10e}*time)"),
+        ("*sin(2*pi*0.95e9*time)", f"*sin(2*pi*{frequency:.10e}*time)"),
+        ("fit_cos integ pin_cos from=11.0428n to=32.0954n", f"fit_cos integ pin_cos from=11.0428n to={stop:.10e}"),
+        ("fit_sin integ pin_sin from=11.0428n to=32.0954n", f"fit_sin integ pin_sin from=11.0428n to={stop:.10e}"),
+        ("/21.0526e-9", f"/{stop - TRIM_START:.10e}"),
     )
 
 
