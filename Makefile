@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bilt.toml
 PYTHON ?= python3
 
-.PHONY: all check pytest signoff capture ports ets frequencies crossings layout layout-png clean
+.PHONY: all check pytest signoff capture ports ets frequencies loop-plot crossings layout layout-png clean
 
 all: check
 
@@ -39,6 +39,11 @@ frequencies:
 	$(SIGNOFF) sim ets/bilt.toml frequencies --corner tt --samples 0
 	cp build/signoff/bilt_ets.sim.frequencies/spec/frequencies/tt/sndr_frequency.csv doc/sndr_frequency.csv
 	cp build/signoff/bilt_ets.sim.frequencies/spec/frequencies/tt/sndr_frequency.png doc/sndr_frequency.png
+
+# LOOP GAIN
+loop-plot:
+	$(SIGNOFF) sim ets/bilt.toml loop_plot --corner tt --samples 0
+	cp build/signoff/bilt_ets.sim.loop_plot/spec/loop_plot/tt/loop.png doc/loop_tt.png
 
 # LAYOUT
 # The drawn core, Magic's extraction of it and the netlist with the tub diodes, all in build/layout.
