@@ -8,7 +8,7 @@ import numpy as np
 
 from bilt import measure
 from bilt.measure import MeasureError
-from model.spice import ModelError, Setup, simulate, tub_diode_fixes
+from model.spice import CLOCK_STATE, CORE_STATE, ModelError, Setup, simulate, tub_diode_fixes
 
 # BENCH CLOCK
 INPUT_HZ = 0.95e9
@@ -56,14 +56,8 @@ cwop outp 0 10f
 cwon outn 0 10f
 """
 
-STATIC_HOLD = """
-vpre pre 0 0
-vpreb preb 0 {vdd}
-vlev lev 0 dc {level} ac {hold_ac}
-ehp hps cms lev 0 0.5
-ehn hns cms lev 0 -0.5
-rhp hps hp 100 noisy=0
-rhn hns hn 100 noisy=0
+# A-port divider nodes held at their hold-phase levels by silent resistive copies of the dividers
+DIVIDER_COPIES = """
 rnap1 hp xdut.nap 100meg noisy=0
 rnap2 xdut.nap vdd 100meg noisy=0
 rnan1 hn xdut.nan 100meg noisy=0
@@ -73,6 +67,16 @@ rpap2 xdut.pap 0 50meg noisy=0
 rpan1 hn xdut.pan 100meg noisy=0
 rpan2 xdut.pan 0 50meg noisy=0
 """
+
+STATIC_HOLD = """
+vpre pre 0 0
+vpreb preb 0 {vdd}
+vlev lev 0 dc {level} ac {hold_ac}
+ehp hps cms lev 0 0.5
+ehn hns cms lev 0 -0.5
+rhp hps hp 100 noisy=0
+rhn hns hn 100 noisy=0
+""" + DIVIDER_COPIES
 
 
 # OPERATING POINT
@@ -492,19 +496,7 @@ def settled_transfer(setup):
                           f" {start + SETTLED_PERIOD + 0.1e-9:.6g} {side}")
         return " ".join(points)
 
-    circuit = BUFFER + f"""
-VCK ck 0 pulse(0 {{vdd}} {CLOCK_DELAY} 100p 100p {SETTLED_PERIOD / 2 - 100e-12} {SETTLED_PERIOD})
-RCK ck clk 50
-XCLK clk trk trkb blk blkb bgnd pre preb vdd 0 bilt_clkgen
-vhp hps 0 pwl({plan(1)})
-vhn hns 0 pwl({plan(-1)})
-rhp hps hp 100
-rhn hns hn 100
-rkeepnp xdut.nap vdd 10g
-rkeepnn xdut.nan vdd 10g
-rkeeppp xdut.pap xdut.tap 10g
-rkeeppn xdut.pan xdut.tap 10g
-""" + BIAS_STATE.replace("NB", "nb").replace("PB", "pb") + CLOCK_STATE.replace("x1.", "")
+    circuit = driven_buffer(SETTLED_PERIOD, plan(1), plan(-1))
     stop = CLOCK_DELAY + len(SETTLED_LEVELS) * SETTLED_PERIOD + 0.2e-9
     vectors = simulate(setup, "buffer_settled", circuit, f"""
 {OPERATING_POINT}
@@ -519,6 +511,27 @@ write buffer_settled.raw
     reads = reads[1:len(SETTLED_LEVELS) + 1]
     return (measure.sample(time, _difference(vectors, "hp", "hn"), reads),
             measure.sample(time, _difference(vectors, "outp", "outn"), reads))
+
+
+def driven_buffer(period, positive, negative):
+    """The buffer with its clock generator, each hold node driven through 100 ohm by a PWL.
+
+    The A dividers keep their hold-phase levels through 10 Gohm, because their only DC path is an
+    off reset switch.
+    """
+    return BUFFER + f"""
+VCK ck 0 pulse(0 {{vdd}} {CLOCK_DELAY} 100p 100p {period / 2 - 100e-12} {period})
+RCK ck clk 50
+XCLK clk trk trkb blk blkb bgnd pre preb vdd 0 bilt_clkgen
+vhp hps 0 pwl({positive})
+vhn hns 0 pwl({negative})
+rhp hps hp 100
+rhn hns hn 100
+rkeepnp xdut.nap vdd 10g
+rkeepnn xdut.nan vdd 10g
+rkeeppp xdut.pap xdut.tap 10g
+rkeeppn xdut.pan xdut.tap 10g
+""" + BIAS_STATE.replace("NB", "nb").replace("PB", "pb") + CLOCK_STATE.replace("x1.", "")
 
 
 def sampled_sine(setup, buffer):
@@ -546,19 +559,7 @@ def sampled_sine(setup, buffer):
             points.append(f"{sample:.6g} {held} {rise + PERIOD + 0.05e-9:.6g} {held}")
         return " ".join(points)
 
-    circuit = BUFFER + f"""
-VCK ck 0 pulse(0 {{vdd}} {CLOCK_DELAY} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
-RCK ck clk 50
-XCLK clk trk trkb blk blkb bgnd pre preb vdd 0 bilt_clkgen
-vhp hps 0 pwl({wave(1)})
-vhn hns 0 pwl({wave(-1)})
-rhp hps hp 100
-rhn hns hn 100
-rkeepnp xdut.nap vdd 10g
-rkeepnn xdut.nan vdd 10g
-rkeeppp xdut.pap xdut.tap 10g
-rkeeppn xdut.pan xdut.tap 10g
-""" + BIAS_STATE.replace("NB", "nb").replace("PB", "pb") + CLOCK_STATE.replace("x1.", "")
+    circuit = driven_buffer(PERIOD, wave(1), wave(-1))
     stop = CLOCK_DELAY + (TRACK_SAMPLES + TRACK_SETTLING) * PERIOD + 0.2e-9
     vectors = simulate(setup, "buffer_sine", circuit, f"""
 {OPERATING_POINT}
@@ -581,30 +582,6 @@ def track_levels(time, held, reads, period, buffer):
     return np.array([np.mean(measure.sample(time, held, np.linspace(read - period + buffer.track_delay,
                                                                     read - buffer.hold_time(period), 64)))
                      for read in reads])
-
-
-# HOLD STATE AT TIME ZERO
-# CLK starts low, so the clock generator's loops and the switches start in hold and the
-# operating point converges without ngspice's transient fallback.
-CLOCK_STATE = """
-.nodeset v(x1.xclk.ckb)={vdd} v(x1.xclk.nck)={vdd} v(x1.xclk.ckdb)={vdd} v(x1.xclk.ngap)={vdd}
-.nodeset v(x1.xclk.npre)={vdd} v(x1.xclk.prex)={vdd} v(x1.preb)={vdd} v(x1.xclk.bgndi)={vdd}
-.nodeset v(x1.bgnd)={vdd} v(x1.xclk.blkib)={vdd} v(x1.blkb)={vdd} v(x1.xclk.nlead)={vdd}
-.nodeset v(x1.xclk.trkib)={vdd} v(x1.trkb)={vdd} v(x1.xclk.xblko.nt)={vdd} v(x1.xclk.xtrko.nt)={vdd}
-.nodeset v(x1.xclk.blkd1)={vdd}
-.nodeset v(x1.xclk.ckd)=0 v(x1.xclk.gap)=0 v(x1.xclk.dp)=0 v(x1.xclk.prei)=0
-.nodeset v(x1.pre)=0 v(x1.xclk.bgnds)=0 v(x1.xclk.bgndl)=0 v(x1.blk)=0
-.nodeset v(x1.xclk.lead)=0 v(x1.trk)=0 v(x1.xclk.xblko.nb)=0 v(x1.xclk.xtrko.nb)=0
-.nodeset v(x1.xclk.blkd)=0
-"""
-
-CORE_STATE = """
-.nodeset v(x1.xcore.xsp_top)={vdd} v(x1.xcore.xsp_pgate)={vdd} v(x1.xcore.xsp_ground)={vdd} v(x1.xcore.xsn_top)={vdd}
-.nodeset v(x1.xcore.xsn_pgate)={vdd} v(x1.xcore.xsn_ground)={vdd} v(x1.hp)={vdd} v(x1.hn)={vdd}
-.nodeset v(x1.xcore.xsp_gate)=0 v(x1.xcore.xsp_guard)=0 v(x1.xcore.xsp_bottom)=0 v(x1.xcore.xsp_well)=0
-.nodeset v(x1.xcore.xsp_delay)=0 v(x1.xcore.xsn_gate)=0 v(x1.xcore.xsn_guard)=0 v(x1.xcore.xsn_bottom)=0
-.nodeset v(x1.xcore.xsn_well)=0 v(x1.xcore.xsn_delay)=0
-"""
 
 
 def level_record(setup):

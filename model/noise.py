@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.buffer import BUFFER, CORE_STATE, OPERATING_POINT, STATIC_HOLD
-from model.spice import ModelError, simulate, tub_diode_fixes
+from model.buffer import BUFFER, DIVIDER_COPIES, OPERATING_POINT, STATIC_HOLD
+from model.spice import CORE_STATE, ModelError, simulate, tub_diode_fixes
 
 BOLTZMANN = 1.380649e-23
 NOISE_BAND = (1e3, 1e11)
@@ -119,15 +119,7 @@ vblk blk 0 0
 vblkb blkb 0 {vdd}
 vbgnd bgnd 0 {vdd}
 xcore inp inn hp hn trk trkb blk blkb bgnd preb vdd 0 bilt_core
-rnap1 hp xdut.nap 100meg noisy=0
-rnap2 xdut.nap vdd 100meg noisy=0
-rnan1 hn xdut.nan 100meg noisy=0
-rnan2 xdut.nan vdd 100meg noisy=0
-rpap1 hp xdut.pap 100meg noisy=0
-rpap2 xdut.pap 0 50meg noisy=0
-rpan1 hn xdut.pan 100meg noisy=0
-rpan2 xdut.pan 0 50meg noisy=0
-""" + CORE_STATE.replace("x1.", "").replace("v(hp)={vdd} v(hn)={vdd}", "")
+""" + DIVIDER_COPIES + CORE_STATE.replace("x1.", "").replace("v(hp)={vdd} v(hn)={vdd}", "")
     vectors = simulate(setup, "noise_ktc", circuit, f"""
 {OPERATING_POINT}
 {tub_diode_fixes("xcore")}

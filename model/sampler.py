@@ -9,7 +9,7 @@ import numpy as np
 
 from bilt import measure, post
 from bilt.measure import MeasureError, vector
-from model.spice import ModelError, Setup, simulate, tub_diode_fixes
+from model.spice import CLOCK_STATE, CORE_STATE, ModelError, Setup, simulate, tub_diode_fixes
 
 PERIOD = post.PERIOD
 INPUT_HZ = post.INPUT_HZ
@@ -386,24 +386,7 @@ def source_pwl(points, vdd, sign):
     return "pwl(" + " ".join(f"{t:.6e} {vdd / 2 + sign * x:.6f}" for t, x in points) + ")"
 
 # HOLD STATE AT TIME ZERO
-# CLK starts low, so the clock generator and the switches start in hold.
-HOLD_STATE = """
-.nodeset v(x1.xclk.ckb)={vdd} v(x1.xclk.nck)={vdd} v(x1.xclk.ckdb)={vdd} v(x1.xclk.ngap)={vdd}
-.nodeset v(x1.xclk.npre)={vdd} v(x1.xclk.prex)={vdd} v(x1.preb)={vdd} v(x1.xclk.bgndi)={vdd}
-.nodeset v(x1.bgnd)={vdd} v(x1.xclk.blkib)={vdd} v(x1.blkb)={vdd} v(x1.xclk.nlead)={vdd}
-.nodeset v(x1.xclk.trkib)={vdd} v(x1.trkb)={vdd} v(x1.xclk.xblko.nt)={vdd} v(x1.xclk.xtrko.nt)={vdd}
-.nodeset v(x1.xclk.blkd1)={vdd}
-.nodeset v(x1.xclk.ckd)=0 v(x1.xclk.gap)=0 v(x1.xclk.dp)=0 v(x1.xclk.prei)=0
-.nodeset v(x1.pre)=0 v(x1.xclk.bgnds)=0 v(x1.xclk.bgndl)=0 v(x1.blk)=0
-.nodeset v(x1.xclk.lead)=0 v(x1.trk)=0 v(x1.xclk.xblko.nb)=0 v(x1.xclk.xtrko.nb)=0
-.nodeset v(x1.xclk.blkd)=0
-.nodeset v(x1.xcore.xsp_top)={vdd} v(x1.xcore.xsp_pgate)={vdd} v(x1.xcore.xsp_ground)={vdd}
-.nodeset v(x1.xcore.xsn_top)={vdd} v(x1.xcore.xsn_pgate)={vdd} v(x1.xcore.xsn_ground)={vdd}
-.nodeset v(x1.hp)={vdd} v(x1.hn)={vdd}
-.nodeset v(x1.xcore.xsp_gate)=0 v(x1.xcore.xsp_guard)=0 v(x1.xcore.xsp_bottom)=0 v(x1.xcore.xsp_well)=0
-.nodeset v(x1.xcore.xsp_delay)=0 v(x1.xcore.xsn_gate)=0 v(x1.xcore.xsn_guard)=0 v(x1.xcore.xsn_bottom)=0
-.nodeset v(x1.xcore.xsn_well)=0 v(x1.xcore.xsn_delay)=0
-"""
+HOLD_STATE = CLOCK_STATE + CORE_STATE
 
 
 def bench_circuit(vdd, points):

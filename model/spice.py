@@ -131,3 +131,27 @@ def _run(setup, name, text, raw_name):
         return read_raw(raw)
     except MeasureError as error:
         raise ModelError(f"{name}: {error}") from None
+
+
+# HOLD STATE AT TIME ZERO
+# CLK starts low, so the clock generator's loops and the switches start in hold and the
+# operating point converges without ngspice's transient fallback.
+CLOCK_STATE = """
+.nodeset v(x1.xclk.ckb)={vdd} v(x1.xclk.nck)={vdd} v(x1.xclk.ckdb)={vdd} v(x1.xclk.ngap)={vdd}
+.nodeset v(x1.xclk.npre)={vdd} v(x1.xclk.prex)={vdd} v(x1.preb)={vdd} v(x1.xclk.bgndi)={vdd}
+.nodeset v(x1.bgnd)={vdd} v(x1.xclk.blkib)={vdd} v(x1.blkb)={vdd} v(x1.xclk.nlead)={vdd}
+.nodeset v(x1.xclk.trkib)={vdd} v(x1.trkb)={vdd} v(x1.xclk.xblko.nt)={vdd} v(x1.xclk.xtrko.nt)={vdd}
+.nodeset v(x1.xclk.blkd1)={vdd}
+.nodeset v(x1.xclk.ckd)=0 v(x1.xclk.gap)=0 v(x1.xclk.dp)=0 v(x1.xclk.prei)=0
+.nodeset v(x1.pre)=0 v(x1.xclk.bgnds)=0 v(x1.xclk.bgndl)=0 v(x1.blk)=0
+.nodeset v(x1.xclk.lead)=0 v(x1.trk)=0 v(x1.xclk.xblko.nb)=0 v(x1.xclk.xtrko.nb)=0
+.nodeset v(x1.xclk.blkd)=0
+"""
+
+CORE_STATE = """
+.nodeset v(x1.xcore.xsp_top)={vdd} v(x1.xcore.xsp_pgate)={vdd} v(x1.xcore.xsp_ground)={vdd} v(x1.xcore.xsn_top)={vdd}
+.nodeset v(x1.xcore.xsn_pgate)={vdd} v(x1.xcore.xsn_ground)={vdd} v(x1.hp)={vdd} v(x1.hn)={vdd}
+.nodeset v(x1.xcore.xsp_gate)=0 v(x1.xcore.xsp_guard)=0 v(x1.xcore.xsp_bottom)=0 v(x1.xcore.xsp_well)=0
+.nodeset v(x1.xcore.xsp_delay)=0 v(x1.xcore.xsn_gate)=0 v(x1.xcore.xsn_guard)=0 v(x1.xcore.xsn_bottom)=0
+.nodeset v(x1.xcore.xsn_well)=0 v(x1.xcore.xsn_delay)=0
+"""
