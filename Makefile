@@ -37,7 +37,6 @@ ets:
 # The model's curve and transistor captures at three input frequencies at tt, and its plot.
 frequencies:
 	$(SIGNOFF) sim ets/bilt.toml frequencies --corner tt --samples 0
-	cp build/signoff/bilt_ets.sim.frequencies/spec/frequencies/tt/sndr_frequency.csv doc/sndr_frequency.csv
 	cp build/signoff/bilt_ets.sim.frequencies/spec/frequencies/tt/sndr_frequency.png doc/sndr_frequency.png
 
 # LOOP GAIN
