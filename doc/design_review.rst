@@ -29,7 +29,8 @@ now covers it. A second reading of the plan added the cases S1 to S4.
      - blocks stress, sndr
      - The driver sets the common mode behind 50 ohm, VCMT is only a decoupled centre tap
        (3.8 pF), and the power budget carries the precharge
-     - ``capture`` prints vcmt_mean_v; ``power`` row
+     - ``capture`` prints vcmt_mean_v; ``power`` row; the ``power_split`` bench's driver_ma and
+       kick_pc, given in the datasheet's input interface
    * - R3
      - At ss_cold the bulk transmission gate's nfet passes only to 0.88 V and its body-affected
        pfet conducts only above 1.05 V, so the p-well stalls and V_GB reaches 1.74 V at TRK rise
@@ -43,7 +44,8 @@ now covers it. A second reading of the plan added the cases S1 to S4.
      - Bootstrap planned for alpha near 0.85, now 0.70 at tt and 0.74 at ss_cold because the
        protection nfet could not follow a higher gate at hold start; the input slew bound
        (2.4 V/ns a side) goes in the datasheet
-     - ``stress`` (full-scale steps placed in track, one ending at the sampling instant)
+     - ``stress`` (full-scale steps placed in track, one ending at the sampling instant); the
+       datasheet's input interface states the bound
    * - R5
      - M_d in M1's p-well: with BLK up before TRK the p-well goes to VIN while M_d's n+ is at VSS,
        about 0.45 mA flows and the n+, p-well and deep n-well form the kit's npn

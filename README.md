@@ -36,51 +36,58 @@ reference are simulated from their schematics.
 
 ## Results
 
-The figures come from the sign-off `signoff run signoff/bilt.toml` of commit 2e2758d (CI in a clean
-clone) over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 110 C) and
-ff_cold (1.98 V, -40 C), with the pedestal, psrr and feedthrough rows also over ten fixed-seed
-mismatch samples at tt. In every whole-circuit row the sampler core is the extracted layout and the
-other blocks are schematics. The sign-off's own table labels these rows "schematic", because not
-every block is drawn. Rows of the buffer and the reference alone (loop, startup) are schematic.
-Noise is not in these figures, because ngspice's devices are silent in transient.
+The datasheet (`doc/datasheet.md`) holds the pins, the operating conditions, the interface, the
+timing, the whole results table with the netlist and run behind each figure, the power split, the
+model and its curves. In short, from the sign-off `signoff run signoff/bilt.toml` of commit f4003b1
+(CI in a clean clone, extracted core, other blocks schematic, no device noise in the transients):
 
-| figure | specification | result | where | netlist | status |
-|---|---|---|---|---|---|
-| SNDR, 0.95 GHz full-scale capture | at least 36 dB at tt | 43.8 dB | tt | extracted core | met |
-| SNDR, same capture | at least 34 dB at every corner | 40.6 dB (ss_hot 41.8, ff_cold 48.3) | ss_cold | extracted core | met |
-| switch stress, VDD + 50 mV less the largest terminal pair | at least 0 mV | 7.6 mV (ss_cold 8.8, ss_hot 8.8, tt 11.2) | ff_cold | extracted core | met |
-| hold-mode feedthrough, 1 GHz | at most -40 dB | -59.1 dB, -60.1 dB over ten samples | ff_cold | extracted core | met |
-| feedthrough of the core alone | at most -40 dB | -59.2 dB | ff_cold | extracted core | met |
-| pedestal error, ten mismatch samples | at most 6 mV | 4.74 mV | tt | extracted core | met |
-| pedestal error, corners | at most 6 mV | 4.63 mV | ss_hot | extracted core | met |
-| PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 38.8 dB at sample 4, the other nine 42.3 to 61.8 dB | tt | extracted core | open |
-| PSRR at 10 MHz, corners | at least 40 dB | 80.0 dB | ss_cold | extracted core | met |
-| buffer phase margin, differential loop | at least 55 deg | 66.7 deg | ff_cold | schematic | met |
-| buffer phase margin, common-mode loop | at least 55 deg | 55.2 deg | ss_cold | schematic | met |
-| reference start-up | at most 5 us | 2.41 us | ss_cold | schematic | met |
-| power | at most 6.5 mW at tt | 5.02 mW | tt | extracted core | met |
-| core DRC | no error | no error | | layout | met |
-| core LVS | match | the project's extracted netlist matches; Magic's own extraction lacks the tub diodes | | layout | open (tool) |
-| model against transistors | within 1.5 dB | no model yet | | | open |
+| figure | specification | result | status |
+|---|---|---|---|
+| SNDR, 0.95 GHz full-scale capture | 36 dB at tt, 34 dB at every corner | 43.8 dB at tt, 40.6 dB at ss_cold | met |
+| switch stress margin | at least 0 mV | 7.6 mV (ff_cold) | met |
+| hold-mode feedthrough, 1 GHz | at most -40 dB | -59.1 dB | met |
+| pedestal error, corners and ten mismatch samples | at most 6 mV | 4.74 mV | met |
+| PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 38.8 dB at one sample | missed |
+| buffer phase margin, both loops | at least 55 deg | 55.2 deg (common mode, ss_cold) | met |
+| power at tt | at most 6.5 mW | 5.02 mW | met |
+| model SNDR against the transistors at tt | within 1.5 dB | 0.14 dB | met |
+| core DRC and LVS | clean | DRC clean; LVS open on a tool limit | open |
 
-The project's own rows add the pin level, the wells' forward bias (245 mV at most, against
-300 mV), the precharge residue (0.92 mV at ss_hot, against 1 mV), the buffer's loop gain in hold
-(55.7 dB at +-0.8 V at ss_hot, 62.7 dB at zero at ss_cold), the reference's running state, the
-buffer's release from both rails, and the phase plan read on the real core. Two of them are
-missed: the common-mode recovery at ss_hot (1460 ns against 1000 ns) and the divider reset
-(2.8 to 4.0 mV against 1 mV). The core's feedthrough row comes from `signoff run
-signoff/bilt_core.toml`, which also runs DRC and LVS on the drawn core (36 095 um2).
+The stretch goals are printed and gate nothing: the model's ERBW is 0.52 GHz at ss_hot against
+1.5 GHz, and its ETS fidelity of the 300 ps Gaussian edge is 0.9997 against 0.98. The rows still
+missed, with their reasons and recorded attempts, are in `signoff/pending` and
+`doc/failures.md`. The crossings of the ranges that CI leaves out are in `doc/crossings.md`.
 
 ![capture at tt](doc/capture_tt.png)
 
-The plot shows two periods of the tt capture of that sign-off (extracted core) and the spectrum of
-its 64 output samples. It was made by `python3 -m bilt.plots` from the run folder. The whole-circuit
-operating points converge through ngspice's gmin stepping, helped by `.nodeset` lines for the hold
-state, and no run of that sign-off fell back to a transient operating point.
+The plot shows two periods of the tt capture of the sign-off of commit 2e2758d (extracted core,
+whose circuits are those of this release) and the spectrum of its 64 output samples. It was made
+by `python3 -m bilt.plots` from the run folder. The whole-circuit operating points converge through
+ngspice's gmin stepping, helped by `.nodeset` lines for the hold state.
 
-The open items and their reasons are listed in `signoff/pending`, and the design failures met on
-the way in `doc/failures.md`. The crossings of the ranges that CI leaves out are in
-`doc/crossings.md`, with the six cases that break there.
+## Model
+
+The Python model in `model/` fits every parameter to short block decks at the corner, run on the
+same netlists as the sign-off through its header and netlist, and rebuilds the capture from
+equations: the track as a nonlinear RC, the sampling instant and pedestal against the level, hold
+feedthrough, the buffer's transfer, settling and memory of the previous sample, supply coupling,
+and noise estimated from `.noise`. It is the sign-off's `model` bench, which also runs the capture
+deck on transistors at tt for the agreement row, and its short `track` bench, which fits the
+sampler alone for the track-settling row.
+
+## Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project before it reruns the row
+named.
+
+| fault | slip | row that must fail | result |
+|---|---|---|---|
+| own_side_dummies (F1) | each dummy wired to its own side's input, schematic and layout | feedthrough | not caught (-42.2 dB against -40 dB), a listed miss |
+| own_side_dummies_target (F1) | the same patch | feedthrough_target (-50 dB) | caught |
+| dummy_gates_on (F1) | each dummy's gate on VDD in place of VSS, schematic and layout | feedthrough | caught |
+| small_boot_capacitor (F2) | bootstrap capacitor drawn as one 5 x 5 um hold unit | track_settling (model) | caught |
+| F3 (bilt_core) | metal3 buses at a 0.6 um pitch, 0.2 um apart against 0.3 um | DRC | caught |
+| no_sampling_gap (F4) | BLK gated from the sampling clock, no TRK-to-BLK gap | switch_opening | caught |
 
 ## Use
 
@@ -97,9 +104,20 @@ make capture
 `doc/layout.png` with KLayout. `make ports` sweeps the buffer's static transfer, and
 `make -j4 crossings` runs each block's shortest bench at the crossings of the ranges.
 
-The tests: pytest of the measurement code, then `signoff run` on each configuration in `signoff/`
-(`bilt.toml`, the whole circuit over every bench, corner and mismatch sample, and `bilt_core.toml`,
-the drawn core's DRC, LVS and feedthrough):
+The model's capture, ERBW and fidelity at one corner, with the transistor capture at tt:
+
+```
+signoff sim signoff/bilt.toml model --corner tt
+```
+
+The datasheet's runs are kept in `ets/bilt.toml`, out of `signoff/`, and each copies its plot into
+`doc/`: `make ets` (the equivalent-time reconstruction of the Gaussian edge by the model and by
+the transistors), `make frequencies` (SNDR against input frequency) and `make loop-plot` (the
+buffer's loop gain).
+
+The tests: pytest of the measurement and model code, then `signoff run` on each configuration in
+`signoff/` (`bilt.toml`, the whole circuit and the model over every bench, corner and mismatch
+sample, and `bilt_core.toml`, the drawn core's DRC, LVS and feedthrough):
 
 ```
 make check
@@ -117,10 +135,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 |---|---|
 | `cells/` | one subcircuit a block: `bilt_bootsw`, `bilt_hold`, `bilt_core`, `bilt_clkgen`, `bilt_bias`, `bilt_fdda`, `bilt_top` |
 | `layout/` | the core's Magic Tcl script, its extraction script, the tub-diode script and the layout plot |
-| `benches/` | whole-circuit decks (capture, stress, feedthrough, pedestal, psrr, power), the buffer's decks (loop, ports, startup, buffer_psrr) and the drawn core's feedthrough deck |
+| `benches/` | whole-circuit decks (capture, stress, feedthrough, pedestal, psrr, power, power_split), the buffer's decks (loop, ports, startup, buffer_psrr) and the drawn core's feedthrough deck |
 | `benches/blocks/` | the core and the clock generator on their own |
 | `bilt/` | SNDR, SFDR, ENOB, tone fit, raw-file reader and device stress, and the benches' post-processing |
+| `model/` | the model: block decks and fits for the sampler, the buffer and the noise, the model bench, equivalent-time reconstruction, SNDR against frequency and the datasheet plots |
+| `ets/` | the configuration of the datasheet runs, kept out of `signoff/` so that CI does not run it |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of `signoff/` so that CI does not run it |
-| `tests/` | pytest of `bilt/`, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossings, CPU times and the plots |
+| `tests/` | pytest of `bilt/` and `model/`, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design failures, crossings, CPU times and the plots |

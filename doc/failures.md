@@ -182,7 +182,7 @@ The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of he
 - **Static transfer from a DC sweep.** A DC sweep with resistive copies of the A dividers, as in the ports bench, gave an HD3 near -90 dBc at tt, because at DC both ports divide resistively and the pair gates' capacitance does not enter. The static transfer now comes from a clocked deck whose A dividers are reset by the clock generator's PRE and PREB and read after a 34 ns hold.
 - **Buffer distortion at the reads.** Fed with the held samples of the capture records of the sign-off of commit 2e2758d (extracted core), the model, with its parameters from its own block decks at each corner and only the settled transfer and linear settling, gave 44.55 dB at tt against 43.81 dB on transistors (ss_cold 40.19 against 40.56, ss_hot 41.89 against 41.76, ff_cold 49.58 against 48.33). The transistors' buffer adds a cubic of about +0.005 /V^2 at the reads (-0.005 at ss_cold) during its large-signal settling. Attempts that did not close it: the settled cubic on both the fast and the slow path (tt 44.68 dB), a tanh slew limit on the fast path (tt 44.69 dB), the same with the output's lag fed to the doublet (tt 46.16 dB), and a cubic fitted to the whole-circuit level record through the dynamics, whose coefficients changed sign with the basis. A deck that drives the hold nodes as the sampler does (precharge, a 0.966 GHz sine through track, the held value through hold) shows the same cubic, and the model now takes it from there as an output-referred term at the read. The model then gives 43.85 dB at tt, 40.45 at ss_cold, 42.04 at ss_hot and 48.45 at ff_cold.
 - **Slew limit as a delayed start.** Applying the 1.6 V step's slew rate (0.36 V/ns at ss_hot) as a delay of the linear settling cut the model's SNDR on the sampled-sine deck at ss_hot to 43 dB, where the transistors give 63 dB. The slew rate now only bounds how far the output can move within the hold.
-- **Supply coupling with a held level (not fixed).** At the nominal circuit the differential output per volt of VDD at 10 MHz is zero at zero input by symmetry, but at +-0.4 V held it is 0.031 at tt and 0.28 at ss_hot (-30 dB and -11 dB), from the schematic buffer's hold bench. The B dividers return to VDD and the A dividers do not, so the ripple is a common mode on one port only, which a held level converts to a differential output. The psrr row is run at zero input and does not see it. It has not been checked on the whole circuit.
+- **Supply coupling with a held level (not fixed).** At the nominal circuit the differential output per volt of VDD at 10 MHz is zero at zero input by symmetry, but at +-0.4 V held it is 0.031 at tt and 0.28 at ss_hot (-30 dB and -11 dB), from the schematic buffer's hold bench. The B dividers return to VDD and the A dividers do not, so the ripple is a common mode on one port only, which a held level converts to a differential output. The psrr row is run at zero input and does not see it. On the whole circuit (the psrr deck with a full-scale DC input, one run each with `signoff sim`, extracted core) the outputs reject the ripple by 29.8 dB at tt and 22.4 dB at ss_hot, against 60.1 and 57.4 dB at the hold nodes, so the buffer is the path.
 - **Buffer noise (estimate, not fixed).** The .noise estimate of the buffer's own output noise in hold, from 1.5 MHz up, is 2.06 mV rms at tt (1.65 to 2.10 mV over the corners), mostly from the folded cascode's lower sinks and upper sources (XMBP, XMBN, XMTP, XMTN). With the 0.45 V rms capture tone it alone limits the SNR near 47 dB at tt.
 - **Short ramps pushed the RC error into the pedestal.** The first sampler fit took the instant and the pedestal from linear ramps of at most 0.35 ns either side of the instant, at the slopes of the full-scale sine. The hold node was still in its transient when the switch opened, where the RC model is least accurate, and the pair fit turned that error into a pedestal slope of -53 mV/V and an instant curving by 24 ps at ss_hot. The model gave 31.9 dB there against 41.6 dB on the extracted core. Each pair is now a stretch of the full-scale 0.95 GHz sine from the precharge to just past the instant, so the hold node tracks as it does in the capture.
 - **Switch taken as on from TRK rising.** At ss_hot M1 conducts only about 0.8 ns after TRK rises (0.5 ns at tt, 1.0 ns at ss_cold), while the bootstrap charges GATE, so the first fit spread the turn-on over the conductance. The conductance now carries a delay and a rising exponential, searched on a fixed grid against the discharge from the precharge level.
@@ -192,3 +192,7 @@ The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of he
 - **Turn-on refined against the tracks (not kept).** Fitting the turn-on delay and time constant to the simulated discharge, rather than to the current, followed the transistors' tracks more closely at tt and ss_hot but moved the capture's SNDR by +4.9 dB at ss_cold and -3.7 dB at ff_cold, because the turn-on of the sine stimulus differs from that of the still levels. The current fit with a finer delay search stayed.
 - **Fast corner over-distorted (open).** At ff_cold the model gives 47.0 dB for the capture against 49.35 dB on the extracted core, with the third harmonic 2.2 dB high and 13 degrees off. The model follows the pairs there within 0.1 mV rms, so the capture and the pairs differ on the transistors in a way that the model does not carry. The hold-phase input, which the pairs keep still and the capture does not, and the sample history are the remaining differences, and neither was tested.
 - **Frequencies away from 0.95 GHz (open).** The instant, the pedestal and the tracking term are fitted on pairs at 0.95 GHz only. We ran the capture once outside the sign-off at 1.5013 GHz (1013 input cycles over the 64 samples, extracted core): it gave 37.8 dB at the hold nodes at ss_cold and 42.0 dB at ss_hot, where the model gives 28.2 dB and 38.4 dB. Without the tracking term the model reads 43.6 dB and 38.8 dB, so the bare RC misses the distortion there as well. A second set of pairs near 1.9 GHz would let the instant's dependence on the slope and the tracking term be told apart, at about 70 s of CPU a corner. Until then the model's ERBW is not to be trusted at the slow corners.
+- **Noise draws against a silent transient.** With its noise draws the model gave 41.4 dB at tt against the transistors' 43.8 dB, because the buffer's estimated 2.1 mV rms is in the model and not in ngspice's transient. The agreement row now sets the model's record without noise draws (43.9 dB, 0.14 dB from the transistors) against the transistors, and the model's SNDR with noise is printed beside it.
+- **Latency without the track's lag.** Taken at the switch opening alone, the model's latency gave an ETS fidelity of 0.86. It now adds the track's time constant (R_s + R_on) C_H at mid-scale, 4560 ps at tt against 4562 ps calibrated on the transistors' edge record, and the fidelity is 0.998 uncalibrated.
+- **ERBW below the stretch goal (not fixed).** The model's ERBW is 0.52 to 0.73 GHz over the corners against the 1.5 GHz stretch goal. Its low-frequency SNDR is set by the buffer's noise near 46 dB, and the track's third harmonic takes SNDR 3 dB below that before 1 GHz. The model reads 2.5 dB low at 1.9 GHz at tt, so the figure is pessimistic, but no run made here shows the transistors with the buffer's noise reaching 1.5 GHz.
+- **A fault on the whole model bench.** F2 first failed a row of the `model` bench, so the sign-off reran the buffer and noise decks and, at tt, the transistor capture for every corner of the fault, and the faults took 1240 s of a CI run. The track-settling row now reads a `track` bench that fits the sampler alone.

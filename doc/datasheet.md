@@ -1,0 +1,246 @@
+# BILT datasheet
+
+BILT is a differential subsampling track-and-hold for on-chip waveform monitoring on SKY130. It
+samples a 1.6 Vpp differential input near 95 MS/s and holds each sample for about 5 ns, so that a
+periodic waveform (supply droop, a clock edge, resonance ringing) can be rebuilt in equivalent time.
+With the input at 0.95 GHz and the clock at 0.95 GHz x 64/641 (94.85 MS/s), 64 coherent samples step
+16.4 ps through the input period; at 0.95 GHz x 256/2561 (94.96 MS/s), 256 samples step 4.11 ps.
+
+Each side samples through an NMOS switch in its own deep n-well. Its gate is bootstrapped above the
+input, its p-well is switched to the input during track and to VSS during hold, and the hold
+capacitor is precharged to VDD before each track, so no terminal pair of the switch sees much more
+than VDD. Crossed always-off dummies cancel the hold-mode feedthrough. A transistor-level
+non-overlapping clock generator makes every phase from one bench clock, and a two-stage Miller
+FDDA in unity-gain difference feedback drives 0.5 pF per output. The technique follows "A 6-b UWB
+Subsampling Track & Hold with 5.5-GHz ERBW in 40 nm CMOS" (Strackx et al.), sections II and III.
+
+## Block diagram
+
+```
+ INP --+--[50 ohm]--+ VCMT +--[50 ohm]--+-- INN       VCMT: decoupled centre tap (3.8 pF)
+       |                                |
+   +---v--------------------------------v---+
+   | bilt_core: 2 x bilt_bootsw, bilt_hold  |---- HP, HN (about 1.2 pF each, buffer included)
+   +---^------------------------------------+       |
+       | TRK TRKB BLK BLKB BGND PREB                 v
+   +---+-----------+    PRE, PREB     +------------------------+
+CLK| bilt_clkgen   |----------------->| bilt_fdda, bilt_bias   |--> OUTP, OUTN
+-->|               |        VCMT --RC-> VCM    B port = outputs  |    (0.5 pF each)
+   +---------------+                  +------------------------+
+```
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| INP, INN | analog input | differential input, DC-coupled, 50 ohm on chip from each pin to VCMT |
+| CLK | digital input | sampling clock, 50 % duty cycle, CMOS levels; the rising edge ends the hold and starts the precharge, the falling edge ends the track |
+| OUTP, OUTN | analog output | differential held sample, valid at the end of the hold (the next rising CLK edge) |
+| VCMT | analog | centre tap of the input terminations, decoupled on chip; it carries the input common mode and feeds the buffer's VCM through a 640 kHz low-pass, and needs no connection |
+| VDD, VSS | supply | one supply for every block |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.80 | 1.98 | V |
+| temperature | -40 | 27 | 110 | C |
+| differential input, full scale | | 1.6 | | Vpp |
+| input common mode, set by the driver | | VDD/2 | | V |
+| driver source resistance, each side | | 50 | | ohm |
+| input slew rate, each side | | | 2.4 | V/ns |
+| clock period (94.85 MS/s capture) | | 10.543 | | ns |
+| clock edges, 10 to 90 % | | 100 | | ps |
+| load on each output | | 0.5 | | pF |
+
+The phases need a track of at least 2.2 ns and a hold of at least 5 ns, and at the slow corner the
+track is only just 2.2 ns at the 10.543 ns period. Other clock periods, and an input common mode
+away from VDD/2, are not characterised.
+
+## Timing
+
+Each clock period runs the hold, then the precharge (PRE), then the bulk switch to the input
+(BLK), then the boosted gate (TRK). The rising CLK edge ends the hold, and the output is read there.
+PRE then precharges both hold nodes to VDD and resets the buffer's capacitive dividers, and the
+falling CLK edge ends the track. Each switch opens 50 to 150 ps before its p-well is released. The
+figures below come from the `clocks` bench (the clock generator with the extracted core as its
+load) in the sign-off listed under Performance.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | unit |
+|---|---|---|---|---|---|
+| CLK fall to TRK fall | 742 | 1101 | 1073 | 516 | ps |
+| precharge (PRE) | 1.16 | 1.77 | 1.38 | 0.92 | ns |
+| track (TRK) | 3.30 | 2.22 | 2.76 | 3.77 | ns |
+| hold | 5.17 | 5.17 | 5.08 | 5.21 | ns |
+| BLK rising ahead of TRK rising | 0.61 | 0.93 | 0.84 | 0.43 | ns |
+| switch opening ahead of BLK falling, worse side | 70 | 117 | 68 | 77 | ps |
+
+## Input interface
+
+- The input is DC-coupled. The driver sets the common mode at VDD/2 behind 50 ohm per side, and
+  every level is given at the pins. An AC-coupled driver is not supported, because the precharge
+  would pump its coupling capacitors.
+- Each track start returns the charge of the precharged hold nodes to the driver. At tt the
+  driver sinks 0.123 mA on average, 1.29 pC each period, mostly within the first nanosecond
+  of the track (`power_split` bench, as under Power). The driver must take this current at the
+  common-mode level without moving it by more than 50 mV.
+- The input must slew at most 2.4 V/ns per side. A faster edge during track raises the switch's
+  gate-to-drain voltage past VDD + 50 mV, which the stress row bounds.
+- The sampling instant lies about 4.56 ns before the read at the 94.96 MS/s clock (model, and
+  4.56 ns calibrated on the transistors' edge record at tt), which sets the equivalent-time origin.
+
+## Output
+
+The outputs follow the held sample during the hold and are valid at its end, the rising CLK edge.
+During track and precharge they move with the hold nodes, so a downstream sampler must take them
+at the rising edge. The buffer drives 0.5 pF per side.
+
+Note that a supply ripple couples into the output once a sample is held away from zero. The
+buffer's resistive B-port dividers return to VDD and the capacitive A-port dividers do not, so
+the ripple enters one port only. With a full-scale DC input (0.8 V differential at the pins) the
+whole circuit rejects a 10 MHz ripple by only 29.8 dB at tt and 22.4 dB at ss_hot at the outputs,
+against 60.1 and 57.4 dB at the hold nodes (the psrr deck with its input moved to full scale, run
+once with `signoff sim` on commit f4003b1, extracted core). The specification's PSRR row is judged
+at zero input, where the symmetry hides this, and the gap is listed in `signoff/pending`.
+
+## Performance
+
+The figures come from the sign-off `signoff run signoff/bilt.toml` of commit f4003b1, run by CI in
+a clean clone, over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 110 C)
+and ff_cold (1.98 V, -40 C), with ten fixed-seed mismatch samples at tt where a row says so. In
+every whole-circuit row the sampler core is the extracted layout and the other blocks are
+schematics; the sign-off's own table calls these rows "schematic" because not every block is
+drawn. Rows of the buffer and reference alone are schematic, and the model's rows come from the
+model fitted on those same netlists. The transient figures carry no device noise.
+
+| figure | limit | result | worst at | netlist | status |
+|---|---|---|---|---|---|
+| SNDR, 0.95 GHz full-scale capture | at least 36 dB at tt | 43.8 dB | tt | extracted core | met |
+| SNDR, same capture | at least 34 dB | 40.6 dB (ss_hot 41.8, ff_cold 48.3) | ss_cold | extracted core | met |
+| switch stress, VDD + 50 mV less the largest terminal pair | at least 0 mV | 7.6 mV | ff_cold | extracted core | met |
+| hold-mode feedthrough, 1 GHz | at most -40 dB | -59.1 dB, -60.1 dB over ten samples | ff_cold | extracted core | met |
+| pedestal error, ten mismatch samples | at most 6 mV | 4.74 mV | tt | extracted core | met |
+| pedestal error, corners | at most 6 mV | 4.63 mV | ss_hot | extracted core | met |
+| PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 38.8 dB at sample 4, the other nine 42.3 to 61.7 dB | tt | extracted core | missed |
+| PSRR at 10 MHz, corners | at least 40 dB | 80.9 dB | ss_cold | extracted core | met |
+| buffer phase margin, differential loop | at least 55 deg | 66.7 deg | ff_cold | schematic | met |
+| buffer phase margin, common-mode loop | at least 55 deg | 55.2 deg | ss_cold | schematic | met |
+| reference start-up | at most 5 us | 2.41 us | ss_cold | schematic | met |
+| power | at most 6.5 mW at tt | 5.02 mW | tt | extracted core | met |
+| model SNDR less transistor SNDR | at most 1.5 dB at tt | 0.14 dB | tt | model and extracted core | met |
+| ERBW from the model (stretch) | at least 1.5 GHz at ss_cold and ss_hot | 0.52 GHz (ss_cold 0.65) | ss_hot | model | missed |
+| ETS fidelity of the 300 ps Gaussian edge (stretch) | at least 0.98 | 0.9997 | ss_hot | model | met |
+| core DRC | no error | no error | | layout | met |
+| core LVS | match | the extracted netlist with its tub diodes matches; Magic's own extraction lacks the diodes | | layout | open (tool) |
+
+The project's own rows add the pin level, the wells' forward bias (245 mV at most, against 300 mV),
+the feedthrough against the dummies' -50 dB target, the precharge residue (0.92 mV at ss_hot,
+against 1 mV), the buffer's loop gain in hold (55.7 dB at +-0.8 V, 62.7 dB at zero), the
+reference's running state, the buffer's release from both rails, the phase plan on the real core
+and the model's track settling (0.27 mV at ss_cold, against 1 mV). Two of them are missed: the
+common-mode recovery at ss_hot (1460 ns against 1000 ns) and the divider reset (2.8 to 4.0 mV
+against 1 mV). The open items and their reasons are listed in `signoff/pending`.
+
+## Power
+
+| block | power at tt (mW) |
+|---|---|
+| sampler core (precharge, bootstrap, wells) | 0.50 |
+| clock generator | 0.43 |
+| buffer and reference | 4.08 |
+| total | 5.02 |
+
+The split comes from the `power_split` bench at tt (`signoff sim`, commit 0b87849, extracted core
+and schematic blocks), which wires the blocks of bilt_top to their own ammeters and gives the same
+5.02 mW in all. The sign-off runs it only on request, because no row reads it. The sampler core's
+share is mostly the precharge of the hold nodes.
+
+## Model
+
+The Python model in `model/` takes every parameter from short block decks run at the corner on
+the same netlists as the sign-off: the track as a nonlinear RC with R_on against the pin level and
+the drop, the sampling instant against the level, the pedestal, hold-mode feedthrough, the
+buffer's static transfer, poles, settling and the part of the previous sample that its dividers
+keep, supply coupling, and noise. The noise of this clocked circuit is an estimate from `.noise`
+runs (kT/C of the hold nodes, the dividers' reset noise and the buffer's own noise), added to the
+model's samples as seeded random draws. The transistors' transient carries no device noise, so
+the model is compared with them without its noise draws.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| model SNDR with noise draws (dB) | 41.4 | 38.7 | 39.2 | 45.0 |
+| model SNDR without noise draws (dB) | 43.9 | 39.4 | 42.0 | 46.4 |
+| transistor SNDR, same run (dB) | 43.8 | | | |
+| ERBW (GHz) | 0.59 | 0.65 | 0.52 | 0.73 |
+| switch R_on at mid-scale (ohm) | 80.5 | 77.2 | 124.3 | 47.2 |
+| hold-node capacitance with the buffer's A port (fF) | 1177 | 1214 | 1314 | 1045 |
+| kT/C at the hold nodes, differential (uV rms, estimate) | 79 | 65 | 86 | 60 |
+| dividers' reset noise at the outputs (uV rms, estimate) | 373 | 375 | 461 | 311 |
+| buffer noise at the outputs (uV rms, estimate) | 2055 | 1648 | 2097 | 1960 |
+
+The figures come from the `model` bench of the same sign-off. The transistor capture for the
+agreement row runs in the same bench at tt. At the other corners the model, without noise, differs
+from the capture rows above by -1.2 dB at ss_cold, +0.2 dB at ss_hot and -1.9 dB at ff_cold, as
+recorded in `doc/failures.md`. The buffer's noise, mostly from the folded cascode's current
+sources, is the largest noise term, and the noise draws take 2.5 dB from the model's 64-sample
+record at tt.
+
+The model was also set against transistor captures at two other input frequencies at tt
+(`make frequencies` on commit d229e13, extracted core). It follows them at 0.48 GHz and reads
+2.5 dB low at 1.9 GHz, where the sampling instant and the tracking term, fitted on 0.95 GHz
+stimuli, no longer hold. The plot's line is the model without noise draws.
+
+| input frequency (GHz) | transistors (dB) | model without noise (dB) |
+|---|---|---|
+| 0.476 | 50.6 | 50.8 |
+| 0.950 | 43.8 | 43.9 |
+| 1.898 | 40.2 | 37.8 |
+
+![SNDR against input frequency](sndr_frequency.png)
+
+The model's effective resolution bandwidth falls short of the 1.5 GHz stretch goal at every
+corner. Its low-frequency SNDR is set by the buffer's noise (about 46 dB at tt), and the track's
+third harmonic grows with frequency, so SNDR is 3 dB down between 0.5 and 0.75 GHz. The model reads
+low above 1 GHz, so these figures are pessimistic. The runs made here do not settle whether the
+transistors, with the buffer's noise added, reach 1.5 GHz at the slow corners.
+
+## Equivalent-time reconstruction
+
+`make ets` samples a bench-made periodic Gaussian edge (0.95 GHz, 300 ps from 10 to 90 %, full
+scale) at 0.95 GHz x 256/2561, orders the 256 samples into one input period at a 4.11 ps step and
+scores the rebuilt waveform against the input by its correlation coefficient. At this input
+frequency the 300 ps edges fill the period, so the edge is close to a sine.
+
+| record | fidelity |
+|---|---|
+| model, 256 samples, its own latency (4560 ps) | 0.9978 |
+| model, 256 samples, delay calibrated on its own sine record | 0.9998 |
+| transistors, 32 samples over one period, delay calibrated (4562 ps) | 0.9999 |
+| model against transistors on the same 32 reads | 0.99999 |
+
+The figures come from `make ets` at tt on commit d229e13 (extracted core). The `model` bench of
+the sign-off prints the calibrated fidelity at every corner (0.9997 at worst).
+
+![ETS reconstruction of the Gaussian edge](ets_edge.png)
+
+## Curves
+
+![capture at tt](capture_tt.png)
+
+The capture at tt (extracted core): two periods of the hold nodes and outputs, and the spectrum of
+the 64 output samples. It was made by `python3 -m bilt.plots` from the capture run of the
+sign-off of commit 2e2758d, whose circuits are those of this release.
+
+![buffer loop gain](loop_tt.png)
+
+The buffer's differential loop gain in hold at zero input, tt (schematic), from `make loop-plot`
+on commit d079a8c, which runs the loop bench and keeps its AC vectors.
+
+## Layout
+
+![core layout](layout.png)
+
+The sampler core is drawn by `layout/bilt_core.tcl` from the kit's device generators, 36 095 um2.
+Each switch and dummy sits in its own deep n-well tub, the hold capacitors form a 4 x 7
+common-centroid checkerboard of unit MIM cells with a dummy ring, and HP and HN are routed as a
+mirrored pair. The plot is made by `make layout-png`.
