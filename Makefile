@@ -19,28 +19,28 @@ signoff: layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # DESIGN RUNS
-capture:
+capture: layout
 	$(SIGNOFF) sim $(CONFIG) capture --corner tt --samples 0
 
-ports:
+ports: layout
 	for corner in ss_cold tt ff_cold; do \
 		$(SIGNOFF) sim $(CONFIG) ports --corner $$corner --samples 0 || exit 1; \
 	done
 
 # EQUIVALENT TIME
 # The model's and the transistors' reconstruction of the Gaussian edge at tt, and its plot.
-ets:
+ets: layout
 	$(SIGNOFF) sim ets/bilt.toml ets --corner tt --samples 0
 	cp build/signoff/bilt_ets.sim.ets/spec/ets/tt/ets_edge.png doc/ets_edge.png
 
 # SNDR AGAINST FREQUENCY
 # The model's curve and transistor captures at three input frequencies at tt, and its plot.
-frequencies:
+frequencies: layout
 	$(SIGNOFF) sim ets/bilt.toml frequencies --corner tt --samples 0
 	cp build/signoff/bilt_ets.sim.frequencies/spec/frequencies/tt/sndr_frequency.png doc/sndr_frequency.png
 
 # LOOP GAIN
-loop-plot:
+loop-plot: layout
 	$(SIGNOFF) sim ets/bilt.toml loop_plot --corner tt --samples 0
 	cp build/signoff/bilt_ets.sim.loop_plot/spec/loop_plot/tt/loop.png doc/loop_tt.png
 
