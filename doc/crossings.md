@@ -3,8 +3,10 @@
 CI runs four corners: tt, ss_cold, ss_hot and ff_cold. The specification's ranges also allow
 fast silicon that is hot at either end of the supply, and passives that sit at the opposite end of
 their spread from the transistors. We ran each block's shortest bench once at those crossings,
-with `make -j4 crossings`, on commit d152a22 with the startup deck's fuller error message. The
-corners are set in `crossings/bilt.toml`, kept out of `signoff/` so that CI does not run them.
+with `make -j4 crossings`, first on commit d152a22 and again on commit ff4011f, after the BLK lead
+resistor went to 2.8 um. The figures below are from the second run. Only the clocks bench moved,
+by a few per cent, and the core, loop and startup figures were the same. The corners are set in
+`crossings/bilt.toml`, kept out of `signoff/` so that CI does not run them.
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -22,12 +24,12 @@ crossing, without mismatch.
 | bench | figure | limit | ff_hot_low | ff_hot_high | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
 | clocks | M1 opening ahead of BLK (ps) | 50 to 150 | 60.6 | 66.8 | **31.6** | **162.3** |
-| clocks | BLK lead (ns) | at least 0.4 | 0.569 | 0.472 | 0.764 | 0.577 |
-| clocks | TRK width (ns) | at least 2.2 | 3.61 | 3.75 | 2.98 | 3.22 |
+| clocks | BLK lead (ns) | at least 0.4 | 0.559 | 0.462 | 0.749 | 0.559 |
+| clocks | TRK width (ns) | at least 2.2 | 3.60 | 3.74 | 2.96 | 3.22 |
 | clocks | hold width (ns) | at least 5 | 5.13 | 5.17 | 5.16 | 5.21 |
-| clocks | PRE width (ns) | at least 0.8 | 0.896 | 0.905 | 1.215 | 1.326 |
-| clocks | precharge residue (mV) | at most 1 | 0.59 | 0.22 | 0.43 | 0.06 |
-| clocks | phase line beyond a rail (mV) | none set | 38.5 | 39.3 | 166.6 | 46.5 |
+| clocks | PRE width (ns) | at least 0.8 | 0.910 | 0.916 | 1.234 | 1.337 |
+| clocks | precharge residue (mV) | at most 1 | 0.61 | 0.21 | 0.44 | 0.05 |
+| clocks | phase line beyond a rail (mV) | none set | 37.2 | 37.0 | 155.6 | 43.6 |
 | core | SNDR at the hold nodes (dB) | 34 | 44.4 | 47.3 | 40.0 | 48.7 |
 | core | largest terminal pair less VDD (mV) | at most 50 | 41.4 | 47.3 | 44.0 | 36.7 |
 | core | forward bias (mV) | at most 300 | 214 | 222 | 272 | **312** |
@@ -49,7 +51,7 @@ which were not run at the crossings.
   transistor delay, so passives that move against the transistors move the opening by itself.
   With low passives at ss the gap is short and M1 opens only 32 ps ahead of BLK. With high passives
   at ff it opens 162 ps ahead.
-- **Phase line kick at ss_low_rc.** One of the phase lines goes 167 mV past a rail. Which line it
+- **Phase line kick at ss_low_rc.** One of the phase lines goes 156 mV past a rail. Which line it
   is was not read out, and the core's stress figure there stays within its limit.
 - **Forward bias at ff_high_rc.** A well comes 312 mV forward against the 300 mV limit.
 - **Pedestal at ff and 110 C.** The core bench reads 8.2 mV at 1.62 V and 9.8 mV at 1.98 V.
