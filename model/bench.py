@@ -66,6 +66,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spice.ModelError as error:
+    except (spice.ModelError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from model import spice
@@ -67,3 +72,11 @@ def test_tub_diode_fixes_name_every_tub():
     lines = spice.tub_diode_fixes("x1.xcore").splitlines()
     assert len(lines) == 8
     assert lines[0] == "altermod x1.xcore.xsp_xdwell:diodeint rs=1"
+
+
+def test_the_model_bench_fails_outside_the_sign_off():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "model.bench"], capture_output=True, text=True,
+                            cwd=Path(__file__).parent.parent, env=environment)
+    assert result.returncode == 1
+    assert "not run by the sign-off" in result.stderr
