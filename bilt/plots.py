@@ -33,18 +33,23 @@ def capture_plot(folder, target, vdd=1.8):
     wave.legend(fontsize=8, loc="lower left")
     wave.grid(alpha=0.3)
 
-    power = measure.power_spectrum(samples)
-    signal_bin = measure.alias_bin(post.CYCLES, post.SAMPLES)
-    relative = 10 * np.log10(np.maximum(power / power[signal_bin], 1e-12))
-    spectrum.vlines(np.arange(1, power.size), -100, relative[1:], linewidth=3)
-    spectrum.set_ylim(-100, 5)
-    spectrum.set_xlabel("bin of 64 coherent samples")
-    spectrum.set_ylabel("dBc")
-    spectrum.set_title(f"SNDR {measure.sndr_db(samples, signal_bin):.1f} dB", fontsize=10)
-    spectrum.grid(alpha=0.3)
+    spectrum_panel(spectrum, samples)
 
     figure.tight_layout()
     figure.savefig(target)
+
+
+def spectrum_panel(axes, samples, title="SNDR"):
+    """Bins of the capture's coherent samples in dBc, with its SNDR in the title."""
+    power = measure.power_spectrum(samples)
+    signal_bin = measure.alias_bin(post.CYCLES, post.SAMPLES)
+    relative = 10 * np.log10(np.maximum(power / power[signal_bin], 1e-12))
+    axes.vlines(np.arange(1, power.size), -100, relative[1:], linewidth=3)
+    axes.set_ylim(-100, 5)
+    axes.set_xlabel("bin of 64 coherent samples")
+    axes.set_ylabel("dBc")
+    axes.set_title(f"{title} {measure.sndr_db(samples, signal_bin):.1f} dB", fontsize=10)
+    axes.grid(alpha=0.3)
 
 
 if __name__ == "__main__":

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from bilt import post
+from bilt import measure, post
 from bilt.measure import MeasureError
 
-from . import bench, characterise, spice
+from . import bench, characterise, metrics, spice
 
 CURVE_GHZ = np.round(np.arange(0.1, 4.01, 0.1), 2)
 TRANSISTOR_CYCLES = (321, 641, 1281)            # over the 64 samples: 0.476, 0.95 and 1.898 GHz
@@ -38,11 +38,10 @@ def transistor_sndr_db(setup, cycles):
     frequency = cycles / (post.SAMPLES * post.PERIOD)
     vectors = spice.simulate_bench(setup, f"capture_{cycles}", "benches/capture.sp", "capture.raw",
                                    capture_changes(frequency))
-    time = vectors["time"]
-    reads = post.read_instants(vectors, setup.vdd, post.SAMPLES + post.SETTLING)[post.SETTLING:]
     try:
-        outputs = np.interp(reads, time, post.difference(vectors, "outp", "outn"))
-        return frequency, bench.metrics.sndr_db(outputs, bench.metrics.capture_bin(cycles, post.SAMPLES))
+        reads = post.read_instants(vectors, setup.vdd, post.SAMPLES + post.SETTLING)[post.SETTLING:]
+        outputs = measure.sample(measure.vector(vectors, "time"), post.difference(vectors, "outp", "outn"), reads)
+        return frequency, metrics.sndr_db(outputs, metrics.capture_bin(cycles, post.SAMPLES))
     except MeasureError as error:
         raise spice.ModelError(f"capture at {frequency / 1e9:.3f} GHz: {error}") from None
 

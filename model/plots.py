@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bilt import measure, post
+from bilt.plots import spectrum_panel
 from model.spice import ModelError
 
 SIZE = (5, 3.5)
@@ -58,17 +59,8 @@ def spectrum_plot(folder, target):
         samples = measure.sample(time, post.difference(vectors, "outp", "outn"), reads)
     except measure.MeasureError as error:
         raise ModelError(f"capture spectrum: {error}") from None
-    signal_bin = measure.alias_bin(post.CYCLES, post.SAMPLES)
-    power = measure.power_spectrum(samples)
-    relative = 10 * np.log10(np.maximum(power / power[signal_bin], 1e-12))
-
     plt, figure, axes = _axes()
-    axes.vlines(np.arange(1, power.size), -100, relative[1:], linewidth=3)
-    axes.set_ylim(-100, 5)
-    axes.set_xlabel("bin of 64 coherent samples")
-    axes.set_ylabel("dBc")
-    axes.set_title(f"capture, SNDR {measure.sndr_db(samples, signal_bin):.1f} dB", fontsize=10)
-    axes.grid(alpha=0.3)
+    spectrum_panel(axes, samples, "capture, SNDR")
     _save(plt, figure, target)
 
 
