@@ -196,3 +196,4 @@ The whole-circuit stress bench on the extracted core leaves 9.3 to 15.2 mV of he
 - **Latency without the track's lag.** Taken at the switch opening alone, the model's latency gave an ETS fidelity of 0.86. It now adds the track's time constant (R_s + R_on) C_H at mid-scale, 4560 ps at tt against 4562 ps calibrated on the transistors' edge record, and the fidelity is 0.998 uncalibrated.
 - **ERBW below the stretch goal (not fixed).** The model's ERBW is 0.52 to 0.73 GHz over the corners against the 1.5 GHz stretch goal. Its low-frequency SNDR is set by the buffer's noise near 46 dB, and the track's third harmonic takes SNDR 3 dB below that before 1 GHz. The model reads 2.5 dB low at 1.9 GHz at tt, so the figure is pessimistic, but no run made here shows the transistors with the buffer's noise reaching 1.5 GHz.
 - **A fault on the whole model bench.** F2 first failed a row of the `model` bench, so the sign-off reran the buffer and noise decks and, at tt, the transistor capture for every corner of the fault, and the faults took 1240 s of a CI run. The track-settling row now reads a `track` bench that fits the sampler alone.
+- **Clock period rounded in the frequencies run.** The first `make frequencies` wrote the capture deck's period with seven digits, so the 64 reads drifted off coherence and the 0.95 GHz transistor point read 43.74 dB against the capture bench's 43.81 dB. The run now writes the period and frequency with eleven digits and gives 43.81 dB.
