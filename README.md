@@ -19,7 +19,7 @@ of pair keeps room for its tail at 1.62 V and -40 C.
  INP --+--[50 ohm]--+ VCMT +--[50 ohm]--+-- INN       VCMT: decoupled centre tap (3.8 pF)
        |                                |            the driver sets the input common mode
    +---v--------------------------------v---+
-   | bilt_core: 2 x bilt_bootsw, bilt_hold  |---- HP, HN (about 0.85 pF each)
+   | bilt_core: 2 x bilt_bootsw, bilt_hold  |---- HP, HN (1.2 pF each with the buffer, model at tt)
    +---^------------------------------------+       |
        | TRK TRKB BLK BLKB BGND PREB                 v
    +---+-----------+    PRE, PREB     +------------------------+
@@ -78,7 +78,7 @@ sampler alone for the track-settling row.
 ## Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project before it reruns the row
-named.
+named. The results are those of the sign-off of commit f4003b1 (extracted core).
 
 | fault | slip | row that must fail | result |
 |---|---|---|---|

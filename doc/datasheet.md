@@ -20,7 +20,7 @@ Subsampling Track & Hold with 5.5-GHz ERBW in 40 nm CMOS" (Strackx et al.), sect
  INP --+--[50 ohm]--+ VCMT +--[50 ohm]--+-- INN       VCMT: decoupled centre tap (3.8 pF)
        |                                |
    +---v--------------------------------v---+
-   | bilt_core: 2 x bilt_bootsw, bilt_hold  |---- HP, HN (about 1.2 pF each, buffer included)
+   | bilt_core: 2 x bilt_bootsw, bilt_hold  |---- HP, HN (1.2 pF each with the buffer, model at tt)
    +---^------------------------------------+       |
        | TRK TRKB BLK BLKB BGND PREB                 v
    +---+-----------+    PRE, PREB     +------------------------+
@@ -86,8 +86,9 @@ load) in the sign-off listed under Performance.
   common-mode level without moving it by more than 50 mV.
 - The input must slew at most 2.4 V/ns per side. A faster edge during track raises the switch's
   gate-to-drain voltage past VDD + 50 mV, which the stress row bounds.
-- The sampling instant lies about 4.56 ns before the read at the 94.96 MS/s clock (model, and
-  4.56 ns calibrated on the transistors' edge record at tt), which sets the equivalent-time origin.
+- The sampling instant lies about 4.56 ns before the read at the 94.96 MS/s clock at tt (the
+  model's latency, and the delay calibrated on the transistors' edge record, both from `make ets`
+  on commit d229e13), which sets the equivalent-time origin.
 
 ## Output
 
@@ -240,7 +241,8 @@ on commit d079a8c, which runs the loop bench and keeps its AC vectors.
 
 ![core layout](layout.png)
 
-The sampler core is drawn by `layout/bilt_core.tcl` from the kit's device generators, 36 095 um2.
+The sampler core is drawn by `layout/bilt_core.tcl` from the kit's device generators. Its area is
+36 095 um2, from `signoff run signoff/bilt_core.toml` of commit f4003b1.
 Each switch and dummy sits in its own deep n-well tub, the hold capacitors form a 4 x 7
 common-centroid checkerboard of unit MIM cells with a dummy ring, and HP and HN are routed as a
 mirrored pair. The plot is made by `make layout-png`.
