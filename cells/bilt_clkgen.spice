@@ -30,6 +30,18 @@ XMPB S2 B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 XMPC Y C S2 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends bilt_clkgen_aoi21
 
+* Y = NOT ((A OR B) AND C AND D)
+.subckt bilt_clkgen_oai211 A B C D Y VDD VSS wn=2 wp=3
+XMNA Y A S1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB Y B S1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNC S1 C S2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMND S2 D VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA S3 A VDD VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={0.58*wp} as={0.58*wp} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+XMPB Y B S3 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={0.58*wp} as={0.58*wp} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPD Y D VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends bilt_clkgen_oai211
+
 * Always-on transmission gate, about one inverter delay
 .subckt bilt_clkgen_pass A Y VDD VSS wn=0.42 wp=0.84
 XMN A VDD Y VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -53,19 +65,30 @@ XDRVB NB Y VDD VSS bilt_clkgen_inv wn={wnd} wp={wpd}
 XIN CLK CKB VDD VSS bilt_clkgen_inv wn=2 wp=4 ; drives three RC delays and the precharge gate
 
 * SAMPLING CLOCK
-* TRK and BLK fall through matched RC delays, each read by the same inverter into the same
-* NAND3, split and driver shape. The reader's slow-ramp delay then cancels between the two
-* paths, and the TRK to BLK gap follows the difference of the two RC products, which spreads
-* less over the corners than any gate delay.
+* TRK and BLK fall through matched RC delays, each read by the same inverter, so the reader's
+* slow-ramp delay cancels between the two paths. The TRK to BLK gap is the difference of the
+* two RC products plus the delay of a replica of the core's gate pull-down. The RC part alone
+* moved the opening from 32 to 162 ps with the passives, while the replica follows the
+* transistors as the pull-down does.
 XRCK CKB NCK VSS sky130_fd_pr__res_high_po w=0.35 l=6.4 ; about 6.3 kohm, trades PRE width for TRK width
 XCCK NCK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; same cap as the gap delay
 XCKD NCK CKD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the gap delay
 XCKDB CKD CKDB VDD VSS bilt_clkgen_inv wn=0.84 wp=1.68 ; same load as the BGND gate input on GAP
 
 * TRK TO BLK FALLING GAP
-XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=11.85 ; about 11.7 kohm, sets the gap for the drawn core's gate pull-down
+XRGAP CKB NGAP VSS sky130_fd_pr__res_high_po w=0.35 l=9 ; about 9 kohm, RC part of the gap
 XCGAP NGAP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
 XGAP NGAP GAP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the sampling clock
+
+* PULL-DOWN REPLICA
+* GAPD falls through a half-size copy of the core's XMPROT and XMOFF pair, which discharges
+* a gate load after GAP falls. BLK falls only once both GAP and GAPD are low, so the
+* replica delays the BLK fall alone and leaves the BLK rise, and so the TRK width, as it was.
+XREPI GAP REPX VDD VSS bilt_clkgen_inv wn=1 wp=2
+XREPP GAPD REPX VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPN GAPD VDD REPS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half of XMPROT
+XREPO REPS REPX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of XMOFF
+XREPL VSS GAPD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; gate load, sets the replica delay
 
 * PRECHARGE PULSE
 XRPRE CKB NPRE VSS sky130_fd_pr__res_high_po w=0.35 l=18.4 ; about 19 kohm, PRE of 0.84 ns at ff_cold
@@ -86,7 +109,7 @@ XBLKD1 BLK BLKD1 VDD VSS bilt_clkgen_inv l=0.3 ; long channel, keeps 100 ps afte
 XBLKD2 BLKD1 BLKD VDD VSS bilt_clkgen_inv l=0.3
 XBGNDL BGND BGNDL VDD VSS bilt_clkgen_inv
 
-XBLKI GAP BGNDL PREB BLKIB VDD VSS bilt_clkgen_nand3 wn=2 wp=2 ; two thirds of the TRK gate, as the load
+XBLKI GAP GAPD BGNDL PREB BLKIB VDD VSS bilt_clkgen_oai211 wn=2 wp=3 ; 6 um series pfets, a narrower pair reads the GAPD ramp late at ss
 XBLKO BLKIB BLKB BLK VDD VSS bilt_clkgen_split wn=1 wp=2 wnd=4 wpd=8 ; 40 fF on each output
 
 * TRK
