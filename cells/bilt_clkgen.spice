@@ -67,9 +67,9 @@ XIN CLK CKB VDD VSS bilt_clkgen_inv wn=2 wp=4 ; drives three RC delays and the p
 * SAMPLING CLOCK
 * TRK and BLK fall through matched RC delays, each read by the same inverter, so the reader's
 * slow-ramp delay cancels between the two paths. The TRK to BLK gap is the difference of the
-* two RC products plus the delay of a replica of the core's gate pull-down. The RC part alone
-* moved the opening from 32 to 162 ps with the passives, while the replica follows the
-* transistors as the pull-down does.
+* two RC products plus the delay of a replica of the core's gate pull-down. The RC part is kept
+* short because it follows the passives, while the replica follows the transistors as the
+* pull-down does.
 XRCK CKB NCK VSS sky130_fd_pr__res_high_po w=0.35 l=6.4 ; about 6.3 kohm, trades PRE width for TRK width
 XCCK NCK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; same cap as the gap delay
 XCKD NCK CKD VDD VSS bilt_clkgen_inv wn=1 wp=2 ; same reader as the gap delay

@@ -17,6 +17,35 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **TRK below 2.2 ns at ss_cold.** The weaker TRK split and the slower PREB rise took 0.15 to 0.45 ns from TRK at ss_cold (1.81 ns with a 2 um PREB pull-up). The BLK lead resistor is shorter (4.6 um), the BLK drivers are larger, and the reference and gap resistors were lengthened together (XRCK 5.4 um), which moves the TRK fall later and takes the width from PRE, whose margin at ff_cold (0.85 ns) is the limit. TRK is now 2.23 ns at ss_cold.
 - **M1 opening late on the drawn core.** The extracted GATE carries about 19 fF of wiring against the 4 fF estimate, so the gate pull-down took longer and M1 opened only 3 ps (ss_hot) to 44 ps (ff_cold) before BLK fell. A gap resistor of 11.8 um overshot to 170 ps at ss_cold. With 11.85 um and the clock delay resistor 1 um longer, M1 opens 68 to 117 ps before BLK at every corner on the extracted core.
 - **TRK below 2.2 ns at ss_cold on the drawn core.** TRK rises after PREB and the BLK lead, so the longer clock delay and the heavier PREB left it at 2.17 ns. A stronger PREB driver (30 um nfet) narrowed it again, because its input loads PRE. A BLK lead resistor of 3.1 um gave 2.22 ns, but the clocks bench then loaded PRE and PREB with 9 and 4 um estimates of the buffer's divider resets, which are 10 um each. With the real reset sizes TRK fell to 2.19 ns at ss_cold. The BLK lead resistor is now 2.8 um, which gives 2.22 ns at ss_cold and still 0.43 ns of lead at ff_cold.
+- **Switch opening moved by the passives.** At the crossings where resistors and capacitors sit at the other end of their spread from the transistors, M1 opened 31.6 ps ahead of BLK at ss_low_rc and 162.3 ps ahead at ff_high_rc. The whole TRK-to-BLK gap was an RC difference, which follows res_high_po and MIM, while the gate pull-down that opens M1 is a transistor delay. BLK now falls only once a half-size copy of the pull-down pair (8 um for XMPROT, 2 um for XMOFF) has discharged a 20 um gate load after GAP falls, and the gap resistor is 9 um long (11.85 um before). An OAI gate takes GAP and the replica's output, so that only the BLK fall waits for the replica, and the BLK rise and the TRK width are as before. M1 now opens 63.8 to 132.4 ps ahead of BLK over the four CI corners and the four crossings (extracted core, `signoff sim ... clocks --samples 0`). The spread left is mostly between ss at 1.62 V and ff at 1.98 V, because the replica and its gates grow about 2.2 times from ff_cold to ss_cold and the pull-down 2.7 times.
+- **PREB above VDD at the start of the clocks bench.** The bench reported a phase line 156 mV past a rail at ss_cold and ss_low_rc. It was PREB at the first time step, which the operating point leaves at VDD and which then jumps to 1.77 V and settles over about a nanosecond. Tighter tolerances (reltol 1e-5) or a gmin of 1e-15 remove it, and so does leaving out either of the bench's two reset pfets on PREB, so it is a residue of the operating point and not a kick. The bench now reads the phase lines over the measured period only. There the worst line is 37 to 47 mV past a rail at every CI corner and crossing, PREB above VDD at ss_cold and ss_low_rc (47 mV), which loads only pfet gates.
+
+### Switch opening attempts
+
+The figure is the clocks bench's opening of M1 ahead of BLK falling, on the side farther from 100 ps (the specification's window is 50 to 150 ps), with the extracted core and the clock generator's schematic, one run per corner without mismatch. The worst CI corner is the one of tt, ss_cold, ss_hot and ff_cold farthest from 100 ps. Attempts 1, 2 and 17 and the starting point are `signoff sim` runs of the clocks bench. The others are runs of the same deck, as `signoff sim` writes it at each corner, with only the clock generator changed. The driver is the inverter from GAP into the replica, the pair is the replica's protection and switch nfets, and the load is the nfet gate on GAPD.
+
+| attempt | change | ss_low_rc (ps) | ff_high_rc (ps) | worst CI corner (ps) | result |
+|---|---|---|---|---|---|
+| 0 | RC gap alone, XRGAP 11.85 um (starting point) | 31.6 | 162.3 | 68.2 (ss_hot) | missed at both crossings |
+| 1 | 4/1 um pair, minimum driver, 2 um load, 4 um series pfets in the BLK gate, XRGAP 9.1 um | 203.6 | 128.4 | 227.7 (ss_cold) | missed, the weak driver and the series pfets read the replica about 200 ps late at ss_cold |
+| 2 | as 1 with an 8/2 um pair and a 1 um load | 194.3 | 125.4 | 218.9 (ss_cold) | missed, the pair does not set the delay |
+| 3 | 2/4 um driver, 6 um series pfets, 4/1 um pair, 6 um load | 116.2 | 106.6 | 151.9 (ss_cold) | missed at ss_cold and ss_hot |
+| 4 | as 3 with a 2 um load | 76.1 | 83.9 | 52.1 (ff_cold) | met, 2 ps from the lower limit |
+| 5 | as 3 with XRGAP 10 um | 146.1 | 143.9 | 200.6 (ss_cold) | missed |
+| 6 | as 3 with a 3.75 um load and XRGAP 9.15 um | 88.0 | 91.4 | 141.1 (ss_cold) | met, 59.0 at ff_cold |
+| 7 | as 6 with 12 um series pfets | 56.3 | 90.6 | 54.8 (ff_cold) | TRK 2.178 ns at ss_cold, because the wider pfets load GAP |
+| 8 | as 6 with a 1/2 um driver and a 3 um load | 68.2 | 76.3 | 47.7 (ff_cold) | missed at ff_cold and ff_hot_high |
+| 9 | as 6 with an 8/2 um pair and a 9 um load | 72.9 | 87.1 | 54.1 (ff_cold) | met, 4 ps from the lower limit |
+| 10 | as 6 with 4 um series pfets | 204.5 | 136.0 | 233.7 (ss_cold) | missed |
+| 11 | 1/2 um driver, 8/2 um pair, 12 um load | 70.1 | 82.5 | 53.1 (ff_cold) | met, 52.1 to 118.2 over all eight |
+| 12 | as 11 with a 12/3 um pair and a 40 um load | 128.9 | 121.3 | 161.7 (ss_cold) | missed |
+| 13 | as 11 with a 24 um load | 120.0 | 113.2 | 152.1 (ss_cold) | missed |
+| 14 | as 11 with a 17 um load | 83.9 | 91.0 | 61.6 (ff_cold) | met, 132.2 at ss_cold |
+| 15 | as 17 with a ratioed BLK gate (no GAPD pfet, so BLKIB rises once the replica falls near the nfet threshold), 4 um nfets, 10 um load | 165.5 | 155.8 | 195.5 (ss_cold) | missed, the contention is slowest at ss_cold |
+| 16 | as 17 with 4 um nfets in the BLK gate | 159.0 | 129.7 | 193.4 (ss_cold) | missed, though TRK grew to 2.288 ns at ss_cold |
+| 17 | as 11 with a 20 um load and XRGAP 9 um | 87.2 | 90.9 | 63.9 (ff_cold) | met, 63.8 to 132.4 over all eight, kept |
+
+Every load, driver and gate that adds delay grows more at ss_cold than at ff_cold, so each step that raised the lowest corner (ff_cold or ff_hot_high) raised ss_cold about 1.6 times as much. Attempt 17 leaves 13.9 ps to the lower limit at ff_cold and 17.6 ps to the upper one at ss_cold.
 
 ## Buffer and reference
 
