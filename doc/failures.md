@@ -36,14 +36,14 @@ The figure is the clocks bench's opening of M1 ahead of BLK falling, on the side
 | 7 | as 6 with 12 um series pfets | 56.3 | 90.6 | 54.8 (ff_cold) | TRK 2.178 ns at ss_cold, because the wider pfets load GAP |
 | 8 | as 6 with a 1/2 um driver and a 3 um load | 68.2 | 76.3 | 47.7 (ff_cold) | missed at ff_cold and ff_hot_high |
 | 9 | as 6 with an 8/2 um pair and a 9 um load | 72.9 | 87.1 | 54.1 (ff_cold) | met, 4 ps from the lower limit |
-| 10 | as 6 with 4 um series pfets | 204.5 | 136.0 | 233.7 (ss_cold) | missed |
-| 11 | 1/2 um driver, 8/2 um pair, 12 um load | 70.1 | 82.5 | 53.1 (ff_cold) | met, 52.1 to 118.2 over all eight |
-| 12 | as 11 with a 12/3 um pair and a 40 um load | 128.9 | 121.3 | 161.7 (ss_cold) | missed |
-| 13 | as 11 with a 24 um load | 120.0 | 113.2 | 152.1 (ss_cold) | missed |
-| 14 | as 11 with a 17 um load | 83.9 | 91.0 | 61.6 (ff_cold) | met, 132.2 at ss_cold |
+| 10 | 1/2 um driver, 8/2 um pair, 12 um load | 70.1 | 82.5 | 53.1 (ff_cold) | met, 52.1 to 118.2 over all eight |
+| 11 | as 10 with 4 um series pfets | 204.5 | 136.0 | 233.7 (ss_cold) | missed |
+| 12 | as 10 with a 12/3 um pair and a 40 um load | 128.9 | 121.3 | 161.7 (ss_cold) | missed |
+| 13 | as 10 with a 24 um load | 120.0 | 113.2 | 152.1 (ss_cold) | missed |
+| 14 | as 10 with a 17 um load | 83.9 | 91.0 | 61.6 (ff_cold) | met, 132.2 at ss_cold |
 | 15 | as 17 with a ratioed BLK gate (no GAPD pfet, so BLKIB rises once the replica falls near the nfet threshold), 4 um nfets, 10 um load | 165.5 | 155.8 | 195.5 (ss_cold) | missed, the contention is slowest at ss_cold |
 | 16 | as 17 with 4 um nfets in the BLK gate | 159.0 | 129.7 | 193.4 (ss_cold) | missed, though TRK grew to 2.288 ns at ss_cold |
-| 17 | as 11 with a 20 um load and XRGAP 9 um | 87.2 | 90.9 | 63.9 (ff_cold) | met, 63.8 to 132.4 over all eight, kept |
+| 17 | as 10 with a 20 um load and XRGAP 9 um | 87.2 | 90.9 | 63.9 (ff_cold) | met, 63.8 to 132.4 over all eight, kept |
 
 Every load, driver and gate that adds delay grows more at ss_cold than at ff_cold, so each step that raised the lowest corner (ff_cold or ff_hot_high) raised ss_cold about 1.6 times as much. Attempt 17 leaves 13.9 ps to the lower limit at ff_cold and 17.6 ps to the upper one at ss_cold.
 
