@@ -17,7 +17,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **TRK below 2.2 ns at ss_cold.** The weaker TRK split and the slower PREB rise took 0.15 to 0.45 ns from TRK at ss_cold (1.81 ns with a 2 um PREB pull-up). The BLK lead resistor is shorter (4.6 um), the BLK drivers are larger, and the reference and gap resistors were lengthened together (XRCK 5.4 um), which moves the TRK fall later and takes the width from PRE, whose margin at ff_cold (0.85 ns) is the limit. TRK is now 2.23 ns at ss_cold.
 - **M1 opening late on the drawn core.** The extracted GATE carries about 19 fF of wiring against the 4 fF estimate, so the gate pull-down took longer and M1 opened only 3 ps (ss_hot) to 44 ps (ff_cold) before BLK fell. A gap resistor of 11.8 um overshot to 170 ps at ss_cold. With 11.85 um and the clock delay resistor 1 um longer, M1 opens 68 to 117 ps before BLK at every corner on the extracted core.
 - **TRK below 2.2 ns at ss_cold on the drawn core.** TRK rises after PREB and the BLK lead, so the longer clock delay and the heavier PREB left it at 2.17 ns. A stronger PREB driver (30 um nfet) narrowed it again, because its input loads PRE. A BLK lead resistor of 3.1 um gave 2.22 ns, but the clocks bench then loaded PRE and PREB with 9 and 4 um estimates of the buffer's divider resets, which are 10 um each. With the real reset sizes TRK fell to 2.19 ns at ss_cold. The BLK lead resistor is now 2.8 um, which gives 2.22 ns at ss_cold and still 0.43 ns of lead at ff_cold.
-- **Switch opening moved by the passives.** At the crossings where resistors and capacitors sit at the other end of their spread from the transistors, M1 opened 31.6 ps ahead of BLK at ss_low_rc and 162.3 ps ahead at ff_high_rc. The whole TRK-to-BLK gap was an RC difference, which follows res_high_po and MIM, while the gate pull-down that opens M1 is a transistor delay. BLK now falls only once a half-size copy of the pull-down pair (8 um for XMPROT, 2 um for XMOFF) has discharged a 20 um gate load after GAP falls, and the gap resistor is 9 um long (11.85 um before). An OAI gate takes GAP and the replica's output, so that only the BLK fall waits for the replica, and the BLK rise and the TRK width are as before. M1 now opens 63.8 to 132.4 ps ahead of BLK over the four CI corners and the four crossings (extracted core and schematic clock generator, `signoff sim` of the clocks bench at each, commit 894eac7). The spread left is mostly between ss at 1.62 V and ff at 1.98 V, because the replica and its gates grow about 2.2 times from ff_cold to ss_cold and the pull-down 2.7 times.
+- **Switch opening moved by the passives.** At the crossings where resistors and capacitors sit at the other end of their spread from the transistors, M1 opened 31.6 ps ahead of BLK at ss_low_rc and 162.3 ps ahead at ff_high_rc. The whole TRK-to-BLK gap was an RC difference, which follows res_high_po and MIM, while the gate pull-down that opens M1 is a transistor delay. BLK now falls only once a half-size copy of the pull-down pair (8 um for XMPROT, 2 um for XMOFF) has discharged a 20 um gate load after GAP falls, and the gap resistor is 9 um long (11.85 um before). An OAI gate takes GAP and the replica's output, so that only the BLK fall waits for the replica, and the BLK rise and the TRK width are as before. M1 now opens 63.8 to 132.4 ps ahead of BLK over the four CI corners and the four crossings (extracted core and schematic clock generator, `signoff sim` of the clocks bench at each, commit 894eac7). The spread left is mostly between ss at 1.62 V and ff at 1.98 V, because the replica and its gates grow about 2.2 times from ff_cold to ss_cold and the pull-down 2.7 times. With the earlier opening gone, the core bench's largest forward bias at ff_high_rc falls from 312 mV to 251 mV (extracted core, one core bench run with each clock generator), and the whole-circuit stress bench gives 251 mV there and 270 mV at ss_low_rc (commit 894eac7).
 - **PREB above VDD at the start of the clocks bench.** The bench reported a phase line 156 mV past a rail at ss_cold and ss_low_rc (extracted core, `signoff sim` of the clocks bench, commit 22fa57e). It was PREB at the first time step, which the operating point leaves at VDD and which then jumps to 1.77 V and settles over about a nanosecond. In scratch runs of the first 2 ps at ss_cold, tighter tolerances (reltol 1e-5, abstol 1e-15, vntol 1e-8) or a gmin of 1e-15 removed it, and so did leaving out one of the bench's two reset pfets on PREB, so it is a residue of the operating point and not a kick. The bench now reads the phase lines over the measured period only. There the worst line is 37 to 47 mV past a rail at every CI corner and crossing, PREB above VDD at ss_cold and ss_low_rc (47 mV), which loads only pfet gates.
 
 ### Switch opening attempts
