@@ -145,7 +145,7 @@ The second is a correction of the measurement rather than of the circuit. What r
 - **Precharge short at ss_hot on the drawn core.** On the extracted core the hold nodes ended PRE up to 1.78 mV below VDD at ss_hot, the lowest previous sample leaving the most. PREB now falls through a 20 um nfet (6 um before) and the precharge pfets are 48 um in four fingers (40 um before), which gives 0.92 mV at ss_hot.
 - **Residues read through the turn-off kick.** The first precharge and divider figures were read where PREB crosses VDD/2 on its way up. By then the precharge pfets' turn-off kick had lifted every hold node by about 14 mV (ss_cold) and the resets' kick had moved the divider nodes, the same in every period. The capture now reads both where PRE starts to fall (90 % of VDD), while everything is still on.
 - **P-well dragged past the held node at ff with high passives.** At ff, 1.98 V and -40 C with high resistors and capacitors the core bench read 312 mV of forward bias against 300 mV (extracted, `signoff sim crossings/bilt.toml core --corner ff_high_rc --samples 0`). The pair is M1's p-well against its hold-side drain on the sine. M1 opens about 150 ps before BLK falls there, and until BLK falls the bulk switches keep pulling the well after the input while H holds. In the worst sample the input rose from 0.78 to 1.28 V in that time and took the well to 1.09 V against 0.78 V on H. Halving both bulk switches cut it to 0.24 V, but then the well lagged a falling input by 0.28 V at ss_cold and HP to WELL reached 1.671 V, because the low levels are carried by the nfet. The upper levels are carried by the pfet, so XMBP alone is now 2 um (6 um before), and the core bench gives 0.282 V at ff_high_rc. The attempts are listed below.
-- **Pedestal at ff and 110 C (open).** The whole-circuit pedestal bench gives 10.28 mV at ff, 1.98 V and 110 C against 6 mV (extracted core, `signoff sim crossings/bilt.toml pedestal --corner ff_hot_high --samples 0`). With the 2 um bulk pfet described above it gives 10.25 mV there and 8.67 mV at 1.62 V. The error is a gain error of about -1.2 %. About 4 mV of it is the charge that M1's gate and p-well put on H as the switch opens, which grows with the level as at the other corners. The other 5.6 mV at +-0.8 V builds up at about 1.2 mV/ns through the hold. A scratch transient of the schematic core at that corner showed 1.5 uA of subthreshold current in a 48 um precharge pfet into a hold node at 0.57 V, and much less into the node at 1.37 V. Drain-induced barrier lowering sets the difference: at L = 0.15 um a 1 um pfet with its gate at VDD leaks 9.6 nA with 0.6 V across it and 46 nA with 1.4 V (ff, 110 C, 1.98 V), against 0.86 and 2.4 nA at L = 0.18 um. The lower node therefore rises faster and the held difference shrinks. A longer precharge channel removes the droop, but the precharge must keep its strength for the 1 mV residue at ss_hot (0.92 mV now), and every femtofarad of gate on PREB delays the TRK rise at ss_cold, where TRK is 2.22 ns against 2.2 ns. None of the three sizes tried met all three rows, so the precharge stays at 48/0.15 um. The 56/0.18 um precharge can be taken once the clock generator gives about 70 ps more TRK at ss_cold and a PREB that still brings the residue at ss_hot within 1 mV.
+- **Pedestal at ff and 110 C (open).** The whole-circuit pedestal bench gives 10.28 mV at ff, 1.98 V and 110 C against 6 mV (extracted core, `signoff sim crossings/bilt.toml pedestal --corner ff_hot_high --samples 0`). With the 2 um bulk pfet described above it gives 10.25 mV there and 8.67 mV at 1.62 V. The error is a gain error of about -1.2 %. About 4 mV of it is the charge that M1's gate and p-well put on H as the switch opens, which grows with the level as at the other corners. The other 5.6 mV at +-0.8 V builds up at about 1.2 mV/ns through the hold. A scratch transient of the schematic core at that corner showed 1.5 uA of subthreshold current in a 48 um precharge pfet into a hold node at 0.57 V, and much less into the node at 1.37 V. Drain-induced barrier lowering sets the difference: at L = 0.15 um a 1 um pfet with its gate at VDD leaks 9.6 nA with 0.6 V across it and 46 nA with 1.4 V (ff, 110 C, 1.98 V), against 0.86 and 2.4 nA at L = 0.18 um. The lower node therefore rises faster and the held difference shrinks. A longer precharge channel removes the droop, but the precharge must keep its strength for the 1 mV residue at ss_hot (0.92 mV now), and every femtofarad of gate on PREB delays the TRK rise at ss_cold, where TRK is 2.22 ns against 2.2 ns. None of the three sizes tried met all three rows, so the precharge stays at 48/0.15 um. A fourth run, on a scratch copy that also had a stronger PREB driver in the clock generator, met those three but not the stress row, because a faster PREB rise kicks the hold nodes above VDD as the pfets turn off. A longer precharge channel therefore needs a TRK rise that does not wait for the slow PREB rise, or another way to soften the turn-off kick.
 
 ### Stress attempts
 
@@ -200,8 +200,9 @@ Each attempt changed the precharge pfets in the schematic and the layout, and wa
 | 1 | 56 / 0.18 um | 4.39 mV | 2.155 ns | 0.52 mV, capture 1.131 mV |
 | 2 | 40 / 0.18 um, the same gate area | not run | 2.233 ns | 4.25 mV |
 | 3 | 51.2 / 0.16 um | 5.61 mV | 2.197 ns | 0.36 mV |
+| 4 | 64 / 0.18 um, scratch copy with the PREB driver at wn = 28, wp = 9 um (20 and 6 um in the design) | 4.35 mV | 2.239 ns | 0.28 mV, capture 0.79 mV |
 
-Each was reverted, since each misses a row that the CI corners meet. The precharge is back at 48/0.15 um.
+Attempt 4 left the stress bench at -7.1 mV of headroom at ff_cold (HP against the dummy's gate and well at 2.037 V) and 0.2 mV at ss_hot. Each attempt was reverted, since each misses a row that the CI corners meet. The precharge is back at 48/0.15 um.
 
 ## Layout
 
