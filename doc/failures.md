@@ -144,8 +144,8 @@ The second is a correction of the measurement rather than of the circuit. What r
 
 - **Precharge short at ss_hot on the drawn core.** On the extracted core the hold nodes ended PRE up to 1.78 mV below VDD at ss_hot, the lowest previous sample leaving the most. PREB now falls through a 20 um nfet (6 um before) and the precharge pfets are 48 um in four fingers (40 um before), which gives 0.92 mV at ss_hot.
 - **Residues read through the turn-off kick.** The first precharge and divider figures were read where PREB crosses VDD/2 on its way up. By then the precharge pfets' turn-off kick had lifted every hold node by about 14 mV (ss_cold) and the resets' kick had moved the divider nodes, the same in every period. The capture now reads both where PRE starts to fall (90 % of VDD), while everything is still on.
-- **P-well dragged past the held node at ff with high passives.** At ff, 1.98 V and -40 C with high resistors and capacitors the core bench read 312 mV of forward bias against 300 mV (extracted, `signoff sim crossings/bilt.toml core --corner ff_high_rc --samples 0`). The pair is M1's p-well against its hold-side drain on the sine. M1 opens about 150 ps before BLK falls there, and until BLK falls the bulk switches keep pulling the well after the input while H holds. In the worst sample the input rose from 0.78 to 1.28 V in that time and took the well to 1.09 V against 0.78 V on H. Halving both bulk switches cut it to 0.24 V, but then the well lagged a falling input by 0.28 V at ss_cold and HP to WELL reached 1.671 V, because the low levels are carried by the nfet. The upper levels are carried by the pfet, so XMBP alone is now 2 um (6 um before), and the core bench gives 0.282 V at ff_high_rc. The attempts are listed below.
-- **Pedestal at ff and 110 C (open).** The whole-circuit pedestal bench gives 10.28 mV at ff, 1.98 V and 110 C against 6 mV (extracted core, `signoff sim crossings/bilt.toml pedestal --corner ff_hot_high --samples 0`). With the 2 um bulk pfet described above it gives 10.25 mV there and 8.67 mV at 1.62 V. The error is a gain error of about -1.2 %. About 4 mV of it is the charge that M1's gate and p-well put on H as the switch opens, which grows with the level as at the other corners. The other 5.6 mV at +-0.8 V builds up at about 1.2 mV/ns through the hold. A scratch transient of the schematic core at that corner showed 1.5 uA of subthreshold current in a 48 um precharge pfet into a hold node at 0.57 V, and much less into the node at 1.37 V. Drain-induced barrier lowering sets the difference: at L = 0.15 um a 1 um pfet with its gate at VDD leaks 9.6 nA with 0.6 V across it and 46 nA with 1.4 V (ff, 110 C, 1.98 V), against 0.86 and 2.4 nA at L = 0.18 um. The lower node therefore rises faster and the held difference shrinks. A longer precharge channel removes the droop, but the precharge must keep its strength for the 1 mV residue at ss_hot (0.92 mV now), and every femtofarad of gate on PREB delays the TRK rise at ss_cold, where TRK is 2.22 ns against 2.2 ns. None of the three sizes tried met all three rows, so the precharge stays at 48/0.15 um. A fourth run, on a scratch copy that also had a stronger PREB driver in the clock generator, met those three but not the stress row, because a faster PREB rise kicks the hold nodes above VDD as the pfets turn off. A longer precharge channel therefore needs a TRK rise that does not wait for the slow PREB rise, or another way to soften the turn-off kick.
+- **P-well dragged past the held node at ff with high passives.** At ff, 1.98 V and -40 C with high resistors and capacitors the core bench read 312 mV of forward bias against 300 mV (extracted, `signoff sim crossings/bilt.toml core --corner ff_high_rc --samples 0`). The pair is M1's p-well against its hold-side drain on the sine. M1 opens about 150 ps before BLK falls there, and until BLK falls the bulk switches keep pulling the well after the input while H holds. In the worst sample the input rose from 0.78 to 1.28 V in that time and took the well to 1.09 V against 0.78 V on H. Halving both bulk switches cut it to 0.24 V, but then the well lagged a falling input by 0.28 V at ss_cold and HP to WELL reached 1.671 V, because the low levels are carried by the nfet. The upper levels are carried by the pfet, and XMBP alone at 2 um (6 um before) gave 0.282 V at ff_high_rc. That change cost 1.1 dB of capture SNDR at ss_hot, and it was not kept, because the replica gap in the clock generator (see Clock generator) removes the cause: M1 now opens 91 ps ahead of BLK at ff_high_rc, and the core bench gives 251 mV there with the 6 um pfet. The attempts, all run with the earlier clock generator, are listed below.
+- **Pedestal at ff and 110 C (open).** The whole-circuit pedestal bench gives 10.28 mV at ff, 1.98 V and 110 C against 6 mV (extracted core, `signoff sim crossings/bilt.toml pedestal --corner ff_hot_high --samples 0`). With the 2 um bulk pfet tried above it gave 10.25 mV there and 8.67 mV at 1.62 V. The error is a gain error of about -1.2 %. About 4 mV of it is the charge that M1's gate and p-well put on H as the switch opens, which grows with the level as at the other corners. The other 5.6 mV at +-0.8 V builds up at about 1.2 mV/ns through the hold. A scratch transient of the schematic core at that corner showed 1.5 uA of subthreshold current in a 48 um precharge pfet into a hold node at 0.57 V, and much less into the node at 1.37 V. Drain-induced barrier lowering sets the difference: at L = 0.15 um a 1 um pfet with its gate at VDD leaks 9.6 nA with 0.6 V across it and 46 nA with 1.4 V (ff, 110 C, 1.98 V), against 0.86 and 2.4 nA at L = 0.18 um. The lower node therefore rises faster and the held difference shrinks. A longer precharge channel removes the droop, but the precharge must keep its strength for the 1 mV residue at ss_hot (0.92 mV now), and every femtofarad of gate on PREB delays the TRK rise at ss_cold, where TRK is 2.22 ns against 2.2 ns. None of the three sizes tried met all three rows, so the precharge stays at 48/0.15 um. A fourth run, on a scratch copy that also had a stronger PREB driver in the clock generator, met those three but not the stress row, because a faster PREB rise kicks the hold nodes above VDD as the pfets turn off. A longer precharge channel therefore needs a TRK rise that does not wait for the slow PREB rise, or another way to soften the turn-off kick.
 
 ### Stress attempts
 
@@ -178,7 +178,7 @@ The row holds at every corner on the extracted core after the sixteenth attempt,
 
 ### Forward bias attempts at ff with high passives
 
-Attempt 0 is the design before the change. Attempts 1 to 4 are scratch runs of the core bench's deck on the extracted netlist with the bulk switch sizes edited in it, at the crossing and at the CI corners where the well had the least room. The kept size was then drawn, extracted and run through the sign-off's core bench.
+Attempt 0 is the design before the change. Attempts 1 to 4 are scratch runs of the core bench's deck on the extracted netlist with the bulk switch sizes edited in it, at the crossing and at the CI corners where the well had the least room, all with the clock generator of commit 22fa57e. Attempt 4 was then drawn, extracted and run through the sign-off's core bench on a branch, and dropped once the replica gap had mended the opening.
 
 | attempt | XMBN / XMBP | ff_high_rc, WELL to H | ss_cold, worst junction and worst pair | ss_hot, WELL to IN |
 |---|---|---|---|---|
@@ -186,9 +186,9 @@ Attempt 0 is the design before the change. Attempts 1 to 4 are scratch runs of t
 | 1 | 1.5 / 3 um | 0.242 V | 0.280 V, HP to WELL 1.671 V (over 1.67 V) | 0.254 V |
 | 2 | 2 / 4 um | 0.273 V | not run | not run |
 | 3 | 3 / 3 um | 0.291 V | 0.240 V, 1.662 V | not run |
-| 4 (kept) | 3 / 2 um | 0.285 V (core bench 0.282 V) | 0.248 V, 1.662 V (core bench 0.250 V, 1.662 V) | core bench 0.223 V |
+| 4 | 3 / 2 um | 0.285 V (core bench 0.282 V) | 0.248 V, 1.662 V (core bench 0.250 V, 1.662 V) | core bench 0.223 V |
 
-With attempt 4 drawn, the whole-circuit stress bench leaves 11.3 mV of headroom at tt, 9.6 mV at ss_cold, 10.4 mV at ss_hot and 7.7 mV at ff_cold, and its forward figure is 219, 267, 241 and 231 mV (extracted core, `signoff sim signoff/bilt.toml stress --corner CORNER --samples 0`). At ff_high_rc the same bench gives 272 mV and 13.9 mV of headroom (`signoff sim crossings/bilt.toml stress --corner ff_high_rc --samples 0`), against 317 mV with the 6 um pfet. The weaker pfet lets the well lag the upper levels a little more in track, which costs some SNDR at the hot corners: the capture gives 40.7 dB at ss_hot against 41.8 dB before, 43.5 dB at tt (43.8), 40.9 dB at ss_cold (40.6) and 48.0 dB at ff_cold (48.3).
+With attempt 4 drawn, on that branch, the whole-circuit stress bench left 11.3 mV of headroom at tt, 9.6 mV at ss_cold, 10.4 mV at ss_hot and 7.7 mV at ff_cold, and its forward figure was 219, 267, 241 and 231 mV (extracted core, `signoff sim signoff/bilt.toml stress --corner CORNER --samples 0`). At ff_high_rc the same bench gave 272 mV and 13.9 mV of headroom (`signoff sim crossings/bilt.toml stress --corner ff_high_rc --samples 0`), against 317 mV with the 6 um pfet. The weaker pfet lets the well lag the upper levels a little more in track, which cost some SNDR at the hot corners: the capture gave 40.7 dB at ss_hot against 41.8 dB before, 43.5 dB at tt (43.8), 40.9 dB at ss_cold (40.6) and 48.0 dB at ff_cold (48.3).
 
 ### Pedestal attempts at ff and 110 C
 
