@@ -87,7 +87,7 @@ named. The results are those of the sign-off of commit f4003b1 (extracted core).
 | dummy_gates_on (F1) | each dummy's gate on VDD in place of VSS, schematic and layout | feedthrough | caught |
 | small_boot_capacitor (F2) | bootstrap capacitor drawn as one 5 x 5 um hold unit | track_settling (model) | caught |
 | F3 (bilt_core) | metal3 buses at a 0.6 um pitch, 0.2 um apart against 0.3 um | DRC | caught |
-| no_sampling_gap (F4) | BLK gated from the sampling clock, no TRK-to-BLK gap | switch_opening | caught |
+| no_sampling_gap (F4) | BLK and its pull-down replica gated from the sampling clock, no RC part in the TRK-to-BLK gap | switch_opening | caught |
 
 ## Use
 
