@@ -175,9 +175,11 @@ fixes are in the netlists and the layout.
        the opening spread with the level (HD3 of -38 dBc at the hold nodes)
      - breaks sndr at ss_cold
      - Faster, level-independent gate pull-down (a wider protection and pull-down pair, and a MIM
-       from GUARD to TRK), with the TRK-to-BLK gap set for the drawn core's gate load
+       from GUARD to TRK), and a BLK fall that waits for a half-size replica of the pull-down
+       behind a shorter RC gap, so that the opening follows the transistors when the passives
+       do not
      - ``switch_opening`` row on the clocks bench, read at GATE on the extracted core; ``sndr`` at
-       ss_cold; fault ``no_sampling_gap``
+       ss_cold; fault ``no_sampling_gap``; the passives crossings of ``make crossings``
    * - R16
      - The phase drivers kicked their lines 19 to 56 mV past the rails just before each edge while
        a fast input pulled the floating p-well below VSS, and stress missed at ss_hot and ss_cold
