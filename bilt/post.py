@@ -195,6 +195,46 @@ def psrr(vectors, vdd, folder):
     }
 
 
+def psrr_level(vectors, vdd, folder):
+    """Supply rejection with a held level, from a run with the ripple and one with it inverted.
+
+    Half the difference of the two records keeps what the ripple causes and drops the settling
+    that the held level starts, which a tone fit over a few ripple periods would take in.
+    """
+    inverted = measure.read_raw(folder / "psrr_level_inverted.raw")
+    time = vector(vectors, "time")
+    reads = read_instants(vectors, vdd, PSRR_SAMPLES)
+    other_reads = read_instants(inverted, vdd, PSRR_SAMPLES)
+    if np.max(np.abs(reads - other_reads)) > FIT_STEP:
+        raise MeasureError("the two runs' reads are not at the same instants")
+    other_time = vector(inverted, "time")
+
+    def ripple_part(name):
+        if name.startswith("v("):
+            first, second = vector(vectors, name), vector(inverted, name)
+        else:
+            positive, negative = name.split(",")
+            first = difference(vectors, positive, negative)
+            second = difference(inverted, positive, negative)
+        return (measure.sample(time, first, reads) - measure.sample(other_time, second, reads)) / 2
+
+    supply = measure.tone_fit(reads, ripple_part("v(vdd)"), RIPPLE_HZ)[0]
+    if supply <= 0:
+        raise MeasureError("no ripple on the supply")
+
+    def rejection(positive, negative):
+        return 20 * math.log10(supply / measure.tone_fit(reads, ripple_part(f"{positive},{negative}"),
+                                                         RIPPLE_HZ)[0])
+
+    pins = measure.sample(time, difference(vectors, "inp", "inn"), reads)
+    return {
+        "psrr_db": rejection("outp", "outn"),
+        "psrr_hold_db": rejection("x1.hp", "x1.hn"),
+        "ripple_mv": 1000 * supply,
+        "pin_level_v": float(np.mean(pins)),
+    }
+
+
 BENCHES = {
     "capture": capture,
     "stress": stress,
@@ -202,6 +242,7 @@ BENCHES = {
     "core_feedthrough": core_feedthrough,
     "pedestal": pedestal,
     "psrr": psrr,
+    "psrr_level": psrr_level,
 }
 
 

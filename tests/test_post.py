@@ -139,6 +139,44 @@ def test_psrr_of_known_record(tmp_path):
     assert figures["ripple_mv"] == pytest.approx(10.0, rel=1e-3)
 
 
+def level_records(tmp_path, signs=(1, -1)):
+    period = post.PERIOD
+    time = np.arange(0, TD + 30.3 * period, 20e-12)
+    clock = np.where(((time - TD) % period < period / 2) & (time >= TD), 1.8, 0.0)
+    settling = 0.02 * np.exp(-time / 60e-9)
+    names = ["time", "v(clk)", "v(inp)", "v(inn)", "v(vdd)", "v(outp)", "v(outn)", "v(x1.hp)", "v(x1.hn)"]
+    for sign, name in zip(signs, ("psrr_level.raw", "psrr_level_inverted.raw")):
+        ripple = sign * np.sin(2 * np.pi * post.RIPPLE_HZ * time + 0.3)
+        columns = [time, clock, 1.3 + 0 * time, 0.5 + 0 * time, 1.8 + 0.01 * ripple,
+                   1.3 - settling + 5e-6 * ripple, 0.5 + settling - 5e-6 * ripple,
+                   1.3 + 5e-4 * ripple, 0.5 - 5e-4 * ripple]
+        write_raw(tmp_path / name, names, columns)
+    return post.measure.read_raw(tmp_path / "psrr_level.raw")
+
+
+def test_psrr_level_of_known_records(tmp_path):
+    figures = post.psrr_level(level_records(tmp_path), 1.8, tmp_path)
+    assert figures["psrr_db"] == pytest.approx(60.0, abs=0.05)
+    assert figures["psrr_hold_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["pin_level_v"] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_psrr_level_needs_the_inverted_ripple(tmp_path):
+    vectors = level_records(tmp_path, signs=(1, 1))
+    with pytest.raises(post.MeasureError, match="no ripple"):
+        post.psrr_level(vectors, 1.8, tmp_path)
+
+
+def test_main_fails_without_the_inverted_run(tmp_path, monkeypatch, capsys):
+    level_records(tmp_path)
+    (tmp_path / "psrr_level_inverted.raw").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["psrr_level"]) == 1
+    assert "no such raw file" in capsys.readouterr().err
+
+
 def test_feedthrough_of_known_record(tmp_path):
     time = np.arange(0, 30e-9, 2e-12)
     tone = np.sin(2 * np.pi * post.FEEDTHROUGH_HZ * time)
