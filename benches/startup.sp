@@ -41,11 +41,12 @@ clp outp 0 0.5p
 cln outn 0 0.5p
 
 * RUNNING STATE AND OUTPUT CLAMP
-* With uic these are the start values, so the ramp run sets them all to zero.
-* Without uic they hold the nodes through the operating point and free them
-* at zero time, which puts the reference in its running state and the
-* outputs at a rail.
-.ic v(nb)={biason*0.82} v(pb)={biason*(vdd-1.2)}
+* The ramp run takes uic, so every node starts at zero. Without uic the .ic holds
+* the outputs at a rail through the operating point and frees them at zero time.
+* The reference only gets a nodeset toward its running state: held at these
+* rough levels, it would start the replica and the filtered biases hundreds of
+* millivolts off, and their microsecond settling would pass for the buffer's.
+.nodeset v(nb)={biason*0.82} v(pb)={biason*(vdd-1.2)}
 .ic v(outp)={clampat*vdd} v(outn)={clampat*vdd}
 
 .control

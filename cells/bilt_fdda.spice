@@ -144,9 +144,9 @@ XMQD CVQ CVQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=
 XMQV Q CVQ VDD VDD sky130_fd_pr__pfet_01v8 W=4.12 L=2 AD=1.1948 AS=1.1948 PD=8.82 PS=8.82
 XMQS Q CMS SQS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XRQS SQS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=37.5
-XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-XMQP FP Q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMQN FN Q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XMQP FP Q VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMQN FN Q VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * RAIL RELEASE
 * With both outputs near a rail one kind of B pair loses its tail, and the first stage would

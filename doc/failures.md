@@ -44,7 +44,9 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **Divider nodes left above their reset levels.** The hold nodes still rise by about 0.4 V/ns late in the precharge, and 2 um and 4 um reset switches could not carry the current that the top capacitors couple in, so the nfet-pair nodes ended the precharge 55 to 70 mV above VDD at tt and ss_cold. The resets are now 10 um each. What remains follows the hold nodes' own residue at the end of the precharge.
 - **High-rail release too weak at ss_hot.** The first release from VDD pulled both outputs down through 8 um nfets, which the output pfets, fully on, outran, so the outputs stayed near VDD for 300 ns at ss_hot. The release now pushes both Miller nodes up instead.
 - **Start-up bench in the precharge state.** With the clock stopped in precharge the pfet-pair A nodes sit on VDD/3, where the A pfet pairs lose their tails, and the trim wound up to hold an output common mode 89 mV off VCM at ss_cold. The bench now stops the clock in hold and gives the A dividers their hold levels through 1 Mohm copies.
-- **Slow common-mode recovery at ss_hot (open).** The trim integrator winds up to a rail while the outputs are clamped, and after the release it takes 1.46 us at ss_hot to bring the output common mode within 10 mV of VCM, against 1 us (tt 0.70 us, ss_cold 0.64 us, ff_cold 0.53 us). A four times smaller trim capacitor was tried and cost the common-mode loop 4 degrees, to 52 degrees at ss_cold. The capacitor is now 14 x 14 um, with a little more degeneration in the fast path to keep 55 degrees.
+- **Slow common-mode recovery at ss_hot.** After a release from either rail the output common mode took 1.46 us at ss_hot to come within 10 mV of VCM, against 1 us (tt 0.70 us, ss_cold 0.64 us, ff_cold 0.53 us). A four times smaller trim capacitor cost the common-mode loop 4 degrees, to 52 degrees at ss_cold, and was dropped. Most of the time was the startup bench's own: it held NB and PB through the operating point at rough levels (0.82 V and VDD - 1.2 V), which started the fold replica's filtered bias RBF 130 mV high at ss_hot. RBF then took about 700 ns to settle, the outputs stayed at the high rail meanwhile and the trim wound down to 0.19 V. The bench now gives the reference only a nodeset, so it starts from its own running state, and the same circuit recovers in 757 ns at ss_hot (schematic, `signoff sim signoff/bilt.toml startup --corner ss_hot --samples 0`).
+- **Trim out of range at fast and hot corners.** At ff with 110 C the trim nfets (1 x 1 um) needed more than the 34 uA that they pass with Q near VDD, so Q sat at 1.49 to 1.53 V and the output common mode stayed 109 to 167 mV below VCM (loop and startup decks at ff_hot_low, schematic). The startup bench never saw the outputs within 10 mV and stopped before it printed the reference settling. The trim needs 7 uA at ss_cold and 21 uA at tt, so no shift of the fold replica centres it. The trim nfets are now 2 x 1 um, and the trim capacitor grew from 14 x 14 um to 20 x 20 um to keep the trim path's zero where it was. Q now sits at 0.80 V (ss_cold) to 1.13 V (ff_hot_low), the output common mode settles within 6 mV of VCM, and the startup bench recovers within 0.78 us at every corner and crossing. The common-mode margin is 57.5 degrees at ss_cold (55.2 before).
+- **Common-mode margin with low passives at ss (open).** With ss transistors at -40 C and low resistors and capacitors, the common-mode loop crosses at 53 MHz with 36 degrees (ss_low_rc, loop bench, schematic), against 34 MHz and 57 degrees at ss_cold with the same transistors. The passives that set its gain-bandwidth (the degeneration and the capacitors) move it up while the mirror poles stay where the slow transistors put them. The attempts are in the table below. Only smaller injection copies lower the crossover far enough, and they cost the supply rejection over mismatch, so none is kept.
 - **Resistive split of the common-mode correction.** One correction node feeding both lower folding nodes through matched 5 kohm resistors removed the copies' mismatch, but the resistors loaded the folding nodes, the loop gain at ss_cold fell below 58 dB and some samples lost the trim (28 dB). It was dropped.
 
 ### Supply rejection attempts
@@ -68,7 +70,7 @@ Removing the mismatch of one device group at a time points at the common-mode in
 
 ### Common-mode recovery attempts
 
-The buffer_recovery row, met by the first cut, is missed at ss_hot. Each attempt is a run of the startup bench.
+The buffer_recovery row, met by the first cut, was missed at ss_hot until attempt 7. Each attempt is a run of the startup bench (schematic).
 
 | attempt | change | result |
 |---|---|---|
@@ -77,6 +79,22 @@ The buffer_recovery row, met by the first cut, is missed at ss_hot. Each attempt
 | 3 | release on both Miller nodes | recovers at every corner, 1460 ns at ss_hot |
 | 4 | trim capacitor four times smaller (10 x 10 um) | common-mode margin 45 to 50 deg |
 | 5 | 14 x 14 um trim capacitor and more fast-path degeneration | margin above 55 deg again, still 1460 ns at ss_hot |
+| 6 | startup bench starts the reference from its running state (nodeset in place of a forced level) | 757 ns at ss_hot, not recovered within 1500 ns at ff with 110 C (trim out of range) |
+| 7 | trim nfets 2 x 1 um with a 20 x 20 um trim capacitor | 176 to 779 ns over the CI corners (ss_cold worst) and 185 to 458 ns at the four crossings, met |
+
+### Common-mode margin attempts
+
+The pm_cm row holds at the CI corners. These attempts aim at the ss_low_rc crossing, each a run of the loop bench (schematic) with the trim of attempt 7 above. The supply rejection figures are the lowest of the buffer_psrr bench's ten seeds at tt (schematic), 38.2 dB for the kept design, and of the whole-circuit psrr bench (extracted core).
+
+| attempt | change | pm_cm at ss_low_rc | other effect |
+|---|---|---|---|
+| 1 | sense and VCM degeneration 12 um in place of 7.5 um | 36.8 deg, crossover 41 MHz | ss_cold 64 deg |
+| 2 | sense capacitors 9 x 9 um in place of 6 x 6 um | 39.5 deg | crossover up at every corner |
+| 3 | injection copies halved (pfet 15 um, nfet 9 um), 8 x 8 um sense capacitors | 60.4 deg, 75 to 81 deg at the CI corners | lowest buffer_psrr seed 36.9 dB, whole-circuit psrr 37.4 dB at sample 4 and 39.8 dB at sample 10 (38.8 and 42.3 dB or more before), reverted |
+| 4 | copies at two thirds, 8 x 8 um sense capacitors, 24 x 24 um trim capacitor | 63.3 deg | lowest buffer_psrr seed 36.6 dB, not taken further |
+| 5 | full copies, 8 x 8 um sense capacitors, 24 or 28 um trim capacitor | 42.8 and 45.1 deg | not taken further |
+
+The loop's phase falls by about 30 degrees an octave above 20 MHz, so its crossover has to stay near 30 MHz at ss_low_rc, and the common-mode loop then rejects less of the ripple that the mismatch of its copies turns into a differential error.
 
 ### Divider reset attempts
 
