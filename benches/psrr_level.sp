@@ -10,7 +10,8 @@ VSUP vsup 0 sin({vdd} {ripple} 10meg 0 0 0)
 RSUP vsup vdd 0.5
 
 * INPUT SOURCE
-* 1.6 V across the source gives 0.8 V across the pins, the top of the input range.
+* 1.6 V across the source gives about 0.8 V across the pins, the top of the input range.
+* The control section trims it to 0.8 V, since the terminations follow the corner.
 VSP sp 0 {vdd/2+0.8}
 VSN sn 0 {vdd/2-0.8}
 RSP sp inp 50
@@ -38,6 +39,17 @@ altermod x1.xcore.xsn_xdbot:diodeint rs=1
 altermod x1.xcore.xsn_xdguard:diodeint rs=1
 altermod x1.xcore.xhold_xdwellp:diodeint rs=1
 altermod x1.xcore.xhold_xdwelln:diodeint rs=1
+
+* SOURCE TRIM
+op
+let half = 0.8*0.8/(v(inp)-v(inn))
+let high = (v(sp)+v(sn))/2 + half
+let low = (v(sp)+v(sn))/2 - half
+set high = "$&high"
+set low = "$&low"
+alter vsp dc = $high
+alter vsn dc = $low
+
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(x1.hp) v(x1.hn) v(vdd)
 set filetype=binary
 
@@ -48,7 +60,9 @@ tran 10p 296n 0 10p
 write psrr_level.raw
 alterparam ripple=-10m
 reset
-* The reset undoes every altermod and the save list, so both are given again.
+* The reset undoes every alter, altermod and the save list, so all are given again.
+alter vsp dc = $high
+alter vsn dc = $low
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(x1.hp) v(x1.hn) v(vdd)
 altermod x1.xcore.xsp_xdwell:diodeint rs=1
 altermod x1.xcore.xsp_xdbot:diodeint rs=1
