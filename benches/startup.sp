@@ -44,8 +44,8 @@ cln outn 0 0.5p
 * The ramp run takes uic, so every node starts at zero. Without uic the .ic holds
 * the outputs at a rail through the operating point and frees them at zero time.
 * The reference only gets a nodeset toward its running state: held at these
-* rough levels, it would start the replica and the filtered biases hundreds of
-* millivolts off, and their microsecond settling would pass for the buffer's.
+* rough levels, it would start the replica and the filtered biases up to 0.3 V
+* off, and their microsecond settling would pass for the buffer's.
 .nodeset v(nb)={biason*0.82} v(pb)={biason*(vdd-1.2)}
 .ic v(outp)={clampat*vdd} v(outn)={clampat*vdd}
 
