@@ -114,22 +114,22 @@ XCRBF RBF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * current equal to the VCM current and takes up the spread between the mirrors.
 XRSP BP CMS VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRSN BN CMS VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XCSP BP CMS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
-XCSN BN CMS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XCSP BP CMS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XCSN BN CMS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XMCMS CMG CMS SCMS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 XRCMS SCMS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7.5
 XMCMD CMG CMG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 AD=8.7 AS=8.7 PD=60.58 PS=60.58
-XMCIP CIP CMG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 AD=8.7 AS=8.7 PD=60.58 PS=60.58
-XMCIPC FP PC CIP VDD sky130_fd_pr__pfet_01v8 W=30 L=0.3 AD=8.7 AS=8.7 PD=60.58 PS=60.58 ; holds the copy's drain on VDD
-XMCIN CIN CMG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 AD=8.7 AS=8.7 PD=60.58 PS=60.58
-XMCINC FN PC CIN VDD sky130_fd_pr__pfet_01v8 W=30 L=0.3 AD=8.7 AS=8.7 PD=60.58 PS=60.58
+XMCIP CIP CMG VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=0.5 AD=4.35 AS=4.35 PD=30.58 PS=30.58
+XMCIPC FP PC CIP VDD sky130_fd_pr__pfet_01v8 W=15 L=0.3 AD=4.35 AS=4.35 PD=30.58 PS=30.58 ; holds the copy's drain on VDD
+XMCIN CIN CMG VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=0.5 AD=4.35 AS=4.35 PD=30.58 PS=30.58
+XMCINC FN PC CIN VDD sky130_fd_pr__pfet_01v8 W=15 L=0.3 AD=4.35 AS=4.35 PD=30.58 PS=30.58
 XMCMV CVG VCM SCMV VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 XRCMV SCMV VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7.5
 XMCVD CVG CVG VDD VDD sky130_fd_pr__pfet_01v8 W=90 L=1 AD=26.1 AS=26.1 PD=180.58 PS=180.58
 XMCVM CVN CVG VDD VDD sky130_fd_pr__pfet_01v8 W=90 L=1 AD=26.1 AS=26.1 PD=180.58 PS=180.58
 XMCVN CVN CVN VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=1 AD=5.22 AS=5.22 PD=36.58 PS=36.58
-XMCOP FP CVN VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=1 AD=5.22 AS=5.22 PD=36.58 PS=36.58
-XMCON FN CVN VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=1 AD=5.22 AS=5.22 PD=36.58 PS=36.58
+XMCOP FP CVN VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=1 AD=2.61 AS=2.61 PD=18.58 PS=18.58
+XMCON FN CVN VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=1 AD=2.61 AS=2.61 PD=18.58 PS=18.58
 XCCVN CVN VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 
 * COMMON-MODE TRIM

@@ -75,7 +75,7 @@ Every load, driver and gate that adds delay grows more at ss_cold than at ff_col
 - **Start-up bench in the precharge state.** With the clock stopped in precharge the pfet-pair A nodes sit on VDD/3, where the A pfet pairs lose their tails, and the trim wound up to hold an output common mode 89 mV off VCM at ss_cold. The bench now stops the clock in hold and gives the A dividers their hold levels through 1 Mohm copies.
 - **Slow common-mode recovery at ss_hot.** After a release from either rail the output common mode took 1.46 us at ss_hot to come within 10 mV of VCM, against 1 us (tt 0.70 us, ss_cold 0.64 us, ff_cold 0.53 us). A four times smaller trim capacitor cost the common-mode loop 4 degrees, to 52 degrees at ss_cold, and was dropped. Most of the time was the startup bench's own: it held NB and PB through the operating point at rough levels (0.82 V and VDD - 1.2 V), which started the fold replica's filtered bias RBF 130 mV high at ss_hot. RBF then took about 700 ns to settle, the outputs stayed at the high rail meanwhile and the trim wound down to 0.19 V. The bench now gives the reference only a nodeset, so it starts from its own running state, and the same circuit recovers in 757 ns at ss_hot (schematic, `signoff sim signoff/bilt.toml startup --corner ss_hot --samples 0`).
 - **Trim out of range at fast and hot corners.** At ff with 110 C the trim nfets (1 x 1 um) needed more than the 34 uA that they pass with Q near VDD, so Q sat at 1.49 to 1.53 V and the output common mode stayed 109 to 167 mV below VCM (loop and startup decks at ff_hot_low, schematic). The startup bench never saw the outputs within 10 mV and stopped before it printed the reference settling. The trim needs 7 uA at ss_cold and 21 uA at tt, so no shift of the fold replica centres it. The trim nfets are now 2 x 1 um, and the trim capacitor grew from 14 x 14 um to 20 x 20 um to keep the trim path's zero where it was. Q now sits at 0.80 V (ss_cold) to 1.13 V (ff_hot_low), the output common mode settles within 6 mV of VCM, and the startup bench recovers within 0.78 us at every corner and crossing. The common-mode margin is 57.5 degrees at ss_cold (55.2 before).
-- **Common-mode margin with low passives at ss (open).** With ss transistors at -40 C and low resistors and capacitors, the common-mode loop crosses at 53 MHz with 36 degrees (ss_low_rc, loop bench, schematic), against 34 MHz and 57 degrees at ss_cold with the same transistors. The passives that set its gain-bandwidth (the degeneration and the capacitors) move it up while the mirror poles stay where the slow transistors put them. The attempts are in the table below. Only smaller injection copies lower the crossover far enough, and they cost the supply rejection over mismatch, so none is kept.
+- **Common-mode margin with low passives at ss.** With ss transistors at -40 C and low resistors and capacitors, the common-mode loop crossed at 53 MHz with 36 degrees (ss_low_rc, loop bench, schematic), against 34 MHz and 57 degrees at ss_cold with the same transistors. The passives that set its gain-bandwidth (the degeneration and the capacitors) move it up while the mirror poles stay where the slow transistors put them. Only smaller injection copies lower the crossover far enough (attempts below). The copies are now half size (pfets 15 um, nfets 9 um) with 8 x 8 um sense capacitors, which gives 60.4 degrees at ss_low_rc and 74.8 to 80.8 degrees at the CI corners (schematic, `signoff sim` of the loop bench at each). The price is supply rejection over mismatch, because the common-mode loop now rejects less of the ripple that its copies' mismatch turns into a differential error: the whole-circuit psrr bench gives 37.4 dB at sample 4 and 39.8 dB at sample 10 at tt (38.8 and 42.3 dB before). We keep the margin, since a 36 degree loop rings at a corner that the specification's ranges allow, and the psrr row was missed either way.
 - **Supply rejection with a held level (open).** With +0.8 V held at the pins the outputs reject a 10 mV ripple at 10 MHz by 29.7 dB at tt and 23.4 dB at ss_hot, while the hold nodes reject it by 60.2 and 57.9 dB (extracted core, `signoff sim ets/bilt.toml psrr_level --corner CORNER --samples 0`). The specification's psrr row is judged at zero input, where the symmetry cancels this path. The psrr_level bench trims its source so that the pins carry 0.8 V at every corner, and takes half the difference between a run with the ripple and one with the ripple inverted. A single run's tone fit also takes in the outputs' settling from the held level, which on the buffer alone read 34 dB where the ripple's own part is 42 dB (tt). On the buffer alone the held level unbalances the pairs, and the pairs' level-dependent gate capacitance and tail conductance turn the share of the ripple at the A and B divider nodes into a differential error. The attempts in the held-level table below act on that path and move the buffer-alone figure by up to 21 dB, but the whole circuit by at most 4 dB, so the path that sets the whole-circuit figure is not yet found, and no row is added. A scratch copy of the deck at tt with the buffer and the reference on a clean supply, and the rest of the circuit on the rippled one, still gave 32.0 dB (extracted core, one run pair). Most of the ripple therefore enters through what the buffer takes from the sampler and the clock generator. The precharge level that the A dividers sample with the hold nodes at the end of PRE was a candidate, since each divider keeps (1 - k) of it and the pairs' gate capacitance makes k differ between the sides. A copy with every A-port capacitor doubled in area, which halves the gate's share, read 29.4 dB at tt, so that is not the path either.
 - **Resistive split of the common-mode correction.** One correction node feeding both lower folding nodes through matched 5 kohm resistors removed the copies' mismatch, but the resistors loaded the folding nodes, the loop gain at ss_cold fell below 58 dB and some samples lost the trim (28 dB). It was dropped.
 
@@ -95,6 +95,7 @@ The psrr row is not met yet. Attempts 1 to 9 ran the buffer_psrr design bench (b
 | 8 | resistive split of the common-mode correction | one seed at 28 dB, loop gain at ss_cold below 50 dB, reverted |
 | 9 | separate bias for the upper sources | lower, reverted |
 | whole circuit | design of attempt 3 with the drawn core | 38.8 dB at sample 4, the other nine 42.3 to 61.8 dB |
+| whole circuit | injection copies halved for the common-mode margin at ss with low passives (see Common-mode margin attempts) | 37.4 dB at sample 4, 39.8 dB at sample 10 |
 
 Removing the mismatch of one device group at a time points at the common-mode injection copies, which carry supply ripple into the folding nodes.
 
@@ -126,13 +127,13 @@ The buffer_recovery row, met by the first cut, was missed at ss_hot until attemp
 
 ### Common-mode margin attempts
 
-The pm_cm row holds at the CI corners. These attempts aim at the ss_low_rc crossing, each a run of the loop bench (schematic) with the trim of attempt 7 above. The supply rejection figures are the lowest of the buffer_psrr bench's ten seeds at tt (schematic), 38.2 dB for the kept design, and of the whole-circuit psrr bench (extracted core).
+The pm_cm row held at the CI corners and missed at the ss_low_rc crossing. These attempts aim at that crossing, each a run of the loop bench (schematic) with the trim of attempt 7 above. The supply rejection figures are the lowest of the buffer_psrr bench's ten seeds at tt (schematic), 38.2 dB for the kept design, and of the whole-circuit psrr bench (extracted core).
 
 | attempt | change | pm_cm at ss_low_rc | other effect |
 |---|---|---|---|
 | 1 | sense and VCM degeneration 12 um in place of 7.5 um | 36.8 deg, crossover 41 MHz | ss_cold 64 deg |
 | 2 | sense capacitors 9 x 9 um in place of 6 x 6 um | 39.5 deg | crossover up at every corner |
-| 3 | injection copies halved (pfet 15 um, nfet 9 um), 8 x 8 um sense capacitors | 60.4 deg, 75 to 81 deg at the CI corners | lowest buffer_psrr seed 36.9 dB, whole-circuit psrr 37.4 dB at sample 4 and 39.8 dB at sample 10 (38.8 and 42.3 dB or more before), reverted |
+| 3 (kept) | injection copies halved (pfet 15 um, nfet 9 um), 8 x 8 um sense capacitors | 60.4 deg, 75 to 81 deg at the CI corners | lowest buffer_psrr seed 36.9 dB, whole-circuit psrr 37.4 dB at sample 4 and 39.8 dB at sample 10 (38.8 and 42.3 dB or more before) |
 | 4 | copies at two thirds, 8 x 8 um sense capacitors, 24 x 24 um trim capacitor | 63.3 deg | lowest buffer_psrr seed 36.6 dB, not taken further |
 | 5 | full copies, 8 x 8 um sense capacitors, 24 or 28 um trim capacitor | 42.8 and 45.1 deg | not taken further |
 
