@@ -97,11 +97,14 @@ XDPRE NPRE DP VDD VSS bilt_clkgen_inv wn=1 wp=2 ; reader
 XPRE CKDB DP PREI VDD VSS bilt_clkgen_nor2 wn=0.84 wp=3.36
 XPREA PREI PREX VDD VSS bilt_clkgen_inv wn=1.5 wp=3 ; taper
 XPREO PREX PRE VDD VSS bilt_clkgen_inv wn=2.5 wp=8 ; 60 fF of divider resets and the PREB driver
-XPREBO PRE PREB VDD VSS bilt_clkgen_inv wn=20 wp=6 ; 190 fF of gates; fast fall for the precharge at ss_hot, slow rise to soften the turn-off kick
+XPREBO PRE PREB VDD VSS bilt_clkgen_inv wn=20 wp=5 ; 210 fF of gates; fast fall for the precharge at ss_hot, slow rise to soften the turn-off kick
+XPREL PRE PREL VDD VSS bilt_clkgen_inv wp=0.7 l=0.3 ; light copy of PREB for the BLK gate; weak and long, for the precharge gap at ff_cold
 
 * BLK AND BGND NON-OVERLAP
-* BGND falls as the precharge ends and rises once BLK has fallen. BLK waits for BGND low and
-* PREB high at their loads, so both gaps hold whatever the load.
+* BGND falls as the precharge ends and rises once BLK has fallen. BLK waits for BGND low at
+* its load and for PREL, a light copy of PREB. PREB's own rise is kept slow against the
+* precharge turn-off kick, and TRK follows BLK, so waiting for PREB at its load would take
+* the slow rise out of the track at ss_cold.
 XBGNDI DP GAP BLKD BGNDI VDD VSS bilt_clkgen_aoi21
 XBGNDS BGNDI BGNDS VDD VSS bilt_clkgen_inv wn=1 wp=2 ; taper
 XBGNDO BGNDS BGND VDD VSS bilt_clkgen_inv wn=3 wp=6 ; 40 fF of bulk switch gates
@@ -109,7 +112,7 @@ XBLKD1 BLK BLKD1 VDD VSS bilt_clkgen_inv l=0.3 ; long channel, keeps 100 ps afte
 XBLKD2 BLKD1 BLKD VDD VSS bilt_clkgen_inv l=0.3
 XBGNDL BGND BGNDL VDD VSS bilt_clkgen_inv
 
-XBLKI GAP GAPD BGNDL PREB BLKIB VDD VSS bilt_clkgen_oai211 wn=2 wp=3 ; 6 um series pfets, a narrower pair reads the GAPD ramp late at ss
+XBLKI GAP GAPD BGNDL PREL BLKIB VDD VSS bilt_clkgen_oai211 wn=2 wp=3 ; 6 um series pfets, a narrower pair reads the GAPD ramp late at ss
 XBLKO BLKIB BLKB BLK VDD VSS bilt_clkgen_split wn=1 wp=2 wnd=4 wpd=8 ; 40 fF on each output
 
 * TRK

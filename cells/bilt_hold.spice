@@ -3,8 +3,11 @@
 * PRECHARGE
 * The buffer's dividers keep the hold node's level at the end of PRE, so each node must reach
 * VDD within 1 mV from the lowest sample. Four fingers share two drains to keep HP and HN light.
-XPREP HP PREB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+* High threshold, because a standard pfet at ff and 110 C leaks about 1.5 uA into a low hold
+* node through the hold. The hvt pfet leaks about 1 nA there and carries 15 % less at ss, so it
+* is 25 % wider.
+XPREP HP PREB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * FEEDTHROUGH DUMMIES
 * copies of M1 from the opposite input, each p-well held at VSS by an always-on copy of the

@@ -25,7 +25,8 @@ set off_w 4              ;# XMOFF
 set guard_hold_w 2       ;# XMHOLD
 set guard_cap 2          ;# XCGUARD
 set track_cap 2          ;# XCTRK
-set precharge_w 12       ;# XPREP, XPREN: per finger, four fingers
+set precharge_w 15       ;# XPREP, XPREN: per finger, four fingers
+set high_vt {PREP PREN}  ;# drawn as pfet_01v8_hvt
 set dummy_bulk_w 4       ;# XMAP, XMAN
 set hold_unit 5          ;# XCHP*, XCHN*
 set hold_units 14        ;# a side, as a 4 x 7 checkerboard
@@ -165,7 +166,7 @@ proc draw_row {prefix items x0} {
 }
 
 proc draw_item {prefix item xc} {
-    global row_cell tubs
+    global row_cell tubs high_vt
     set kind [dict get $item kind]
     set name $prefix[dict get $item name]
     set terminals {}
@@ -175,7 +176,9 @@ proc draw_item {prefix item xc} {
             set l [dict get $item l]
             set nf [expr {[dict exists $item nf] ? [dict get $item nf] : 1}]
             set params [list w $w l $l nf $nf]
-            generate $name sky130_fd_pr__${kind}_01v8 $params
+            set device sky130_fd_pr__${kind}_01v8
+            if {[dict get $item name] in $high_vt} {append device _hvt}
+            generate $name $device $params
             load $row_cell
             place $name $xc 0
             set lift [expr {$kind eq "nfet" ? 0.275 : 0.32}]
