@@ -19,6 +19,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **TRK below 2.2 ns at ss_cold on the drawn core.** TRK rises after PREB and the BLK lead, so the longer clock delay and the heavier PREB left it at 2.17 ns. A stronger PREB driver (30 um nfet) narrowed it again, because its input loads PRE. A BLK lead resistor of 3.1 um gave 2.22 ns, but the clocks bench then loaded PRE and PREB with 9 and 4 um estimates of the buffer's divider resets, which are 10 um each. With the real reset sizes TRK fell to 2.19 ns at ss_cold. The BLK lead resistor is now 2.8 um, which gives 2.22 ns at ss_cold and still 0.43 ns of lead at ff_cold.
 - **Switch opening moved by the passives.** At the crossings where resistors and capacitors sit at the other end of their spread from the transistors, M1 opened 31.6 ps ahead of BLK at ss_low_rc and 162.3 ps ahead at ff_high_rc. The whole TRK-to-BLK gap was an RC difference, which follows res_high_po and MIM, while the gate pull-down that opens M1 is a transistor delay. BLK now falls only once a half-size copy of the pull-down pair (8 um for XMPROT, 2 um for XMOFF) has discharged a 20 um gate load after GAP falls, and the gap resistor is 9 um long (11.85 um before). An OAI gate takes GAP and the replica's output, so that only the BLK fall waits for the replica, and the BLK rise and the TRK width are as before. M1 now opens 63.8 to 132.4 ps ahead of BLK over the four CI corners and the four crossings (extracted core and schematic clock generator, `signoff sim` of the clocks bench at each, commit 894eac7). The spread left is mostly between ss at 1.62 V and ff at 1.98 V, because the replica and its gates grow about 2.2 times from ff_cold to ss_cold and the pull-down 2.7 times. With the earlier opening gone, the core bench's largest forward bias at ff_high_rc falls from 312 mV to 251 mV (extracted core, one core bench run with each clock generator), and the whole-circuit stress bench gives 251 mV there and 270 mV at ss_low_rc (commit 894eac7).
 - **PREB above VDD at the start of the clocks bench.** The bench reported a phase line 156 mV past a rail at ss_cold and ss_low_rc (extracted core, `signoff sim` of the clocks bench, commit 22fa57e). It was PREB at the first time step, which the operating point leaves at VDD and which then jumps to 1.77 V and settles over about a nanosecond. In scratch runs of the first 2 ps at ss_cold, tighter tolerances (reltol 1e-5, abstol 1e-15, vntol 1e-8) or a gmin of 1e-15 removed it, and so did leaving out one of the bench's two reset pfets on PREB, so it is a residue of the operating point and not a kick. The bench now reads the phase lines over the measured period only. There the worst line is 37 to 47 mV past a rail at every CI corner and crossing, PREB above VDD at ss_cold and ss_low_rc (47 mV), which loads only pfet gates.
+- **TRK waiting for the slow PREB rise.** With the 60 um hvt precharge pfets on PREB, TRK fell to 2.183 ns at ss_cold (extracted core, clocks bench), because BLK waited for PREB at its load and TRK follows BLK through the lead. BLK now waits for PREL, a light copy of PREB from a small inverter on PRE, and TRK gained about 0.2 ns at ss_cold with a 1/2 um inverter. The wider hvt pair then kicked HP 50.3 mV above VDD as PREB rose at ff_cold (stress bench, -0.3 mV of headroom), so the PREB pull-up is now 5 um (6 um before), which gives a slower rise. A slower PREB rise shortens the precharge gap, since the gap is read at PREB and BLK no longer waits for it, so PREL's inverter is weak and long (0.42/0.7 um, L = 0.3 um). Its pfet trades the gap at ff_cold against TRK at ss_cold at about 2.7 ps for 1 ps: with the 5 um pull-up, pfets of 0.84, 0.7 and 0.6 um gave gaps of 95.4, 113.9 and 133.8 ps at ff_cold and TRK of 2.324, 2.273 and 2.220 ns at ss_cold (clocks bench, `signoff sim signoff/bilt.toml clocks --corner CORNER --samples 0`). A 4 um pull-up left 4.7 mV of stress headroom at ff_cold but only 41 ps of gap with the 0.84 um pfet.
 
 ### Switch opening attempts
 
@@ -145,7 +146,9 @@ The second is a correction of the measurement rather than of the circuit. What r
 - **Precharge short at ss_hot on the drawn core.** On the extracted core the hold nodes ended PRE up to 1.78 mV below VDD at ss_hot, the lowest previous sample leaving the most. PREB now falls through a 20 um nfet (6 um before) and the precharge pfets are 48 um in four fingers (40 um before), which gives 0.92 mV at ss_hot.
 - **Residues read through the turn-off kick.** The first precharge and divider figures were read where PREB crosses VDD/2 on its way up. By then the precharge pfets' turn-off kick had lifted every hold node by about 14 mV (ss_cold) and the resets' kick had moved the divider nodes, the same in every period. The capture now reads both where PRE starts to fall (90 % of VDD), while everything is still on.
 - **P-well dragged past the held node at ff with high passives.** At ff, 1.98 V and -40 C with high resistors and capacitors the core bench read 312 mV of forward bias against 300 mV (extracted, `signoff sim crossings/bilt.toml core --corner ff_high_rc --samples 0`). The pair is M1's p-well against its hold-side drain on the sine. M1 opens about 150 ps before BLK falls there, and until BLK falls the bulk switches keep pulling the well after the input while H holds. In the worst sample the input rose from 0.78 to 1.28 V in that time and took the well to 1.09 V against 0.78 V on H. Halving both bulk switches cut it to 0.24 V, but then the well lagged a falling input by 0.28 V at ss_cold and HP to WELL reached 1.671 V, because the low levels are carried by the nfet. The upper levels are carried by the pfet, and XMBP alone at 2 um (6 um before) gave 0.282 V at ff_high_rc. That change cost 1.1 dB of capture SNDR at ss_hot, and it was not kept, because the replica gap in the clock generator (see Clock generator) removes the cause: M1 now opens 91 ps ahead of BLK at ff_high_rc, and the core bench gives 251 mV there with the 6 um pfet. The attempts, all run with the earlier clock generator, are listed below.
-- **Pedestal at ff and 110 C (open).** The whole-circuit pedestal bench gives 10.28 mV at ff, 1.98 V and 110 C against 6 mV (extracted core, `signoff sim crossings/bilt.toml pedestal --corner ff_hot_high --samples 0`). With the 2 um bulk pfet tried above it gave 10.25 mV there and 8.67 mV at 1.62 V. The error is a gain error of about -1.2 %. About 4 mV of it is the charge that M1's gate and p-well put on H as the switch opens, which grows with the level as at the other corners. The other 5.6 mV at +-0.8 V builds up at about 1.2 mV/ns through the hold. A scratch transient of the schematic core at that corner showed 1.5 uA of subthreshold current in a 48 um precharge pfet into a hold node at 0.57 V, and much less into the node at 1.37 V. Drain-induced barrier lowering sets the difference: at L = 0.15 um a 1 um pfet with its gate at VDD leaks 9.6 nA with 0.6 V across it and 46 nA with 1.4 V (ff, 110 C, 1.98 V), against 0.86 and 2.4 nA at L = 0.18 um. The lower node therefore rises faster and the held difference shrinks. A longer precharge channel removes the droop, but the precharge must keep its strength for the 1 mV residue at ss_hot (0.92 mV now), and every femtofarad of gate on PREB delays the TRK rise at ss_cold, where TRK is 2.22 ns against 2.2 ns. None of the three sizes tried met all three rows, so the precharge stays at 48/0.15 um. A fourth run, on a scratch copy that also had a stronger PREB driver in the clock generator, met those three but not the stress row, because a faster PREB rise kicks the hold nodes above VDD as the pfets turn off. A longer precharge channel therefore needs a TRK rise that does not wait for the slow PREB rise, or another way to soften the turn-off kick.
+- **Pedestal at ff and 110 C.** The whole-circuit pedestal bench gave 10.28 mV at ff, 1.98 V and 110 C against 6 mV (extracted core, `signoff sim crossings/bilt.toml pedestal --corner ff_hot_high --samples 0`). With the 2 um bulk pfet tried above it gave 10.25 mV there and 8.67 mV at 1.62 V. The error is a gain error of about -1.2 %. About 4 mV of it is the charge that M1's gate and p-well put on H as the switch opens, which grows with the level as at the other corners. The other 5.6 mV at +-0.8 V builds up at about 1.2 mV/ns through the hold. A scratch transient of the schematic core at that corner showed 1.5 uA of subthreshold current in a 48 um precharge pfet into a hold node at 0.57 V, and much less into the node at 1.37 V. Drain-induced barrier lowering sets the difference: at L = 0.15 um a 1 um pfet with its gate at VDD leaks 9.6 nA with 0.6 V across it and 46 nA with 1.4 V (ff, 110 C, 1.98 V), against 0.86 and 2.4 nA at L = 0.18 um. The lower node therefore rises faster and the held difference shrinks. A longer precharge channel removes the droop, but the precharge must keep its strength for the 1 mV residue at ss_hot (0.92 mV now), and every femtofarad of gate on PREB delays the TRK rise at ss_cold, where TRK is 2.22 ns against 2.2 ns. None of the three sizes tried met all three rows, so the precharge stays at 48/0.15 um. A fourth run, on a scratch copy that also had a stronger PREB driver in the clock generator, met those three but not the stress row, because a faster PREB rise kicks the hold nodes above VDD as the pfets turn off. A longer precharge channel therefore needs a TRK rise that does not wait for the slow PREB rise, or another way to soften the turn-off kick.
+
+  The precharge pfets are now high-threshold (sky130_fd_pr__pfet_01v8_hvt), 60/0.15 um in four fingers, with the hvtp layer drawn by the kit's generator. In a scratch operating-point deck on the kit's models at ff, 110 C and 1.98 V, a 48/0.15 um pfet with its gate at VDD leaks 1.52 uA into a node at 0.57 V, while the hvt pfet of the same size leaks 1.0 nA. With its gate at VSS and 20 mV across, the hvt pfet carries 197 uA at ss_hot against 232 uA (191 against 231 uA at ss_cold), so the pair is 25 % wider to keep the precharge's strength. The wider gate on PREB and the higher threshold, which lets more of the PREB swing through the overlap once the channel is off, cost TRK width at ss_cold and stress headroom at ff_cold. The clock generator wins both back (see Clock generator). The pedestal bench now gives 4.33 mV at ff_hot_high and 4.73 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml pedestal --corner CROSSING --samples 0`, commit 1b9f87f). The attempts are listed below.
 
 ### Stress attempts
 
@@ -169,12 +172,13 @@ Attempts 1 to 3 are runs of the core bench, and attempts 4 on are runs of the wh
 | 14 | 6/0.15 keeper, 6 um PREB pull-up, TRKB MIM 6 x 6 um, gap retuned | ss_hot +12.7, ss_cold +12.8, tt +14.7, ff_cold +11.4 mV | 0.26 V at ss_cold |
 | 15 | 8.5 x 8.5 um bootstrap capacitor, run on the extracted core with the reworked routing | ss_hot +9.6, ss_cold +9.3, tt +15.2, ff_cold +14.9 mV | 0.27 V at ss_hot |
 | 16 | divider-fed buffer, longer sampling gap, 48 um precharge pfets, faster PREB fall, extracted core (sign-off run of the whole circuit) | ss_hot +8.7, ss_cold +8.5, tt +11.2, ff_cold +7.5 mV | 0.25 V at ss_cold |
+| 17 | 60 um hvt precharge pfets, 5 um PREB pull-up, extracted core (`signoff sim` at each corner) | ss_hot +6.9, ss_cold +6.0, tt +8.1, ff_cold +1.8 mV | 0.25 V at ss_cold |
 
 After the third attempt the worst pairs are at the edges of the phases: the BLKB pfet of the bulk switch (BLKB against a p-well coupled about 30 mV below VSS by a full-scale step) and the PGATE pull-up at track start. The whole-circuit figure is the one that counts, since it carries the real phase edges.
 
 After the fourteenth attempt the stress row is met on the schematic with 11.4 mV or more to spare at every corner. The worst pairs are M1's drain to its p-well against the precharge kick (ss_hot), the pull-down's gate pair against the TRKB kick (ss_cold) and the dummies' drain pairs (ff_cold).
 
-The row holds at every corner on the extracted core after the sixteenth attempt, with 7.5 mV to spare at ff_cold, short of the 10 mV that we aim at.
+The row holds at every corner on the extracted core after the sixteenth attempt, with 7.5 mV to spare at ff_cold, short of the 10 mV that we aim at. The high-threshold precharge pfets of the seventeenth leave only 1.8 mV there, where HP rises 48 mV above VDD as PREB rises and meets the dummy's gate at VSS.
 
 ### Forward bias attempts at ff with high passives
 
@@ -201,8 +205,30 @@ Each attempt changed the precharge pfets in the schematic and the layout, and wa
 | 2 | 40 / 0.18 um, the same gate area | not run | 2.233 ns | 4.25 mV |
 | 3 | 51.2 / 0.16 um | 5.61 mV | 2.197 ns | 0.36 mV |
 | 4 | 64 / 0.18 um, scratch copy with the PREB driver at wn = 28, wp = 9 um (20 and 6 um in the design) | 4.35 mV | 2.239 ns | 0.28 mV, capture 0.79 mV |
+| 5 | 60 / 0.15 um hvt | 4.33 mV | 2.183 ns | 0.35 mV |
+| 6 | as 5, with BLK waiting for PREL, a light copy of PREB (0.42/0.84 um inverter at L = 0.3 um on PRE) | not run | 2.322 ns | capture 0.92 mV |
+| 7 | as 6, with a 0.7 um PREL pfet and a 5 um PREB pull-up (6 um before) | 4.33 mV, ff_hot_low 4.73 mV | 2.273 ns | 0.35 mV, capture 0.91 mV |
 
-Attempt 4 left the stress bench at -7.1 mV of headroom at ff_cold (HP against the dummy's gate and well at 2.037 V) and 0.2 mV at ss_hot. Each attempt was reverted, since each misses a row that the CI corners meet. The precharge is back at 48/0.15 um.
+Attempt 4 left the stress bench at -7.1 mV of headroom at ff_cold (HP against the dummy's gate and well at 2.037 V) and 0.2 mV at ss_hot. Attempts 1 to 4 were reverted, since each misses a row that the CI corners meet.
+
+Attempts 5 to 7 are the high-threshold pfets with the clock generator's changes (see TRK waiting for the slow PREB rise). Attempt 5 missed TRK width at ss_cold. Attempt 6 left the stress bench at -0.3 mV at ff_cold, HP 50.3 mV above VDD against the dummy's gate. Attempt 7 is kept. Its figures at the CI corners are in the table below (extracted core, schematic clock generator and buffer, one `signoff sim signoff/bilt.toml BENCH --corner CORNER --samples 0` run each, commit 1b9f87f). The stress headroom was 8.7, 8.5 and 7.5 mV at ss_hot, ss_cold and ff_cold before.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| pedestal, no mismatch (mV) | 4.57 | 4.44 | 4.58 | 4.18 |
+| precharge residue, capture (mV) | 0.68 | 0.58 | 0.91 | 0.65 |
+| capture SNDR (dB) | 44.07 | 40.15 | 41.51 | 48.00 |
+| TRK width (ns) | 3.349 | 2.273 | 2.824 | 3.813 |
+| precharge width (ns) | 1.221 | 1.854 | 1.454 | 0.973 |
+| hold width (ns) | 5.165 | 5.169 | 5.078 | 5.209 |
+| precharge gap (ps) | 199.8 | 318.8 | 342.7 | 113.9 |
+| M1 opening ahead of BLK (ps) | 86.5 | 132.4 | 129.8 | 63.9 |
+| stress headroom (mV) | 8.1 | 6.0 | 6.9 | 1.8 |
+| core feedthrough (dB) | -60.1 | -61.0 | -61.0 | -59.3 |
+
+The core feedthrough comes from `signoff sim signoff/bilt_core.toml core_feedthrough`, and the drawn core stays DRC-clean with its extracted netlist matching the schematic (`signoff run signoff/bilt_core.toml --only drc,pex`). At the crossings the clocks bench gives 63.8 to 90.9 ps of opening lead, at least 3.01 ns of TRK and at least 123.6 ps of precharge gap. The ten-sample pedestal at tt was not run.
+
+The kept design pays for the pedestal with stress headroom at ff_cold (1.8 mV against 7.5 mV) and 0.4 dB of capture SNDR at ss_cold. The same capture on the design before the change gave 40.59 dB at ss_cold. The precharge gap at ff_cold (113.9 ps against 100 ps) is the other narrow margin.
 
 ## Layout
 
