@@ -226,7 +226,11 @@ def uniform(time, values, start, stop, count):
 
 # DEVICE STRESS
 
-_MOSFETS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+_MOSFETS = {
+    "sky130_fd_pr__nfet_01v8": "n",
+    "sky130_fd_pr__pfet_01v8": "p",
+    "sky130_fd_pr__pfet_01v8_hvt": "p",
+}
 
 
 def _logical_lines(text):

@@ -175,6 +175,19 @@ def test_mosfets_of_nested_instance():
     ]
 
 
+def test_mosfets_include_high_threshold_pfet(tmp_path):
+    deck = tmp_path / "hvt.sp"
+    deck.write_text(
+        "high-threshold precharge pfet\n"
+        ".subckt pre h pb vdd\n"
+        "XP h pb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        ".ends pre\n"
+        "Xdut hp preb vdd pre\n"
+        ".end\n"
+    )
+    assert measure.mosfets([deck], "xdut") == [("xdut.xp", "p", ["hp", "preb", "vdd", "vdd"])]
+
+
 def test_mosfets_of_unknown_instance_fails():
     with pytest.raises(MeasureError, match="not found"):
         measure.mosfets([CASES / "nested.sp"], "xmissing")
