@@ -146,6 +146,7 @@ The second is a correction of the measurement rather than of the circuit. What r
 - **Precharge short at ss_hot on the drawn core.** On the extracted core the hold nodes ended PRE up to 1.78 mV below VDD at ss_hot, the lowest previous sample leaving the most. PREB now falls through a 20 um nfet (6 um before) and the precharge pfets are 48 um in four fingers (40 um before), which gives 0.92 mV at ss_hot.
 - **Residues read through the turn-off kick.** The first precharge and divider figures were read where PREB crosses VDD/2 on its way up. By then the precharge pfets' turn-off kick had lifted every hold node by about 14 mV (ss_cold) and the resets' kick had moved the divider nodes, the same in every period. The capture now reads both where PRE starts to fall (90 % of VDD), while everything is still on.
 - **P-well dragged past the held node at ff with high passives.** At ff, 1.98 V and -40 C with high resistors and capacitors the core bench read 312 mV of forward bias against 300 mV (extracted, `signoff sim crossings/bilt.toml core --corner ff_high_rc --samples 0`). The pair is M1's p-well against its hold-side drain on the sine. M1 opens about 150 ps before BLK falls there, and until BLK falls the bulk switches keep pulling the well after the input while H holds. In the worst sample the input rose from 0.78 to 1.28 V in that time and took the well to 1.09 V against 0.78 V on H. Halving both bulk switches cut it to 0.24 V, but then the well lagged a falling input by 0.28 V at ss_cold and HP to WELL reached 1.671 V, because the low levels are carried by the nfet. The upper levels are carried by the pfet, and XMBP alone at 2 um (6 um before) gave 0.282 V at ff_high_rc. That change cost 1.1 dB of capture SNDR at ss_hot, and it was not kept, because the replica gap in the clock generator (see Clock generator) removes the cause: M1 now opens 91 ps ahead of BLK at ff_high_rc, and the core bench gives 251 mV there with the 6 um pfet. The attempts, all run with the earlier clock generator, are listed below.
+- **Precharge pfets missing from the stress figure.** The measurement code picks the core's MOSFETs by model name and knew only the standard nfet and pfet, so with the hvt precharge pfets the stress bench judged 48 devices in place of 56 and the precharge pair dropped out of the row unnoticed. The high-threshold pfet is now in the list, and the four CI corners' stress figures, read again from the same runs, are unchanged with all 56 devices.
 - **Pedestal at ff and 110 C.** The whole-circuit pedestal bench gave 10.28 mV at ff, 1.98 V and 110 C against 6 mV (extracted core, `signoff sim crossings/bilt.toml pedestal --corner ff_hot_high --samples 0`). With the 2 um bulk pfet tried above it gave 10.25 mV there and 8.67 mV at 1.62 V. The error is a gain error of about -1.2 %. About 4 mV of it is the charge that M1's gate and p-well put on H as the switch opens, which grows with the level as at the other corners. The other 5.6 mV at +-0.8 V builds up at about 1.2 mV/ns through the hold. A scratch transient of the schematic core at that corner showed 1.5 uA of subthreshold current in a 48 um precharge pfet into a hold node at 0.57 V, and much less into the node at 1.37 V. Drain-induced barrier lowering sets the difference: at L = 0.15 um a 1 um pfet with its gate at VDD leaks 9.6 nA with 0.6 V across it and 46 nA with 1.4 V (ff, 110 C, 1.98 V), against 0.86 and 2.4 nA at L = 0.18 um. The lower node therefore rises faster and the held difference shrinks. A longer precharge channel removes the droop, but the precharge must keep its strength for the 1 mV residue at ss_hot (0.92 mV now), and every femtofarad of gate on PREB delays the TRK rise at ss_cold, where TRK is 2.22 ns against 2.2 ns. None of the three sizes tried met all three rows, so the precharge stays at 48/0.15 um. A fourth run, on a scratch copy that also had a stronger PREB driver in the clock generator, met those three but not the stress row, because a faster PREB rise kicks the hold nodes above VDD as the pfets turn off. A longer precharge channel therefore needs a TRK rise that does not wait for the slow PREB rise, or another way to soften the turn-off kick.
 
   The precharge pfets are now high-threshold (sky130_fd_pr__pfet_01v8_hvt), 60/0.15 um in four fingers, with the hvtp layer drawn by the kit's generator. In a scratch operating-point deck on the kit's models at ff, 110 C and 1.98 V, a 48/0.15 um pfet with its gate at VDD leaks 1.52 uA into a node at 0.57 V, while the hvt pfet of the same size leaks 1.0 nA. With its gate at VSS and 20 mV across, the hvt pfet carries 197 uA at ss_hot against 232 uA (191 against 231 uA at ss_cold), so the pair is 25 % wider to keep the precharge's strength. The wider gate on PREB and the higher threshold, which lets more of the PREB swing through the overlap once the channel is off, cost TRK width at ss_cold and stress headroom at ff_cold. The clock generator wins both back (see Clock generator). The pedestal bench now gives 4.33 mV at ff_hot_high and 4.73 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml pedestal --corner CROSSING --samples 0`, commit 1b9f87f). The attempts are listed below.
@@ -226,9 +227,11 @@ Attempts 5 to 7 are the high-threshold pfets with the clock generator's changes 
 | stress headroom (mV) | 8.1 | 6.0 | 6.9 | 1.8 |
 | core feedthrough (dB) | -60.1 | -61.0 | -61.0 | -59.3 |
 
-The core feedthrough comes from `signoff sim signoff/bilt_core.toml core_feedthrough`, and the drawn core stays DRC-clean with its extracted netlist matching the schematic (`signoff run signoff/bilt_core.toml --only drc,pex`). At the crossings the clocks bench gives 63.8 to 90.9 ps of opening lead, at least 3.01 ns of TRK and at least 123.6 ps of precharge gap. The ten-sample pedestal at tt was not run.
+The core feedthrough comes from `signoff sim signoff/bilt_core.toml core_feedthrough`, and the drawn core stays DRC-clean with its extracted netlist matching the schematic (`signoff run signoff/bilt_core.toml --only drc,pex`). At the crossings the clocks bench gives 63.8 to 90.9 ps of opening lead, at least 3.01 ns of TRK and at least 123.6 ps of precharge gap. Over the ten mismatch samples at tt the pedestal is 4.38 to 4.78 mV (the sign-off's sample decks, seeds 1 to 10, run two at a time with ngspice outside the sign-off, 4.4 to 4.76 mV before).
 
 The kept design pays for the pedestal with stress headroom at ff_cold (1.8 mV against 7.5 mV) and 0.4 dB of capture SNDR at ss_cold. The same capture on the design before the change gave 40.59 dB at ss_cold. The precharge gap at ff_cold (113.9 ps against 100 ps) is the other narrow margin.
+
+The whole-circuit stress bench at ff_hot_high, which CI does not run, gives -2.1 mV of headroom with attempt 7 against +3.5 mV before, HP again 52 mV above VDD against the dummy's gate (`signoff sim crossings/bilt.toml stress --corner ff_hot_high --samples 0`, both designs). A split PREB pull-up was tried for it on a scratch copy: a 4 um nfet follower on a copy of PREB's input lifts PREB quickly and a 3 um pfet completes the rise. The precharge gap at ff_cold grew to 181 ps, but the fast lift through the pfets' turn-off raised the kick, giving -3.2 mV at ff_cold and -1.4 mV at ff_hot_high, so it was not kept.
 
 ## Layout
 
