@@ -149,7 +149,7 @@ The second is a correction of the measurement rather than of the circuit. What r
 - **Precharge pfets missing from the stress figure.** The measurement code picks the core's MOSFETs by model name and knew only the standard nfet and pfet, so with the hvt precharge pfets the stress bench judged 48 devices in place of 56 and the precharge pair dropped out of the row unnoticed. The high-threshold pfet is now in the list, and the four CI corners' stress figures, read again from the same runs, are unchanged with all 56 devices.
 - **Pedestal at ff and 110 C.** The whole-circuit pedestal bench gave 10.28 mV at ff, 1.98 V and 110 C against 6 mV (extracted core, `signoff sim crossings/bilt.toml pedestal --corner ff_hot_high --samples 0`). With the 2 um bulk pfet tried above it gave 10.25 mV there and 8.67 mV at 1.62 V. The error is a gain error of about -1.2 %. About 4 mV of it is the charge that M1's gate and p-well put on H as the switch opens, which grows with the level as at the other corners. The other 5.6 mV at +-0.8 V builds up at about 1.2 mV/ns through the hold. A scratch transient of the schematic core at that corner showed 1.5 uA of subthreshold current in a 48 um precharge pfet into a hold node at 0.57 V, and much less into the node at 1.37 V. Drain-induced barrier lowering sets the difference: at L = 0.15 um a 1 um pfet with its gate at VDD leaks 9.6 nA with 0.6 V across it and 46 nA with 1.4 V (ff, 110 C, 1.98 V), against 0.86 and 2.4 nA at L = 0.18 um. The lower node therefore rises faster and the held difference shrinks. A longer precharge channel removes the droop, but the precharge must keep its strength for the 1 mV residue at ss_hot (0.92 mV now), and every femtofarad of gate on PREB delays the TRK rise at ss_cold, where TRK is 2.22 ns against 2.2 ns. None of the three sizes tried met all three rows, so the precharge stays at 48/0.15 um. A fourth run, on a scratch copy that also had a stronger PREB driver in the clock generator, met those three but not the stress row, because a faster PREB rise kicks the hold nodes above VDD as the pfets turn off. A longer precharge channel therefore needs a TRK rise that does not wait for the slow PREB rise, or another way to soften the turn-off kick.
 
-  The precharge pfets are now high-threshold (sky130_fd_pr__pfet_01v8_hvt), 60/0.15 um in four fingers, with the hvtp layer drawn by the kit's generator. In a scratch operating-point deck on the kit's models at ff, 110 C and 1.98 V, a 48/0.15 um pfet with its gate at VDD leaks 1.52 uA into a node at 0.57 V, while the hvt pfet of the same size leaks 1.0 nA. With its gate at VSS and 20 mV across, the hvt pfet carries 197 uA at ss_hot against 232 uA (191 against 231 uA at ss_cold), so the pair is 25 % wider to keep the precharge's strength. The wider gate on PREB and the higher threshold, which lets more of the PREB swing through the overlap once the channel is off, cost TRK width at ss_cold and stress headroom at ff_cold. The clock generator wins both back (see Clock generator). The pedestal bench now gives 4.33 mV at ff_hot_high and 4.73 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml pedestal --corner CROSSING --samples 0`, commit 1b9f87f). The attempts are listed below.
+  The precharge pfets are now high-threshold (sky130_fd_pr__pfet_01v8_hvt), 60/0.15 um in four fingers, with the hvtp layer drawn by the kit's generator. In a scratch operating-point deck on the kit's models at ff, 110 C and 1.98 V, a 48/0.15 um pfet with its gate at VDD leaks 1.52 uA into a node at 0.57 V, while the hvt pfet of the same size leaks 1.0 nA. With its gate at VSS and 20 mV across, the hvt pfet carries 197 uA at ss_hot against 232 uA (191 against 231 uA at ss_cold), so the pair is 25 % wider to keep the precharge's strength. The wider gate on PREB and the higher threshold, which lets more of the PREB swing through the overlap once the channel is off, cost TRK width at ss_cold and stress headroom at ff_cold. The clock generator wins both back (see Clock generator). The pedestal bench now gives 4.33 mV at ff_hot_high and 4.73 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml pedestal --corner CROSSING --samples 0`, commit 1b9f87f). The core bench's own pedestal figure there falls from 9.76 to 3.86 mV at ff_hot_high and from 8.19 to 4.26 mV at ff_hot_low (`signoff sim crossings/bilt.toml core --corner CROSSING --samples 0`). The attempts are listed below.
 
 ### Stress attempts
 
