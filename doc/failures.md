@@ -229,7 +229,7 @@ Attempts 5 to 7 are the high-threshold pfets with the clock generator's changes 
 
 The core feedthrough comes from `signoff sim signoff/bilt_core.toml core_feedthrough`, and the drawn core stays DRC-clean with its extracted netlist matching the schematic (`signoff run signoff/bilt_core.toml --only drc,pex`). At the crossings the clocks bench gives 63.8 to 90.9 ps of opening lead, at least 3.01 ns of TRK and at least 123.6 ps of precharge gap. Over the ten mismatch samples at tt the pedestal is 4.38 to 4.78 mV (the sign-off's sample decks, seeds 1 to 10, run two at a time with ngspice outside the sign-off, 4.4 to 4.76 mV before).
 
-The kept design pays for the pedestal with stress headroom at ff_cold (1.8 mV against 7.5 mV) and 0.4 dB of capture SNDR at ss_cold. The same capture on the design before the change gave 40.59 dB at ss_cold. The precharge gap at ff_cold (113.9 ps against 100 ps) is the other narrow margin.
+The kept design pays for the pedestal with stress headroom at ff_cold (1.8 mV against 7.5 mV) and about 0.45 dB of capture SNDR at ss_cold and ss_hot, where the same capture on the design before the change gave 40.59 and 41.99 dB. The precharge gap at ff_cold (113.9 ps against 100 ps) is the other narrow margin.
 
 The whole-circuit stress bench at ff_hot_high, which CI does not run, gives -2.1 mV of headroom with attempt 7 against +3.5 mV before, HP again 52 mV above VDD against the dummy's gate (`signoff sim crossings/bilt.toml stress --corner ff_hot_high --samples 0`, both designs). A split PREB pull-up was tried for it on a scratch copy: a 4 um nfet follower on a copy of PREB's input lifts PREB quickly and a 3 um pfet completes the rise. The precharge gap at ff_cold grew to 181 ps, but the fast lift through the pfets' turn-off raised the kick, giving -3.2 mV at ff_cold and -1.4 mV at ff_hot_high, so it was not kept.
 
