@@ -289,6 +289,9 @@ def mosfets(netlists, top):
             if model in _MOSFETS:
                 if inside:
                     found.append((path_name, _MOSFETS[model], names))
+            elif inside and "fet" in model and model not in subcircuits:
+                # A transistor model missing from the table would drop out of the stress figure.
+                raise MeasureError(f"{path_name}: no stress rule for model {model}")
             elif model in subcircuits:
                 ports, inner = subcircuits[model]
                 if len(ports) != len(names):

@@ -188,6 +188,21 @@ def test_mosfets_include_high_threshold_pfet(tmp_path):
     assert measure.mosfets([deck], "xdut") == [("xdut.xp", "p", ["hp", "preb", "vdd", "vdd"])]
 
 
+def test_mosfets_with_unknown_transistor_model_fail(tmp_path):
+    deck = tmp_path / "lvt.sp"
+    deck.write_text(
+        "low-threshold pfet without a stress rule\n"
+        ".subckt pre h pb vdd\n"
+        "XP h pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        "XC h 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n"
+        ".ends pre\n"
+        "Xdut hp preb vdd pre\n"
+        ".end\n"
+    )
+    with pytest.raises(MeasureError, match="no stress rule"):
+        measure.mosfets([deck], "xdut")
+
+
 def test_mosfets_of_unknown_instance_fails():
     with pytest.raises(MeasureError, match="not found"):
         measure.mosfets([CASES / "nested.sp"], "xmissing")
