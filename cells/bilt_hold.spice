@@ -9,6 +9,16 @@
 XPREP HP PREB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
+* KICK CANCELLATION
+* As PREB rises, the precharge pair's channel charge and overlap lift each hold node above VDD
+* until the next track. A third of their gate area, shorted across each hold node, takes that
+* charge back as CANCEL falls. CANCEL is PREB inverted by a small local inverter, so it falls
+* late in the PREB rise, once the pair carries little, and rises only once the pair is on.
+XCANP HP CANCEL HP VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XCANN HN CANCEL HN VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XCANDP CANCEL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCANDN CANCEL PREB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; holds CANCEL low as the hold nodes jump at track start
+
 * FEEDTHROUGH DUMMIES
 * copies of M1 from the opposite input, each p-well held at VSS by an always-on copy of the
 * bulk switch and keeper together, so a step on the input can't pull it below VSS

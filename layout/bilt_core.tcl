@@ -26,7 +26,10 @@ set guard_hold_w 2       ;# XMHOLD
 set guard_cap 2          ;# XCGUARD
 set track_cap 2          ;# XCTRK
 set precharge_w 15       ;# XPREP, XPREN: per finger, four fingers
-set high_vt {PREP PREN}  ;# drawn as pfet_01v8_hvt
+set cancel_w 10          ;# XCANP, XCANN: per finger, two fingers
+set cancel_n_w 3         ;# XCANDN
+set cancel_p_w 2         ;# XCANDP
+set high_vt {PREP PREN CANP CANN}  ;# drawn as pfet_01v8_hvt
 set dummy_bulk_w 4       ;# XMAP, XMAN
 set hold_unit 5          ;# XCHP*, XCHN*
 set hold_units 14        ;# a side, as a 4 x 7 checkerboard
@@ -416,14 +419,18 @@ set hold_items [list \
         [dict create kind nfet name M2P w $switch_w l 0.15 nf 2 columns {INN HP INN} gate VSS body WELLP]]] \
     [dict create kind nfet name MAP w $dummy_bulk_w l 0.15 columns {WELLP VSS} gate VDD body VSS] \
     [dict create kind pfet name PREP w $precharge_w l 0.15 nf 4 columns {VDD HP VDD HP VDD} gate PREB body VDD] \
+    [dict create kind pfet name CANP w $cancel_w l 0.15 nf 2 columns {HP HP HP} gate CANCEL body VDD] \
+    [dict create kind nfet name CANDN w $cancel_n_w l 0.15 columns {VSS CANCEL} gate PREB body VSS] \
+    [dict create kind pfet name CANDP w $cancel_p_w l 0.15 columns {CANCEL VDD} gate PREB body VDD] \
+    [dict create kind pfet name CANN w $cancel_w l 0.15 nf 2 columns {HN HN HN} gate CANCEL body VDD] \
     [dict create kind pfet name PREN w $precharge_w l 0.15 nf 4 columns {VDD HN VDD HN VDD} gate PREB body VDD] \
     [dict create kind nfet name MAN w $dummy_bulk_w l 0.15 columns {VSS WELLN} gate VDD body VSS] \
     [dict create kind tub name TN well WELLN items [list \
         [dict create kind nfet name M2N w $switch_w l 0.15 nf 2 columns {INP HN INP} gate VSS body WELLN]]] \
 ]
 set hold_tracks [dict create \
-    top {HP HN WELLP WELLN VSS VDD INP INN} \
-    bottom {PREB VDD VSS}]
+    top {HP HN WELLP WELLN VSS VDD INP INN CANCEL} \
+    bottom {PREB VDD CANCEL VSS}]
 
 set center_gap 12.0
 set center [expr {$switch_width + $center_gap/2.0}]
@@ -442,11 +449,19 @@ set hold_extend [dict create \
     INP [expr {$x_in - $center}] HP [expr {$x_h - $center}] \
     INN [expr {$center - $x_in}] HN [expr {$center - $x_h}] \
     VDD [list -1.0 1.0 [expr {$x_in - $center}] [expr {$center - $x_in}]] \
-    VSS [list -1.0 1.0 0 [expr {$x_in - $center}] [expr {$center - $x_in}]]]
+    VSS [list -1.0 1.0 0 [expr {$x_in - $center}] [expr {$center - $x_in}]] \
+    CANCEL 0]
 # The supply tracks run the full width between the hold nodes and the inputs as shields, and
 # the channels start at the switch row's height so that M1 and its dummy get equal stubs.
 set hold_ys [draw_buses $hold_terminals $hold_tracks $switch_top -$hold_top $hold_extend]
 set hold_low [expr {-$hold_top - 1.0 - [llength [dict get $hold_tracks bottom]]*$track_pitch}]
+
+# the cancelling gate's two buses meet on metal4 at the centre, between the supply straps
+set y1 [dict get $hold_ys bottom,CANCEL]
+set y2 [dict get $hold_ys top,CANCEL]
+rect m4 -0.2 $y1 0.2 $y2
+via3 0 $y1
+via3 0 $y2
 
 # HOLD CAPACITOR ARRAY
 # 4 x 7 units with rows 2 and 3 mirroring rows 1 and 0, so that both sides' centroids fall on
@@ -600,6 +615,7 @@ foreach net {WELLP WELLN} {
     set xs [lsort -real [lmap t $hold_terminals {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]]
     net_label xhold_[string tolower $net] m3 [expr {$center + [lindex $xs 0]}] [expr {$hold_y + [dict get $hold_ys top,$net]}]
 }
+net_label xhold_cancel m3 $center [expr {$hold_y + [dict get $hold_ys top,CANCEL]}]
 
 # TUB LIST
 # one line a tub, its p-well's net and a point inside it, for the diode script
