@@ -183,6 +183,8 @@ The second is a correction of the measurement rather than of the circuit. What r
 
   The precharge pfets are now high-threshold (sky130_fd_pr__pfet_01v8_hvt), 60/0.15 um in four fingers, with the hvtp layer drawn by the kit's generator. In a scratch operating-point deck on the kit's models at ff, 110 C and 1.98 V, a 48/0.15 um pfet with its gate at VDD leaks 1.52 uA into a node at 0.57 V, while the hvt pfet of the same size leaks 1.0 nA. With its gate at VSS and 20 mV across, the hvt pfet carries 197 uA at ss_hot against 232 uA (191 against 231 uA at ss_cold), so the pair is 25 % wider to keep the precharge's strength. The wider gate on PREB and the higher threshold, which lets more of the PREB swing through the overlap once the channel is off, cost TRK width at ss_cold and stress headroom at ff_cold. The clock generator wins both back (see Clock generator). The pedestal bench now gives 4.33 mV at ff_hot_high and 4.73 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml pedestal --corner CROSSING --samples 0`, commit 1b9f87f). The core bench's own pedestal figure there falls from 9.76 to 3.86 mV at ff_hot_high and from 8.19 to 4.26 mV at ff_hot_low (`signoff sim crossings/bilt.toml core --corner CROSSING --samples 0`). The attempts are listed below.
 
+- **Precharge turn-off kick with the hvt pair.** With the 60 um hvt precharge pair, HP rose 52 mV above VDD as PREB rose at ff, 1.98 V and 110 C and met the dummy's gate at VSS (stress bench, -2.1 mV of headroom), and a slower PREB rise would cost the precharge gap at ff_cold. Each hold node now carries a cancelling hvt pfet (XCANP, XCANN, 20/0.15 um in two fingers, a third of the pair's gate area) with its source and drain on the node. Its gate is CANCEL, PREB inverted by a small inverter beside the pair, so it falls late in the PREB rise, and the cancelling channel then draws its charge from the node once the pair is nearly off. HP now peaks 18 mV above VDD during the rise and ends within 2 mV of VDD (extracted core, stress bench at ff_hot_high). With a 1 um pull-down in that inverter, the cancelling channels coupled CANCEL 152 mV below VSS as the hold nodes fell at track start, which put 2.13 V between CANCEL and the cancelling pfet's well. The 3 um pull-down holds CANCEL within 37 mV of VSS.
+
 ### Stress attempts
 
 Attempts 1 to 3 are runs of the core bench, and attempts 4 on are runs of the whole-circuit stress bench (schematic) at the corners named. Where only one corner is named, the variant was not taken further.
@@ -206,12 +208,34 @@ Attempts 1 to 3 are runs of the core bench, and attempts 4 on are runs of the wh
 | 15 | 8.5 x 8.5 um bootstrap capacitor, run on the extracted core with the reworked routing | ss_hot +9.6, ss_cold +9.3, tt +15.2, ff_cold +14.9 mV | 0.27 V at ss_hot |
 | 16 | divider-fed buffer, longer sampling gap, 48 um precharge pfets, faster PREB fall, extracted core (sign-off run of the whole circuit) | ss_hot +8.7, ss_cold +8.5, tt +11.2, ff_cold +7.5 mV | 0.25 V at ss_cold |
 | 17 | 60 um hvt precharge pfets, 5 um PREB pull-up, extracted core (`signoff sim` at each corner) | ss_hot +6.9, ss_cold +6.0, tt +8.1, ff_cold +1.8 mV | 0.25 V at ss_cold |
+| 18 | cancelling hvt pfets of 30/0.15 um on HP and HN, gates on a 2/1 um inverter of PREB, added by hand to a scratch copy of the extracted core | ff_hot_high -100.1, ff_cold -91.6 mV (CANCEL 152 mV below VSS at track start, against the cancelling pfet's well) | 0.23 V at ff_hot_high |
+| 19 | as 18 with a 4 um inverter nfet, scratch copy | ff_hot_high +11.3 mV (HP ends about 20 mV below VDD) | 0.23 V at ff_hot_high |
+| 20 | cancelling pfets of 20/0.15 um and a 2/3 um inverter, scratch copy | ff_hot_high +15.1, ff_cold +17.2 mV | 0.23 V at ff_hot_high |
+| 21 | 20 drawn (XCANP, XCANN, XCANDP, XCANDN), extracted core (`signoff sim` at each corner) | ff_hot_high +15.0, ff_cold +17.7, tt +15.8, ss_cold +6.5, ss_hot +15.8 mV | 0.25 V at ss_cold |
 
 After the third attempt the worst pairs are at the edges of the phases: the BLKB pfet of the bulk switch (BLKB against a p-well coupled about 30 mV below VSS by a full-scale step) and the PGATE pull-up at track start. The whole-circuit figure is the one that counts, since it carries the real phase edges.
 
 After the fourteenth attempt the stress row is met on the schematic with 11.4 mV or more to spare at every corner. The worst pairs are M1's drain to its p-well against the precharge kick (ss_hot), the pull-down's gate pair against the TRKB kick (ss_cold) and the dummies' drain pairs (ff_cold).
 
 The row holds at every corner on the extracted core after the sixteenth attempt, with 7.5 mV to spare at ff_cold, short of the 10 mV that we aim at. The high-threshold precharge pfets of the seventeenth leave only 1.8 mV there, where HP rises 48 mV above VDD as PREB rises and meets the dummy's gate at VSS.
+
+Attempts 18 to 21 cancel the precharge pair's turn-off charge (see Precharge turn-off kick with the hvt pair). Attempts 18 to 20 are sizings run with the whole-circuit stress bench on a scratch copy of the extracted core and of the hold schematic, each with the devices added by hand. Attempt 21 is kept. The worst pair is now a cancelling pfet's (HP or HN against CANCEL or its well) at ff_cold, ff_hot_high and ss_cold, and the cancelling inverter's nfet at tt and ss_hot, where PREB starts the run 34 mV above VDD (tt) against its source at VSS. That is the operating-point residue on PREB described under the clock generator, which the pfet gates that PREB drove before did not see against VSS.
+
+The figures of attempt 21 at the CI corners and at ff_hot_high are below (extracted core, schematic clock generator and buffer, one `signoff sim signoff/bilt.toml BENCH --corner CORNER --samples 0` run each, or `crossings/bilt.toml` for ff_hot_high, commit 5ed6e38). The figures in parentheses are those of the design before, from the pedestal attempts' table.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_high |
+|---|---|---|---|---|---|
+| stress headroom (mV) | 15.8 (8.1) | 6.5 (6.0) | 15.8 (6.9) | 17.7 (1.8) | 15.0 (-2.1) |
+| forward bias (mV) | 221 | 245 | 226 | 230 | 232 |
+| pedestal, no mismatch (mV) | 3.94 (4.57) | 3.89 (4.44) | 4.04 (4.58) | 3.41 (4.18) | 3.65 (4.33) |
+| precharge residue, capture (mV) | 0.68 (0.68) | 0.56 (0.58) | 0.99 (0.91) | 0.64 (0.65) | not run |
+| capture SNDR (dB) | 43.64 (44.07) | 40.00 (40.15) | 41.11 (41.51) | 47.51 (48.00) | not run |
+| TRK width (ns) | 3.349 | 2.273 (2.273) | 2.824 | 3.813 | not run |
+| precharge gap (ps) | 189.2 (199.8) | 303.2 (318.8) | 329.8 (342.7) | 105.2 (113.9) | not run |
+| M1 opening ahead of BLK (ps) | 86.5 | 132.4 | 129.8 | 63.9 | not run |
+| core feedthrough (dB) | -60.3 | -61.0 | -61.1 | -59.4 | not run |
+
+The core feedthrough comes from `signoff sim signoff/bilt_core.toml core_feedthrough --samples 0`, and the drawn core is DRC-clean with its extracted netlist matching the schematic (`signoff run signoff/bilt_core.toml --only drc,pex`). The cancellation costs two margins. The inverter's 5 um of gate loads PREB a little more, which slows its rise and takes 8.7 ps from the precharge gap at ff_cold (105.2 ps against 100 ps). The cancelling pfets are off during the precharge, but their junctions and overlap still add to the load that the pair must settle, and the precharge residue at ss_hot rises from 0.91 to 0.99 mV against 1 mV, which leaves almost no margin there. The extra capacitance also costs 0.15 to 0.5 dB of capture SNDR and lowers the pedestal by 0.6 to 0.8 mV at every corner.
 
 ### Forward bias attempts at ff with high passives
 
