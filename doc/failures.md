@@ -237,7 +237,7 @@ The figures of attempt 21 at the CI corners and at ff_hot_high are below (extrac
 
 The core feedthrough comes from `signoff sim signoff/bilt_core.toml core_feedthrough --samples 0`, and the drawn core is DRC-clean with its extracted netlist matching the schematic (`signoff run signoff/bilt_core.toml --only drc,pex`). The cancellation costs two margins. The inverter's 5 um of gate loads PREB a little more, which slows its rise and takes 8.7 ps from the precharge gap at ff_cold (105.2 ps against 100 ps). The cancelling pfets are off during the precharge, but their junctions and overlap still add to the load that the pair must settle, and the precharge residue at ss_hot rises from 0.91 to 0.99 mV against 1 mV, which leaves almost no margin there. The extra capacitance also costs 0.15 to 0.5 dB of capture SNDR and lowers the pedestal by 0.6 to 0.8 mV at every corner.
 
-At the other crossings the same stress bench gives 21.7 mV of headroom at ff_hot_low, 5.8 mV at ss_low_rc and 16.2 mV at ff_high_rc, with 228, 273 and 252 mV of forward bias (`signoff sim crossings/bilt.toml stress --corner CROSSING --samples 0`, commit 5ed6e38). The model's track settling at ss_cold is 0.33 mV (`signoff sim signoff/bilt.toml track --corner ss_cold --samples 0`, 0.27 mV in the datasheet).
+At the other crossings the same stress bench gives 21.7 mV of headroom at ff_hot_low, 5.8 mV at ss_low_rc and 16.2 mV at ff_high_rc, with 228, 273 and 252 mV of forward bias (`signoff sim crossings/bilt.toml stress --corner CROSSING --samples 0`, commit 5ed6e38). The model's track settling at ss_cold is 0.33 mV (`signoff sim signoff/bilt.toml track --corner ss_cold --samples 0`, 0.27 mV in the datasheet), and the model's capture at tt is within 0.04 dB of the transistors' 43.64 dB (`signoff sim signoff/bilt.toml model --corner tt --samples 0`).
 
 ### Forward bias attempts at ff with high passives
 
