@@ -158,10 +158,12 @@ fixes are in the netlists and the layout.
      - The A dividers keep the hold node's level at the end of PRE, so a precharge that ends short
        puts part of the previous sample and its cube into the next one
      - breaks sndr at ss_cold
-     - Precharge pfets of 48 um in four fingers, a PRE of at least 0.9 ns and a faster PREB fall
+     - High-threshold precharge pfets of 60 um in four fingers (they also keep the hold nodes from
+       leaking at ff and 110 C), a PRE of at least 0.9 ns and a faster PREB fall
      - ``precharge_residue`` row (capture.precharge_mv, read where PRE starts to fall); the
        clocks bench's precharge_mv; the buffer model's previous-sample term, fitted on the
-       ``model`` bench and used by ``make ets``
+       ``model`` bench and used by ``make ets``; the capture at the ff_hot_low crossing (missed
+       there, listed under ``crossings``)
    * - R14
      - Benches that take a DC operating point meet A-port nodes whose only DC path is an off
        switch, so the loop and ports benches judge the wrong bias

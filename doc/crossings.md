@@ -2,11 +2,9 @@
 
 CI runs four corners: tt, ss_cold, ss_hot and ff_cold. The specification's ranges also allow
 fast silicon that is hot at either end of the supply, and passives that sit at the opposite end of
-their spread from the transistors. We ran each block's shortest bench once at those crossings,
-with `make -j4 crossings`, first on commit d152a22 and again on commit ff4011f, after the BLK lead
-resistor went to 2.8 um. The figures below are from the second run. Only the clocks bench moved,
-by a few per cent, and the core, loop and startup figures were the same. The corners are set in
-`crossings/bilt.toml`, kept out of `signoff/` so that CI does not run them.
+their spread from the transistors. We run each block's shortest bench once at those crossings with
+`make -j4 crossings`. The corners are set in `crossings/bilt.toml`, kept out of `signoff/` so that
+CI does not run them.
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -15,51 +13,76 @@ by a few per cent, and the core, loop and startup figures were the same. The cor
 | ss_low_rc | ss | 1.62 V | -40 C | low |
 | ff_high_rc | ff | 1.98 V | -40 C | high |
 
-The clocks and core benches simulate the extracted core. The loop and startup benches hold the
-buffer and the reference alone, from their schematics. Each figure below is one run at one
-crossing, without mismatch.
+The figures below are from the netlists of commit 5ed6e38. The clocks and core benches, the
+pedestal bench and the capture were run on that commit with `signoff sim crossings/bilt.toml BENCH
+--corner CROSSING --samples 0`, one run folder each. The loop and startup benches were run on commit
+93a9bca, whose buffer and reference are the same, and the whole-circuit stress bench on 5ed6e38
+itself. The clocks, core, stress, pedestal and capture benches simulate the extracted core with the
+other blocks from their schematics. The loop and startup benches hold the buffer and the reference
+alone, from their schematics. Each figure is one run at one crossing, without mismatch.
 
 ## Results
 
 | bench | figure | limit | ff_hot_low | ff_hot_high | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
-| clocks | M1 opening ahead of BLK (ps) | 50 to 150 | 60.6 | 66.8 | **31.6** | **162.3** |
-| clocks | BLK lead (ns) | at least 0.4 | 0.559 | 0.462 | 0.749 | 0.559 |
-| clocks | TRK width (ns) | at least 2.2 | 3.60 | 3.74 | 2.96 | 3.22 |
+| clocks | M1 opening ahead of BLK (ps) | 50 to 150 | 75.8 | 63.7 | 87.2 | 90.9 |
+| clocks | BLK lead (ns) | at least 0.4 | 0.560 | 0.462 | 0.749 | 0.558 |
+| clocks | TRK width (ns) | at least 2.2 | 3.66 | 3.80 | 3.01 | 3.27 |
 | clocks | hold width (ns) | at least 5 | 5.13 | 5.17 | 5.16 | 5.21 |
-| clocks | PRE width (ns) | at least 0.8 | 0.910 | 0.916 | 1.234 | 1.337 |
-| clocks | precharge residue (mV) | at most 1 | 0.61 | 0.21 | 0.44 | 0.05 |
-| clocks | phase line beyond a rail (mV) | none set | 37.2 | 37.0 | 155.6 | 43.6 |
-| core | SNDR at the hold nodes (dB) | 34 | 44.4 | 47.3 | 40.0 | 48.7 |
-| core | largest terminal pair less VDD (mV) | at most 50 | 41.4 | 47.3 | 44.0 | 36.7 |
-| core | forward bias (mV) | at most 300 | 214 | 222 | 272 | **312** |
-| core | pedestal (mV) | at most 6 | **8.19** | **9.76** | 5.27 | 3.30 |
-| loop | differential phase margin (deg) | at least 55 | 65.9 | 66.9 | 64.1 | 76.2 |
-| loop | common-mode phase margin (deg) | at least 55 | 59.5 | 62.3 | **35.8** | 69.0 |
-| loop | loop gain, lowest of 0 and +-0.8 V (dB) | at least 50 | 51.2 | 56.9 | **49.5** | 64.0 |
-| loop | loop gain at zero (dB) | 60 at ss_cold | 51.7 | 57.2 | 52.4 | 65.1 |
-| startup | reference settling (us) | at most 5 | run stopped | run stopped | 1.86 | 1.59 |
-| startup | buffer recovery from both rails (ns) | at most 1000 | **not within 1500** | **not within 1500** | 511 | 351 |
+| clocks | PRE width (ns) | at least 0.8 | 0.972 | 0.967 | 1.331 | 1.395 |
+| clocks | precharge gap (ps) | at least 100 | 223 | 141 | 286 | 115 |
+| clocks | precharge residue (mV) | none set | 1.49 | 0.25 | 0.91 | 0.06 |
+| clocks | phase line beyond a rail (mV) | none set | 36.6 | 37.0 | 44.6 | 38.8 |
+| core | SNDR at the hold nodes (dB) | 34 | 42.7 | 46.2 | 40.9 | 48.8 |
+| core | largest terminal pair less VDD (mV) | at most 50 | 29.5 | 29.4 | 44.1 | 29.1 |
+| core | forward bias (mV) | at most 300 | 225 | 229 | 271 | 251 |
+| core | pedestal (mV) | at most 6 | 3.64 | 3.21 | 4.70 | 2.73 |
+| stress | headroom (mV) | at least 0 | 21.7 | 15.0 | 5.8 | 16.2 |
+| stress | forward bias (mV) | at most 300 | 228 | 232 | 273 | 252 |
+| pedestal | pedestal error (mV) | at most 6 | 4.07 | 3.65 | not run | not run |
+| capture | SNDR (dB) | 34 | 41.7 | not run | not run | not run |
+| capture | precharge residue (mV) | at most 1 | **1.77** | not run | not run | not run |
+| loop | differential phase margin (deg) | at least 55 | 65.2 | 65.8 | 63.0 | 75.2 |
+| loop | common-mode phase margin (deg) | at least 55 | 79.6 | 89.1 | 60.4 | 82.0 |
+| loop | loop gain, lowest of 0 and +-0.8 V (dB) | at least 50 | 50.9 | 57.2 | 50.2 | 64.5 |
+| loop | loop gain at zero (dB) | 60 at ss_cold | 51.4 | 57.5 | 53.0 | 65.6 |
+| startup | reference ratio | 0.9 to 1.1 | 1.001 | 1.000 | 1.000 | 1.003 |
+| startup | reference settling (us) | at most 5 | 1.25 | 1.11 | 1.75 | 1.60 |
+| startup | buffer recovery from both rails (ns) | at most 1000 | 438 | 273 | 472 | 404 |
 
 Bold marks a miss. The core bench's pedestal and stress figures come from its own short records
-(five DC levels, three steps and a sine), not from the whole-circuit pedestal and stress benches,
-which were not run at the crossings.
+(five DC levels, three steps and a sine). The capture was run at ff_hot_low only, because the clocks
+bench's residue there pointed at it.
 
-## What broke
+## What broke and how it was mended
 
-- **Switch opening.** The TRK-to-BLK gap is an RC difference, and the gate pull-down is a
-  transistor delay, so passives that move against the transistors move the opening by itself.
-  With low passives at ss the gap is short and M1 opens only 32 ps ahead of BLK. With high passives
-  at ff it opens 162 ps ahead.
-- **Phase line kick at ss_low_rc.** One of the phase lines goes 156 mV past a rail. Which line it
-  is was not read out, and the core's stress figure there stays within its limit.
-- **Forward bias at ff_high_rc.** A well comes 312 mV forward against the 300 mV limit.
-- **Pedestal at ff and 110 C.** The core bench reads 8.2 mV at 1.62 V and 9.8 mV at 1.98 V.
-- **Common-mode loop at ss_low_rc.** The common-mode phase margin falls to 35.8 deg, and the
-  differential loop gain at +-0.8 V to 49.5 dB.
-- **Common-mode recovery at ff and 110 C.** The reference starts (ratio 1.00), but the output
-  common mode is still more than 10 mV from VCM 1.5 us after the release from either rail. It looks
-  like the trim wind-up that keeps ss_hot at 1460 ns, which was not checked.
+The first run of the crossings found six breaks. Each is mended, and doc/failures.md holds the
+notes and the attempts.
 
-None of these is mended yet. Each stands in `signoff/pending` under `crossings`, and none has been
-turned into a row.
+- **Switch opening.** The TRK-to-BLK gap was an RC difference while the gate pull-down is a
+  transistor delay, so M1 opened 32 ps ahead of BLK at ss_low_rc and 162 ps at ff_high_rc. BLK now
+  also waits for a half-size replica of the pull-down, behind a shorter RC gap.
+- **Forward bias at ff_high_rc.** A well came 312 mV forward, because the early opening left the
+  bulk switches pulling the p-well after the input while the hold node held. The replica gap
+  mended it (251 mV).
+- **Pedestal at ff and 110 C.** The 48/0.15 um precharge pfets leaked into the hold nodes through
+  the hold, more into the lower node, and the pedestal bench read 8.7 and 10.3 mV. The precharge
+  pfets are now high-threshold devices, and BLK waits for a light copy of PREB so that TRK keeps its
+  width at ss_cold. A cancelling pfet on each hold node takes back the wider pair's turn-off charge,
+  which had cost 2.1 mV of stress headroom at ff_hot_high.
+- **Common-mode loop at ss_low_rc.** The common-mode phase margin was 35.8 deg and the loop gain
+  49.5 dB. The injection copies are now half size with larger sense capacitors (60.4 deg), at a
+  cost of about 1.4 dB of supply rejection over mismatch. The loop gain there is 50.2 dB after the
+  trim change below.
+- **Common-mode recovery at ff and 110 C.** The trim ran out of range, and the output common mode
+  stayed 109 to 167 mV below VCM. The trim devices are twice as wide with a larger capacitor.
+- **Phase line at ss_low_rc.** The 156 mV line was PREB at the first time step, a residue of the
+  operating point rather than a kick, and the clocks bench now reads the lines over the measured
+  period only.
+
+## Open
+
+- **Precharge residue at ff_hot_low.** The capture reads 1.77 mV against the 1 mV of the
+  precharge_residue row. The high-threshold precharge pfets are weakest at low supply and high
+  temperature. A stronger precharge costs TRK width at ss_cold or the precharge gap at ff_cold, as
+  the pedestal attempts show. It is listed in `signoff/pending` under `crossings`.
