@@ -81,7 +81,7 @@ load) in the sign-off listed under Performance.
   every level is given at the pins. An AC-coupled driver is not supported, because the precharge
   would pump its coupling capacitors.
 - Each track start returns the charge of the precharged hold nodes to the driver. At tt the
-  driver sinks 0.123 mA on average, 1.29 pC each period, mostly within the first nanosecond
+  driver sinks 0.129 mA on average, 1.37 pC each period, mostly within the first nanosecond
   of the track (`power_split` bench, as under Power). The driver must take this current at the
   common-mode level without moving it by more than 50 mV.
 - The input must slew at most 2.4 V/ns per side. A faster edge during track raises the switch's
@@ -96,13 +96,15 @@ The outputs follow the held sample during the hold and are valid at its end, the
 During track and precharge they move with the hold nodes, so a downstream sampler must take them
 at the rising edge. The buffer drives 0.5 pF per side.
 
-Note that a supply ripple couples into the output once a sample is held away from zero. The
-buffer's resistive B-port dividers return to VDD and the capacitive A-port dividers do not, so
-the ripple enters one port only. With a full-scale DC input (0.8 V differential at the pins) the
-whole circuit rejects a 10 MHz ripple by only 29.8 dB at tt and 22.4 dB at ss_hot at the outputs,
-against 60.1 and 57.4 dB at the hold nodes (the psrr deck with its input moved to full scale, run
-once with `signoff sim` on commit f4003b1, extracted core). The specification's PSRR row is judged
-at zero input, where the symmetry hides this, and the gap is listed in `signoff/pending`.
+Note that a supply ripple couples into the output once a sample is held away from zero. With
++0.8 V held at the pins the whole circuit rejects a 10 MHz ripple by only 29.7 dB at tt and
+23.4 dB at ss_hot at the outputs, against 60.2 and 57.9 dB at the hold nodes (`signoff sim
+ets/bilt.toml psrr_level`, two runs with opposite ripple, on commit 252af8b, extracted core, before
+the later changes to the common-mode copies and the precharge). The path is not yet found. Changes
+to the buffer's dividers moved the buffer alone by up to 21 dB and the whole circuit by at most
+4 dB, and with the buffer and reference on a clean supply the whole circuit still gave 32 dB. The
+specification's PSRR row is judged at zero input, where the symmetry hides this, and the gap is
+listed in `signoff/pending`.
 
 ## Performance
 
@@ -146,14 +148,14 @@ against 1 mV). The open items and their reasons are listed in `signoff/pending`.
 
 | block | power at tt (mW) |
 |---|---|
-| sampler core (precharge, bootstrap, wells) | 0.50 |
-| clock generator | 0.43 |
-| buffer and reference | 4.08 |
-| total | 5.02 |
+| sampler core (precharge, bootstrap, wells) | 0.53 |
+| clock generator | 0.47 |
+| buffer and reference | 4.04 |
+| total | 5.04 |
 
-The split comes from the `power_split` bench at tt (`signoff sim`, commit 0b87849, extracted core
-and schematic blocks), which wires the blocks of bilt_top to their own ammeters and gives the same
-5.02 mW in all. The sign-off runs it only on request, because no row reads it. The sampler core's
+The split comes from the `power_split` bench at tt (`signoff sim`, commit 5ed6e38, extracted core
+and schematic blocks), which wires the blocks of bilt_top to their own ammeters. The sign-off runs
+it only on request, because no row reads it. The sampler core's
 share is mostly the precharge of the hold nodes.
 
 ## Model
