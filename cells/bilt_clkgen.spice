@@ -98,7 +98,7 @@ XPRE CKDB DP PREI VDD VSS bilt_clkgen_nor2 wn=0.84 wp=3.36
 XPREA PREI PREX VDD VSS bilt_clkgen_inv wn=1.5 wp=3 ; taper
 XPREO PREX PRE VDD VSS bilt_clkgen_inv wn=2.5 wp=8 ; 60 fF of divider resets and the PREB driver
 XPREBO PRE PREB VDD VSS bilt_clkgen_inv wn=20 wp=5 ; 210 fF of gates; fast fall for the precharge at ss_hot, slow rise to soften the turn-off kick
-XPREL PRE PREL VDD VSS bilt_clkgen_inv wp=0.7 l=0.3 ; light copy of PREB for the BLK gate; weak and long, for the precharge gap at ff_cold
+XPREL PRE PREL VDD VSS bilt_clkgen_inv wp=0.58 l=0.3 ; light copy of PREB for the BLK gate; weak and long, for the precharge gap at ff_cold
 
 * BLK AND BGND NON-OVERLAP
 * BGND falls as the precharge ends and rises once BLK has fallen. BLK waits for BGND low at

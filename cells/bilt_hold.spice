@@ -4,10 +4,10 @@
 * The buffer's dividers keep the hold node's level at the end of PRE, so each node must reach
 * VDD within 1 mV from the lowest sample. Four fingers share two drains to keep HP and HN light.
 * High threshold, because a standard pfet at ff and 110 C leaks about 1.5 uA into a low hold
-* node through the hold. The hvt pfet leaks about 1 nA there and carries 15 % less at ss, so it
-* is 25 % wider.
-XPREP HP PREB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* node through the hold. The hvt pfet leaks about 1 nA there but is weakest at ff, 110 C and
+* 1.62 V, which sets its width.
+XPREP HP PREB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=72 l=0.15 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
+XPREN HN PREB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=72 l=0.15 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
 
 * KICK CANCELLATION
 * As PREB rises, the precharge pair's channel charge and overlap lift each hold node above VDD

@@ -25,7 +25,7 @@ set off_w 4              ;# XMOFF
 set guard_hold_w 2       ;# XMHOLD
 set guard_cap 2          ;# XCGUARD
 set track_cap 2          ;# XCTRK
-set precharge_w 15       ;# XPREP, XPREN: per finger, four fingers
+set precharge_w 18       ;# XPREP, XPREN: per finger, four fingers
 set cancel_w 10          ;# XCANP, XCANN: per finger, two fingers
 set cancel_n_w 3         ;# XCANDN
 set cancel_p_w 2         ;# XCANDP

@@ -184,7 +184,21 @@ The second is a correction of the measurement rather than of the circuit. What r
   The precharge pfets are now high-threshold (sky130_fd_pr__pfet_01v8_hvt), 60/0.15 um in four fingers, with the hvtp layer drawn by the kit's generator. In a scratch operating-point deck on the kit's models at ff, 110 C and 1.98 V, a 48/0.15 um pfet with its gate at VDD leaks 1.52 uA into a node at 0.57 V, while the hvt pfet of the same size leaks 1.0 nA. With its gate at VSS and 20 mV across, the hvt pfet carries 197 uA at ss_hot against 232 uA (191 against 231 uA at ss_cold), so the pair is 25 % wider to keep the precharge's strength. The wider gate on PREB and the higher threshold, which lets more of the PREB swing through the overlap once the channel is off, cost TRK width at ss_cold and stress headroom at ff_cold. The clock generator wins both back (see Clock generator). The pedestal bench now gives 4.33 mV at ff_hot_high and 4.73 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml pedestal --corner CROSSING --samples 0`, commit 1b9f87f). The core bench's own pedestal figure there falls from 9.76 to 3.86 mV at ff_hot_high and from 8.19 to 4.26 mV at ff_hot_low (`signoff sim crossings/bilt.toml core --corner CROSSING --samples 0`). The attempts are listed below.
 
 - **Precharge turn-off kick with the hvt pair.** With the 60 um hvt precharge pair, HP rose 52 mV above VDD as PREB rose at ff, 1.98 V and 110 C and met the dummy's gate at VSS (stress bench, -2.1 mV of headroom), and a slower PREB rise would cost the precharge gap at ff_cold. Each hold node now carries a cancelling hvt pfet (XCANP, XCANN, 20/0.15 um in two fingers, a third of the pair's gate area) with its source and drain on the node. Its gate is CANCEL, PREB inverted by a small inverter beside the pair, so it falls late in the PREB rise, and the cancelling channel then draws its charge from the node once the pair is nearly off. HP now peaks 18 mV above VDD during the rise and ends within 2 mV of VDD (extracted core, stress bench at ff_hot_high). With a 1 um pull-down in that inverter, the cancelling channels coupled CANCEL 152 mV below VSS as the hold nodes fell at track start, which put 2.13 V between CANCEL and the cancelling pfet's well. The 3 um pull-down holds CANCEL within 37 mV of VSS.
-- **Precharge residue at ff, 110 C and 1.62 V (open).** The last crossing run found the capture's precharge residue at 1.77 mV against 1 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml capture --corner ff_hot_low --samples 0`, commit 5ed6e38), where the clocks bench reads 1.49 mV. The high-threshold precharge pfets have the least drive at low supply and high temperature, and the cancelling pfets add to what they must settle. The pedestal attempts above show the trade: a stronger precharge loads PREB, which costs TRK width at ss_cold or the precharge gap at ff_cold (105.2 ps against 100 ps). No attempt has been made on it yet.
+- **Precharge residue at ff, 110 C and 1.62 V.** The last crossing run found the capture's precharge residue at 1.77 mV against 1 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml capture --corner ff_hot_low --samples 0`, commit 5ed6e38). The high-threshold precharge pfets have the least drive at low supply and high temperature. A wider pair loads PREB, which slows its rise and narrows the precharge gap at ff_cold, and a weaker PREL gives that gap back at the cost of TRK width at ss_cold. The pair is now 72 um and XPREL 0.58 um, which leaves 0.87 mV at ff_hot_low and 0.67 mV at ss_hot (0.99 mV before), with the precharge gap at ff_cold at 103.0 ps and TRK at ss_cold at 2.209 ns. Both of those are close to their limits. The attempts are in the table below.
+
+### Precharge residue attempts at ff, 110 C and 1.62 V
+
+Each attempt is a `signoff sim` run on the extracted core: the capture at ff_hot_low (crossings configuration) and the clocks bench at ff_cold and ss_cold. Attempt 0 is commit 5ed6e38.
+
+| attempt | XPREP, XPREN / XPREL | residue at ff_hot_low | precharge gap at ff_cold | TRK at ss_cold | kept |
+|---|---|---|---|---|---|
+| 0 | 60 um / 0.7 um | 1.77 mV | 105.2 ps | 2.273 ns | |
+| 1 | 68 um / 0.7 um | 1.05 mV | 87.1 ps | 2.274 ns | no |
+| 2 | 68 um / 0.6 um | 1.05 mV (PREL does not move it) | 107.1 ps | 2.221 ns | no, residue |
+| 3 | 72 um / 0.6 um | 0.87 mV | 98.0 ps | 2.221 ns | no, gap |
+| 4 | 72 um / 0.58 um | 0.87 mV (as 3) | 103.0 ps | 2.209 ns | yes |
+
+With attempt 4 the whole-circuit stress bench leaves 17.9 mV at ff_cold, 6.2 mV at ss_cold and 15.2 mV at ff_hot_high, the capture at ss_hot gives 41.2 dB with a residue of 0.67 mV, and the bilt_core configuration's DRC and pex pass.
 
 ### Stress attempts
 
