@@ -13,35 +13,36 @@ CI does not run them.
 | ss_low_rc | ss | 1.62 V | -40 C | low |
 | ff_high_rc | ff | 1.98 V | -40 C | high |
 
-The figures below are from the netlists of commit 5ed6e38. The clocks and core benches, the
-pedestal bench and the capture were run on that commit with `signoff sim crossings/bilt.toml BENCH
---corner CROSSING --samples 0`, one run folder each. The loop and startup benches were run on commit
-93a9bca, whose buffer and reference are the same, and the whole-circuit stress bench on 5ed6e38
-itself. The clocks, core, stress, pedestal and capture benches simulate the extracted core with the
-other blocks from their schematics. The loop and startup benches hold the buffer and the reference
-alone, from their schematics. Each figure is one run at one crossing, without mismatch.
+The figures below are from the netlists of commit f16bf2b. The clocks, core, stress, pedestal and
+capture benches were run on it with `signoff sim crossings/bilt.toml BENCH --corner CROSSING
+--samples 0`, one run folder each, except the stress bench at ff_hot_high, which was run on the
+same netlists before their commit. The loop and startup benches were run on commit 93a9bca, whose
+buffer and reference are the same. The clocks, core, stress, pedestal and capture benches simulate
+the extracted core with the other blocks from their schematics. The loop and startup benches hold
+the buffer and the reference alone, from their schematics. Each figure is one run at one crossing,
+without mismatch.
 
 ## Results
 
 | bench | figure | limit | ff_hot_low | ff_hot_high | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
 | clocks | M1 opening ahead of BLK (ps) | 50 to 150 | 75.8 | 63.7 | 87.2 | 90.9 |
-| clocks | BLK lead (ns) | at least 0.4 | 0.560 | 0.462 | 0.749 | 0.558 |
-| clocks | TRK width (ns) | at least 2.2 | 3.66 | 3.80 | 3.01 | 3.27 |
-| clocks | hold width (ns) | at least 5 | 5.13 | 5.17 | 5.16 | 5.21 |
-| clocks | PRE width (ns) | at least 0.8 | 0.972 | 0.967 | 1.331 | 1.395 |
-| clocks | precharge gap (ps) | at least 100 | 223 | 141 | 286 | 115 |
-| clocks | precharge residue (mV) | none set | 1.49 | 0.25 | 0.91 | 0.06 |
-| clocks | phase line beyond a rail (mV) | none set | 36.6 | 37.0 | 44.6 | 38.8 |
-| core | SNDR at the hold nodes (dB) | 34 | 42.7 | 46.2 | 40.9 | 48.8 |
-| core | largest terminal pair less VDD (mV) | at most 50 | 29.5 | 29.4 | 44.1 | 29.1 |
-| core | forward bias (mV) | at most 300 | 225 | 229 | 271 | 251 |
-| core | pedestal (mV) | at most 6 | 3.64 | 3.21 | 4.70 | 2.73 |
-| stress | headroom (mV) | at least 0 | 21.7 | 15.0 | 5.8 | 16.2 |
-| stress | forward bias (mV) | at most 300 | 228 | 232 | 273 | 252 |
-| pedestal | pedestal error (mV) | at most 6 | 4.07 | 3.65 | not run | not run |
-| capture | SNDR (dB) | 34 | 41.7 | not run | not run | not run |
-| capture | precharge residue (mV) | at most 1 | **1.77** | not run | not run | not run |
+| clocks | BLK lead (ns) | at least 0.4 | 0.560 | 0.463 | 0.749 | 0.559 |
+| clocks | TRK width (ns) | at least 2.2 | 3.64 | 3.78 | 2.95 | 3.24 |
+| clocks | hold width (ns) | at least 5 | 5.13 | 5.17 | 5.17 | 5.21 |
+| clocks | PRE width (ns) | at least 0.8 | 1.001 | 0.990 | 1.374 | 1.420 |
+| clocks | precharge gap (ps) | at least 100 | 214 | 131 | 305 | 112 |
+| clocks | precharge residue (mV) | none set | 0.53 | 0.23 | 0.29 | 0.09 |
+| clocks | phase line beyond a rail (mV) | none set | 36.7 | 37.0 | 44.6 | 38.8 |
+| core | SNDR at the hold nodes (dB) | 34 | 43.0 | 46.0 | 40.1 | 48.6 |
+| core | largest terminal pair less VDD (mV) | at most 50 | 29.6 | 29.4 | 44.1 | 29.1 |
+| core | forward bias (mV) | at most 300 | 226 | 230 | 271 | 252 |
+| core | pedestal (mV) | at most 6 | 3.59 | 3.17 | 4.65 | 2.70 |
+| stress | headroom (mV) | at least 0 | 22.0 | 15.2 | 6.9 | 19.5 |
+| stress | forward bias (mV) | at most 300 | 229 | 233 | 269 | 252 |
+| pedestal | pedestal error (mV) | at most 6 | 4.03 | 3.61 | not run | not run |
+| capture | SNDR (dB) | 34 | 42.0 | not run | not run | not run |
+| capture | precharge residue (mV) | at most 1 | 0.87 | not run | not run | not run |
 | loop | differential phase margin (deg) | at least 55 | 65.2 | 65.8 | 63.0 | 75.2 |
 | loop | common-mode phase margin (deg) | at least 55 | 79.6 | 89.1 | 60.4 | 82.0 |
 | loop | loop gain, lowest of 0 and +-0.8 V (dB) | at least 50 | 50.9 | 57.2 | 50.2 | 64.5 |
@@ -50,14 +51,14 @@ alone, from their schematics. Each figure is one run at one crossing, without mi
 | startup | reference settling (us) | at most 5 | 1.25 | 1.11 | 1.75 | 1.60 |
 | startup | buffer recovery from both rails (ns) | at most 1000 | 438 | 273 | 472 | 404 |
 
-Bold marks a miss. The core bench's pedestal and stress figures come from its own short records
-(five DC levels, three steps and a sine). The capture was run at ff_hot_low only, because the clocks
-bench's residue there pointed at it.
+Every figure with a limit is met. The core bench's pedestal and stress figures come from its own
+short records (five DC levels, three steps and a sine). The capture was run at ff_hot_low only,
+where the precharge is weakest.
 
 ## What broke and how it was mended
 
-The first run of the crossings found six breaks. Each is mended, and doc/failures.md holds the
-notes and the attempts.
+The first run of the crossings found six breaks, and a later run a seventh. Each is mended, and
+doc/failures.md holds the notes and the attempts.
 
 - **Switch opening.** The TRK-to-BLK gap was an RC difference while the gate pull-down is a
   transistor delay, so M1 opened 32 ps ahead of BLK at ss_low_rc and 162 ps at ff_high_rc. BLK now
@@ -79,10 +80,8 @@ notes and the attempts.
 - **Phase line at ss_low_rc.** The 156 mV line was PREB at the first time step, a residue of the
   operating point rather than a kick, and the clocks bench now reads the lines over the measured
   period only.
-
-## Open
-
-- **Precharge residue at ff_hot_low.** The capture reads 1.77 mV against the 1 mV of the
-  precharge_residue row. The high-threshold precharge pfets are weakest at low supply and high
-  temperature. A stronger precharge costs TRK width at ss_cold or the precharge gap at ff_cold, as
-  the pedestal attempts show. It is listed in `signoff/pending` under `crossings`.
+- **Precharge residue at ff_hot_low.** With the high-threshold precharge the capture read 1.77 mV
+  against 1 mV, because those pfets are weakest at low supply and high temperature. The pair is
+  now 72 um, and a weaker PREL gives the precharge gap at ff_cold back (0.87 mV at ff_hot_low).
+  The precharge gap at ff_cold (103 ps against 100 ps) and TRK at ss_cold (2.209 ns against
+  2.2 ns) are now close to their limits.
