@@ -38,30 +38,30 @@ reference are simulated from their schematics.
 
 The datasheet (`doc/datasheet.md`) holds the pins, the operating conditions, the interface, the
 timing, the whole results table with the netlist and run behind each figure, the power split, the
-model and its curves. In short, from the sign-off `signoff run signoff/bilt.toml` of commit f4003b1
+model and its curves. In short, from the sign-off `signoff run signoff/bilt.toml` of commit dd5cf6b
 (CI in a clean clone, extracted core, other blocks schematic, no device noise in the transients):
 
 | figure | specification | result | status |
 |---|---|---|---|
-| SNDR, 0.95 GHz full-scale capture | 36 dB at tt, 34 dB at every corner | 43.8 dB at tt, 40.6 dB at ss_cold | met |
-| switch stress margin | at least 0 mV | 7.6 mV (ff_cold) | met |
-| hold-mode feedthrough, 1 GHz | at most -40 dB | -59.1 dB | met |
-| pedestal error, corners and ten mismatch samples | at most 6 mV | 4.74 mV | met |
-| PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 38.8 dB at one sample | missed |
-| buffer phase margin, both loops | at least 55 deg | 55.2 deg (common mode, ss_cold) | met |
-| power at tt | at most 6.5 mW | 5.02 mW | met |
-| model SNDR against the transistors at tt | within 1.5 dB | 0.14 dB | met |
+| SNDR, 0.95 GHz full-scale capture | 36 dB at tt, 34 dB at every corner | 43.4 dB at tt, 40.3 dB at ss_cold | met |
+| switch stress margin | at least 0 mV | 6.2 mV (ss_cold) | met |
+| hold-mode feedthrough, 1 GHz | at most -40 dB | -59.4 dB | met |
+| pedestal error, corners and ten mismatch samples | at most 6 mV | 4.03 mV | met |
+| PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 35.2 dB, three samples below 40 dB | missed |
+| buffer phase margin, both loops | at least 55 deg | 65.6 deg (differential, ff_cold) | met |
+| power at tt | at most 6.5 mW | 5.06 mW | met |
+| model SNDR against the transistors at tt | within 1.5 dB | 0.12 dB | met |
 | core DRC and LVS | clean | DRC clean; LVS open on a tool limit | open |
 
-The stretch goals are printed and gate nothing: the model's ERBW is 0.52 GHz at ss_hot against
+The stretch goals are printed and gate nothing: the model's ERBW is 0.46 GHz at ss_hot against
 1.5 GHz, and its ETS fidelity of the 300 ps Gaussian edge is 0.9997 against 0.98. The rows still
 missed, with their reasons and recorded attempts, are in `signoff/pending` and
 `doc/failures.md`. The crossings of the ranges that CI leaves out are in `doc/crossings.md`.
 
 ![capture at tt](doc/capture_tt.png)
 
-The plot shows two periods of the tt capture of the sign-off of commit 2e2758d (extracted core,
-whose circuits are those of this release) and the spectrum of its 64 output samples. It was made
+The plot shows two periods of the tt capture of the sign-off of commit dd5cf6b (extracted core)
+and the spectrum of its 64 output samples. It was made
 by `python3 -m bilt.plots` from the run folder. The whole-circuit operating points converge through
 ngspice's gmin stepping, helped by `.nodeset` lines for the hold state.
 
@@ -78,11 +78,11 @@ sampler alone for the track-settling row.
 ## Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project before it reruns the row
-named. The results are those of the sign-off of commit f4003b1 (extracted core).
+named. The results are those of the sign-off of commit dd5cf6b (extracted core).
 
 | fault | slip | row that must fail | result |
 |---|---|---|---|
-| own_side_dummies (F1) | each dummy wired to its own side's input, schematic and layout | feedthrough | not caught (-42.2 dB against -40 dB), a listed miss |
+| own_side_dummies (F1) | each dummy wired to its own side's input, schematic and layout | feedthrough | not caught (-42.7 dB against -40 dB), a listed miss |
 | own_side_dummies_target (F1) | the same patch | feedthrough_target (-50 dB) | caught |
 | dummy_gates_on (F1) | each dummy's gate on VDD in place of VSS, schematic and layout | feedthrough | caught |
 | small_boot_capacitor (F2) | bootstrap capacitor drawn as one 5 x 5 um hold unit | track_settling (model) | caught |

@@ -68,12 +68,12 @@ load) in the sign-off listed under Performance.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | unit |
 |---|---|---|---|---|---|
-| CLK fall to TRK fall | 742 | 1101 | 1073 | 516 | ps |
-| precharge (PRE) | 1.16 | 1.77 | 1.38 | 0.92 | ns |
-| track (TRK) | 3.30 | 2.22 | 2.76 | 3.77 | ns |
+| CLK fall to TRK fall | 747 | 1111 | 1080 | 520 | ps |
+| precharge (PRE) | 1.26 | 1.91 | 1.50 | 1.01 | ns |
+| track (TRK) | 3.32 | 2.21 | 2.80 | 3.79 | ns |
 | hold | 5.17 | 5.17 | 5.08 | 5.21 | ns |
-| BLK rising ahead of TRK rising | 0.61 | 0.93 | 0.84 | 0.43 | ns |
-| switch opening ahead of BLK falling, worse side | 70 | 117 | 68 | 77 | ps |
+| BLK rising ahead of TRK rising | 0.61 | 0.93 | 0.84 | 0.44 | ns |
+| switch opening ahead of BLK falling, worse side | 87 | 132 | 130 | 64 | ps |
 
 ## Input interface
 
@@ -108,7 +108,7 @@ listed in `signoff/pending`.
 
 ## Performance
 
-The figures come from the sign-off `signoff run signoff/bilt.toml` of commit f4003b1, run by CI in
+The figures come from the sign-off `signoff run signoff/bilt.toml` of commit dd5cf6b, run by CI in
 a clean clone, over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 110 C)
 and ff_cold (1.98 V, -40 C), with ten fixed-seed mismatch samples at tt where a row says so. In
 every whole-circuit row the sampler core is the extracted layout and the other blocks are
@@ -118,31 +118,30 @@ model fitted on those same netlists. The transient figures carry no device noise
 
 | figure | limit | result | worst at | netlist | status |
 |---|---|---|---|---|---|
-| SNDR, 0.95 GHz full-scale capture | at least 36 dB at tt | 43.8 dB | tt | extracted core | met |
-| SNDR, same capture | at least 34 dB | 40.6 dB (ss_hot 41.8, ff_cold 48.3) | ss_cold | extracted core | met |
-| switch stress, VDD + 50 mV less the largest terminal pair | at least 0 mV | 7.6 mV | ff_cold | extracted core | met |
-| hold-mode feedthrough, 1 GHz | at most -40 dB | -59.1 dB, -60.1 dB over ten samples | ff_cold | extracted core | met |
-| pedestal error, ten mismatch samples | at most 6 mV | 4.74 mV | tt | extracted core | met |
-| pedestal error, corners | at most 6 mV | 4.63 mV | ss_hot | extracted core | met |
-| PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 38.8 dB at sample 4, the other nine 42.3 to 61.7 dB | tt | extracted core | missed |
-| PSRR at 10 MHz, corners | at least 40 dB | 80.9 dB | ss_cold | extracted core | met |
-| buffer phase margin, differential loop | at least 55 deg | 66.7 deg | ff_cold | schematic | met |
-| buffer phase margin, common-mode loop | at least 55 deg | 55.2 deg | ss_cold | schematic | met |
-| reference start-up | at most 5 us | 2.41 us | ss_cold | schematic | met |
-| power | at most 6.5 mW at tt | 5.02 mW | tt | extracted core | met |
-| model SNDR less transistor SNDR | at most 1.5 dB at tt | 0.14 dB | tt | model and extracted core | met |
-| ERBW from the model (stretch) | at least 1.5 GHz at ss_cold and ss_hot | 0.52 GHz (ss_cold 0.65) | ss_hot | model | missed |
+| SNDR, 0.95 GHz full-scale capture | at least 36 dB at tt | 43.4 dB | tt | extracted core | met |
+| SNDR, same capture | at least 34 dB | 40.3 dB (ss_hot 41.2, ff_cold 47.3) | ss_cold | extracted core | met |
+| switch stress, VDD + 50 mV less the largest terminal pair | at least 0 mV | 6.2 mV | ss_cold | extracted core | met |
+| hold-mode feedthrough, 1 GHz | at most -40 dB | -59.4 dB, -60.3 dB over ten samples | ff_cold | extracted core | met |
+| pedestal error, ten mismatch samples | at most 6 mV | 4.03 mV | tt | extracted core | met |
+| pedestal error, corners | at most 6 mV | 3.98 mV | ss_hot | extracted core | met |
+| PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 35.2 dB at sample 10, 36.9 dB at sample 6 and 39.96 dB at sample 7, the other seven 40.9 to 56.6 dB | tt | extracted core | missed |
+| PSRR at 10 MHz, corners | at least 40 dB | 76.0 dB | ss_cold | extracted core | met |
+| buffer phase margin, differential loop | at least 55 deg | 65.6 deg | ff_cold | schematic | met |
+| buffer phase margin, common-mode loop | at least 55 deg | 74.8 deg | ss_cold | schematic | met |
+| reference start-up | at most 5 us | 2.21 us | ss_cold | schematic | met |
+| power | at most 6.5 mW at tt | 5.06 mW | tt | extracted core | met |
+| model SNDR less transistor SNDR | at most 1.5 dB at tt | 0.12 dB | tt | model and extracted core | met |
+| ERBW from the model (stretch) | at least 1.5 GHz at ss_cold and ss_hot | 0.46 GHz (ss_cold 1.02) | ss_hot | model | missed |
 | ETS fidelity of the 300 ps Gaussian edge (stretch) | at least 0.98 | 0.9997 | ss_hot | model | met |
 | core DRC | no error | no error | | layout | met |
 | core LVS | match | the extracted netlist with its tub diodes matches; Magic's own extraction lacks the diodes | | layout | open (tool) |
 
-The project's own rows add the pin level, the wells' forward bias (245 mV at most, against 300 mV),
-the feedthrough against the dummies' -50 dB target, the precharge residue (0.92 mV at ss_hot,
-against 1 mV), the buffer's loop gain in hold (55.7 dB at +-0.8 V, 62.7 dB at zero), the
-reference's running state, the buffer's release from both rails, the phase plan on the real core
-and the model's track settling (0.27 mV at ss_cold, against 1 mV). Two of them are missed: the
-common-mode recovery at ss_hot (1460 ns against 1000 ns) and the divider reset (2.8 to 4.0 mV
-against 1 mV). The open items and their reasons are listed in `signoff/pending`.
+The project's own rows add the pin level, the wells' forward bias (247 mV at most, against 300 mV),
+the feedthrough against the dummies' -50 dB target, the precharge residue (0.67 mV at ss_hot,
+against 1 mV), the buffer's loop gain in hold (56.4 dB at +-0.8 V, 62.9 dB at zero), the
+reference's running state, the buffer's release from both rails (882 ns at ss_cold, against
+1000 ns), the phase plan on the real core and the model's track settling (0.39 mV at ss_cold,
+against 1 mV). One of them is missed: the divider reset (2.8 to 3.9 mV against 1 mV). The open items and their reasons are listed in `signoff/pending`.
 
 ## Power
 
@@ -171,21 +170,23 @@ the model is compared with them without its noise draws.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model SNDR with noise draws (dB) | 41.4 | 38.7 | 39.2 | 45.0 |
-| model SNDR without noise draws (dB) | 43.9 | 39.4 | 42.0 | 46.4 |
-| transistor SNDR, same run (dB) | 43.8 | | | |
-| ERBW (GHz) | 0.59 | 0.65 | 0.52 | 0.73 |
-| switch R_on at mid-scale (ohm) | 80.5 | 77.2 | 124.3 | 47.2 |
-| hold-node capacitance with the buffer's A port (fF) | 1177 | 1214 | 1314 | 1045 |
-| kT/C at the hold nodes, differential (uV rms, estimate) | 79 | 65 | 86 | 60 |
-| dividers' reset noise at the outputs (uV rms, estimate) | 373 | 375 | 461 | 311 |
-| buffer noise at the outputs (uV rms, estimate) | 2055 | 1648 | 2097 | 1960 |
+| model SNDR with noise draws (dB) | 41.1 | 42.5 | 38.7 | 44.5 |
+| model SNDR without noise draws (dB) | 43.5 | 43.8 | 41.3 | 45.6 |
+| transistor SNDR, same run (dB) | 43.4 | | | |
+| ERBW (GHz) | 0.57 | 1.02 | 0.46 | 0.73 |
+| switch R_on at mid-scale (ohm) | 81.2 | 77.0 | 125.1 | 47.6 |
+| hold-node capacitance with the buffer's A port (fF) | 1239 | 1270 | 1381 | 1104 |
+| kT/C at the hold nodes, differential (uV rms, estimate) | 77 | 64 | 84 | 58 |
+| dividers' reset noise at the outputs (uV rms, estimate) | 373 | 374 | 469 | 311 |
+| buffer noise at the outputs (uV rms, estimate) | 2031 | 1639 | 2104 | 1933 |
 
 The figures come from the `model` bench of the same sign-off. The transistor capture for the
 agreement row runs in the same bench at tt. At the other corners the model, without noise, differs
-from the capture rows above by -1.2 dB at ss_cold, +0.2 dB at ss_hot and -1.9 dB at ff_cold, as
-recorded in `doc/failures.md`. The buffer's noise, mostly from the folded cascode's current
-sources, is the largest noise term, and the noise draws take 2.5 dB from the model's 64-sample
+from the capture rows above by +3.4 dB at ss_cold, +0.1 dB at ss_hot and -1.7 dB at ff_cold. At
+ss_cold the fitted hold-node capacitance falls with the level (-193 fF/V) where it rises at the
+other corners (67 to 87 fF/V), so that fit is the first suspect; it was not looked into, because
+agreement is asked at tt only. The buffer's noise, mostly from the folded cascode's current
+sources, is the largest noise term, and the noise draws take 2.4 dB from the model's 64-sample
 record at tt.
 
 The model was also set against transistor captures at two other input frequencies at tt
@@ -244,7 +245,7 @@ on commit d079a8c, which runs the loop bench and keeps its AC vectors.
 ![core layout](layout.png)
 
 The sampler core is drawn by `layout/bilt_core.tcl` from the kit's device generators. Its area is
-36 095 um2, from `signoff run signoff/bilt_core.toml` of commit f4003b1.
+37 722 um2, from `signoff run signoff/bilt_core.toml` of commit dd5cf6b.
 Each switch and dummy sits in its own deep n-well tub, the hold capacitors form a 4 x 7
 common-centroid checkerboard of unit MIM cells with a dummy ring, and HP and HN are routed as a
 mirrored pair. The plot is made by `make layout-png`.

@@ -97,6 +97,7 @@ The psrr row is not met yet. Attempts 1 to 9 ran the buffer_psrr design bench (b
 | 9 | separate bias for the upper sources | lower, reverted |
 | whole circuit | design of attempt 3 with the drawn core | 38.8 dB at sample 4, the other nine 42.3 to 61.8 dB |
 | whole circuit | injection copies halved for the common-mode margin at ss with low passives (see Common-mode margin attempts) | 37.4 dB at sample 4, 39.8 dB at sample 10 |
+| whole circuit | the same buffer with the high-threshold precharge, the cancelling pfets and the 72 um pair (sign-off of commit dd5cf6b) | 35.2 dB at sample 10, 36.9 dB at sample 6, 39.96 dB at sample 7, the other seven 40.9 to 56.6 dB; the added devices change each sample's draws |
 
 Removing the mismatch of one device group at a time points at the common-mode injection copies, which carry supply ripple into the folding nodes.
 
