@@ -19,7 +19,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - **TRK below 2.2 ns at ss_cold on the drawn core.** TRK rises after PREB and the BLK lead, so the longer clock delay and the heavier PREB left it at 2.17 ns. A stronger PREB driver (30 um nfet) narrowed it again, because its input loads PRE. A BLK lead resistor of 3.1 um gave 2.22 ns, but the clocks bench then loaded PRE and PREB with 9 and 4 um estimates of the buffer's divider resets, which are 10 um each. With the real reset sizes TRK fell to 2.19 ns at ss_cold. The BLK lead resistor is now 2.8 um, which gives 2.22 ns at ss_cold and still 0.43 ns of lead at ff_cold.
 - **Switch opening moved by the passives.** At the crossings where resistors and capacitors sit at the other end of their spread from the transistors, M1 opened 31.6 ps ahead of BLK at ss_low_rc and 162.3 ps ahead at ff_high_rc. The whole TRK-to-BLK gap was an RC difference, which follows res_high_po and MIM, while the gate pull-down that opens M1 is a transistor delay. BLK now falls only once a half-size copy of the pull-down pair (8 um for XMPROT, 2 um for XMOFF) has discharged a 20 um gate load after GAP falls, and the gap resistor is 9 um long (11.85 um before). An OAI gate takes GAP and the replica's output, so that only the BLK fall waits for the replica, and the BLK rise and the TRK width are as before. M1 now opens 63.8 to 132.4 ps ahead of BLK over the four CI corners and the four crossings (extracted core and schematic clock generator, `signoff sim` of the clocks bench at each, commit 894eac7). The spread left is mostly between ss at 1.62 V and ff at 1.98 V, because the replica and its gates grow about 2.2 times from ff_cold to ss_cold and the pull-down 2.7 times. With the earlier opening gone, the core bench's largest forward bias at ff_high_rc falls from 312 mV to 251 mV (extracted core, one core bench run with each clock generator), and the whole-circuit stress bench gives 251 mV there and 270 mV at ss_low_rc (commit 894eac7).
 - **PREB above VDD at the start of the clocks bench.** The bench reported a phase line 156 mV past a rail at ss_cold and ss_low_rc (extracted core, `signoff sim` of the clocks bench, commit 22fa57e). It was PREB at the first time step, which the operating point leaves at VDD and which then jumps to 1.77 V and settles over about a nanosecond. In scratch runs of the first 2 ps at ss_cold, tighter tolerances (reltol 1e-5, abstol 1e-15, vntol 1e-8) or a gmin of 1e-15 removed it, and so did leaving out one of the bench's two reset pfets on PREB, so it is a residue of the operating point and not a kick. The bench now reads the phase lines over the measured period only. There the worst line is 37 to 47 mV past a rail at every CI corner and crossing, PREB above VDD at ss_cold and ss_low_rc (47 mV), which loads only pfet gates.
-- **TRK waiting for the slow PREB rise.** With the 60 um hvt precharge pfets on PREB, TRK fell to 2.183 ns at ss_cold (extracted core, clocks bench), because BLK waited for PREB at its load and TRK follows BLK through the lead. BLK now waits for PREL, a light copy of PREB from a small inverter on PRE, and TRK gained about 0.2 ns at ss_cold with a 1/2 um inverter. The wider hvt pair then kicked HP 50.3 mV above VDD as PREB rose at ff_cold (stress bench, -0.3 mV of headroom), so the PREB pull-up is now 5 um (6 um before), which gives a slower rise. A slower PREB rise shortens the precharge gap, since the gap is read at PREB and BLK no longer waits for it, so PREL's inverter is weak and long (0.42/0.7 um, L = 0.3 um). Its pfet trades the gap at ff_cold against TRK at ss_cold at about 2.7 ps for 1 ps: with the 5 um pull-up, pfets of 0.84, 0.7 and 0.6 um gave gaps of 95.4, 113.9 and 133.8 ps at ff_cold and TRK of 2.324, 2.273 and 2.220 ns at ss_cold (clocks bench, `signoff sim signoff/bilt.toml clocks --corner CORNER --samples 0`). A 4 um pull-up left 4.7 mV of stress headroom at ff_cold but only 41 ps of gap with the 0.84 um pfet.
+- **TRK waiting for the slow PREB rise.** With the 60 um hvt precharge pfets on PREB, TRK fell to 2.183 ns at ss_cold (extracted core, clocks bench), because BLK waited for PREB at its load and TRK follows BLK through the lead. BLK now waits for PREL, a light copy of PREB from a small inverter on PRE, and TRK gained about 0.2 ns at ss_cold with a 1/2 um inverter. The wider hvt pair then kicked HP 50.3 mV above VDD as PREB rose at ff_cold (stress bench, -0.3 mV of headroom), so the PREB pull-up is now 5 um (6 um before), which gives a slower rise. A slower PREB rise shortens the precharge gap, since the gap is read at PREB and BLK no longer waits for it, so PREL's inverter is weak and long (0.42/0.7 um, L = 0.3 um, and 0.58 um since the pair went to 72 um). Its pfet trades the gap at ff_cold against TRK at ss_cold at about 2.7 ps for 1 ps: with the 5 um pull-up, pfets of 0.84, 0.7 and 0.6 um gave gaps of 95.4, 113.9 and 133.8 ps at ff_cold and TRK of 2.324, 2.273 and 2.220 ns at ss_cold (clocks bench, `signoff sim signoff/bilt.toml clocks --corner CORNER --samples 0`). A 4 um pull-up left 4.7 mV of stress headroom at ff_cold but only 41 ps of gap with the 0.84 um pfet.
 
 ### Switch opening attempts
 
@@ -182,7 +182,7 @@ The second is a correction of the measurement rather than of the circuit. What r
 - **Precharge pfets missing from the stress figure.** The measurement code picks the core's MOSFETs by model name and knew only the standard nfet and pfet, so with the hvt precharge pfets the stress bench judged 48 devices in place of 56 and the precharge pair dropped out of the row unnoticed. The high-threshold pfet is now in the list, and the four CI corners' stress figures, read again from the same runs, are unchanged with all 56 devices.
 - **Pedestal at ff and 110 C.** The whole-circuit pedestal bench gave 10.28 mV at ff, 1.98 V and 110 C against 6 mV (extracted core, `signoff sim crossings/bilt.toml pedestal --corner ff_hot_high --samples 0`). With the 2 um bulk pfet tried above it gave 10.25 mV there and 8.67 mV at 1.62 V. The error is a gain error of about -1.2 %. About 4 mV of it is the charge that M1's gate and p-well put on H as the switch opens, which grows with the level as at the other corners. The other 5.6 mV at +-0.8 V builds up at about 1.2 mV/ns through the hold. A scratch transient of the schematic core at that corner showed 1.5 uA of subthreshold current in a 48 um precharge pfet into a hold node at 0.57 V, and much less into the node at 1.37 V. Drain-induced barrier lowering sets the difference: at L = 0.15 um a 1 um pfet with its gate at VDD leaks 9.6 nA with 0.6 V across it and 46 nA with 1.4 V (ff, 110 C, 1.98 V), against 0.86 and 2.4 nA at L = 0.18 um. The lower node therefore rises faster and the held difference shrinks. A longer precharge channel removes the droop, but the precharge must keep its strength for the 1 mV residue at ss_hot (0.92 mV now), and every femtofarad of gate on PREB delays the TRK rise at ss_cold, where TRK is 2.22 ns against 2.2 ns. None of the three sizes tried met all three rows, so the precharge stays at 48/0.15 um. A fourth run, on a scratch copy that also had a stronger PREB driver in the clock generator, met those three but not the stress row, because a faster PREB rise kicks the hold nodes above VDD as the pfets turn off. A longer precharge channel therefore needs a TRK rise that does not wait for the slow PREB rise, or another way to soften the turn-off kick.
 
-  The precharge pfets are now high-threshold (sky130_fd_pr__pfet_01v8_hvt), 60/0.15 um in four fingers, with the hvtp layer drawn by the kit's generator. In a scratch operating-point deck on the kit's models at ff, 110 C and 1.98 V, a 48/0.15 um pfet with its gate at VDD leaks 1.52 uA into a node at 0.57 V, while the hvt pfet of the same size leaks 1.0 nA. With its gate at VSS and 20 mV across, the hvt pfet carries 197 uA at ss_hot against 232 uA (191 against 231 uA at ss_cold), so the pair is 25 % wider to keep the precharge's strength. The wider gate on PREB and the higher threshold, which lets more of the PREB swing through the overlap once the channel is off, cost TRK width at ss_cold and stress headroom at ff_cold. The clock generator wins both back (see Clock generator). The pedestal bench now gives 4.33 mV at ff_hot_high and 4.73 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml pedestal --corner CROSSING --samples 0`, commit 1b9f87f). The core bench's own pedestal figure there falls from 9.76 to 3.86 mV at ff_hot_high and from 8.19 to 4.26 mV at ff_hot_low (`signoff sim crossings/bilt.toml core --corner CROSSING --samples 0`). The attempts are listed below.
+  The precharge pfets are now high-threshold (sky130_fd_pr__pfet_01v8_hvt), first 60/0.15 um in four fingers and now 72 um (see Precharge residue at ff, 110 C and 1.62 V), with the hvtp layer drawn by the kit's generator. In a scratch operating-point deck on the kit's models at ff, 110 C and 1.98 V, a 48/0.15 um pfet with its gate at VDD leaks 1.52 uA into a node at 0.57 V, while the hvt pfet of the same size leaks 1.0 nA. With its gate at VSS and 20 mV across, the hvt pfet carries 197 uA at ss_hot against 232 uA (191 against 231 uA at ss_cold), so the pair is 25 % wider to keep the precharge's strength. The wider gate on PREB and the higher threshold, which lets more of the PREB swing through the overlap once the channel is off, cost TRK width at ss_cold and stress headroom at ff_cold. The clock generator wins both back (see Clock generator). The pedestal bench now gives 4.33 mV at ff_hot_high and 4.73 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml pedestal --corner CROSSING --samples 0`, commit 1b9f87f). The core bench's own pedestal figure there falls from 9.76 to 3.86 mV at ff_hot_high and from 8.19 to 4.26 mV at ff_hot_low (`signoff sim crossings/bilt.toml core --corner CROSSING --samples 0`). The attempts are listed below.
 
 - **Precharge turn-off kick with the hvt pair.** With the 60 um hvt precharge pair, HP rose 52 mV above VDD as PREB rose at ff, 1.98 V and 110 C and met the dummy's gate at VSS (stress bench, -2.1 mV of headroom), and a slower PREB rise would cost the precharge gap at ff_cold. Each hold node now carries a cancelling hvt pfet (XCANP, XCANN, 20/0.15 um in two fingers, a third of the pair's gate area) with its source and drain on the node. Its gate is CANCEL, PREB inverted by a small inverter beside the pair, so it falls late in the PREB rise, and the cancelling channel then draws its charge from the node once the pair is nearly off. HP now peaks 18 mV above VDD during the rise and ends within 2 mV of VDD (extracted core, stress bench at ff_hot_high). With a 1 um pull-down in that inverter, the cancelling channels coupled CANCEL 152 mV below VSS as the hold nodes fell at track start, which put 2.13 V between CANCEL and the cancelling pfet's well. The 3 um pull-down holds CANCEL within 37 mV of VSS.
 - **Precharge residue at ff, 110 C and 1.62 V.** The last crossing run found the capture's precharge residue at 1.77 mV against 1 mV at ff_hot_low (extracted core, `signoff sim crossings/bilt.toml capture --corner ff_hot_low --samples 0`, commit 5ed6e38). The high-threshold precharge pfets have the least drive at low supply and high temperature. A wider pair loads PREB, which slows its rise and narrows the precharge gap at ff_cold, and a weaker PREL gives that gap back at the cost of TRK width at ss_cold. The pair is now 72 um and XPREL 0.58 um, which leaves 0.87 mV at ff_hot_low and 0.67 mV at ss_hot (0.99 mV before), with the precharge gap at ff_cold at 103.0 ps and TRK at ss_cold at 2.209 ns. Both of those are close to their limits. The attempts are in the table below.
