@@ -46,7 +46,7 @@ model and its curves. In short, from the sign-off `signoff run signoff/bilt.toml
 | SNDR, 0.95 GHz full-scale capture | 36 dB at tt, 34 dB at every corner | 43.4 dB at tt, 40.3 dB at ss_cold | met |
 | switch stress margin | at least 0 mV | 6.2 mV (ss_cold) | met |
 | hold-mode feedthrough, 1 GHz | at most -40 dB | -59.4 dB | met |
-| pedestal error, corners and ten mismatch samples | at most 6 mV | 4.03 mV | met |
+| pedestal error at the hold nodes, corners and ten mismatch samples | at most 6 mV | 4.03 mV | met |
 | PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 35.2 dB, three samples below 40 dB | missed |
 | buffer phase margin, both loops | at least 55 deg | 65.6 deg (differential, ff_cold) | met |
 | power at tt | at most 6.5 mW | 5.06 mW | met |

@@ -33,9 +33,9 @@ CLK| bilt_clkgen   |----------------->| bilt_fdda, bilt_bias   |--> OUTP, OUTN
 
 | pin | kind | function |
 |---|---|---|
-| INP, INN | analog input | differential input, DC-coupled, 50 ohm on chip from each pin to VCMT |
+| INP, INN | analog input | differential input, DC-coupled, 50 ohm nominal on chip from each pin to VCMT, res_high_po with its process and temperature spread |
 | CLK | digital input | sampling clock, 50 % duty cycle, CMOS levels; the rising edge ends the hold and starts the precharge, the falling edge ends the track |
-| OUTP, OUTN | analog output | differential held sample, valid at the end of the hold (the next rising CLK edge) |
+| OUTP, OUTN | analog output | differential held sample, read at the end of the hold (the next rising CLK edge), as under Output |
 | VCMT | analog | centre tap of the input terminations, decoupled on chip; it carries the input common mode and feeds the buffer's VCM through a 640 kHz low-pass, and needs no connection |
 | VDD, VSS | supply | one supply for every block |
 
@@ -78,23 +78,39 @@ load) in the sign-off listed under Performance.
 ## Input interface
 
 - The input is DC-coupled. The driver sets the common mode at VDD/2 behind 50 ohm per side, and
-  every level is given at the pins. An AC-coupled driver is not supported, because the precharge
-  would pump its coupling capacitors.
+  every level is given at the pins. The terminations follow res_high_po's spread (+-14 % in the
+  design review), so the driver's level is to be set at the pins, not from its EMF into a nominal
+  50 ohm. An AC-coupled driver is not supported, because the precharge would pump its coupling
+  capacitors.
 - Each track start returns the charge of the precharged hold nodes to the driver. At tt the
   driver sinks 0.129 mA on average, 1.37 pC each period, mostly within the first nanosecond
   of the track (`power_split` bench, as under Power). The driver must take this current at the
   common-mode level without moving it by more than 50 mV.
-- The input must slew at most 2.4 V/ns per side. A faster edge during track raises the switch's
-  gate-to-drain voltage past VDD + 50 mV, which the stress row bounds.
+- The input must slew at most 2.4 V/ns per side, the fastest edge that the stress bench applies.
 - The sampling instant lies about 4.56 ns before the read at the 94.96 MS/s clock at tt (the
   model's latency, and the delay calibrated on the transistors' edge record, both from `make ets`
   on commit d229e13), which sets the equivalent-time origin.
 
 ## Output
 
-The outputs follow the held sample during the hold and are valid at its end, the rising CLK edge.
+The outputs follow the held sample during the hold and are read at its end, the rising CLK edge.
 During track and precharge they move with the hold nodes, so a downstream sampler must take them
 at the rising edge. The buffer drives 0.5 pF per side.
+
+The pedestal rows under Performance are taken at the hold nodes (HP - HN). The outputs add the
+buffer's gain from the hold nodes and an offset. The buffer's settled DC gain is 0.90 to 0.94 over
+the four corners, and its gain above the doublet of its resistive output dividers (18 to 34 MHz)
+is 1.17 to 1.20 (`signoff sim signoff/bilt.toml model` at each corner on commit 1f307aa, whose
+netlists are those of the sign-off under Performance; schematic buffer). A read comes before that
+doublet settles, so its gain lies between the two. Mismatch spreads the offset and no row bounds
+it, so absolute levels read at the outputs, a supply droop among them, need a calibration against
+known levels at the pins.
+
+Each read also keeps a few percent of the sample before it, through the buffer's slow settling,
+which the model carries from period to period. A coherent record at 64/641 or 256/2561 of the input
+frequency hides this, because consecutive reads lie 16.4 or 4.11 ps apart in equivalent time. The
+first few reads after the clock starts or pauses are to be discarded, and a capture that reads out
+of order carries the error.
 
 Note that a supply ripple couples into the output once a sample is held away from zero. With
 +0.8 V held at the pins the whole circuit rejects a 10 MHz ripple by only 29.7 dB at tt and
@@ -122,8 +138,8 @@ model fitted on those same netlists. The transient figures carry no device noise
 | SNDR, same capture | at least 34 dB | 40.3 dB (ss_hot 41.2, ff_cold 47.3) | ss_cold | extracted core | met |
 | switch stress, VDD + 50 mV less the largest terminal pair | at least 0 mV | 6.2 mV | ss_cold | extracted core | met |
 | hold-mode feedthrough, 1 GHz | at most -40 dB | -59.4 dB, -60.3 dB over ten samples | ff_cold | extracted core | met |
-| pedestal error, ten mismatch samples | at most 6 mV | 4.03 mV | tt | extracted core | met |
-| pedestal error, corners | at most 6 mV | 3.98 mV | ss_hot | extracted core | met |
+| pedestal error at the hold nodes, ten mismatch samples | at most 6 mV | 4.03 mV | tt | extracted core | met |
+| pedestal error at the hold nodes, corners | at most 6 mV | 3.98 mV | ss_hot | extracted core | met |
 | PSRR at 10 MHz, ten mismatch samples | at least 40 dB | 35.2 dB at sample 10, 36.9 dB at sample 6 and 39.96 dB at sample 7, the other seven 40.9 to 56.6 dB | tt | extracted core | missed |
 | PSRR at 10 MHz, corners | at least 40 dB | 76.0 dB | ss_cold | extracted core | met |
 | buffer phase margin, differential loop | at least 55 deg | 65.6 deg | ff_cold | schematic | met |
