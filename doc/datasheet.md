@@ -78,10 +78,10 @@ load) in the sign-off listed under Performance.
 ## Input interface
 
 - The input is DC-coupled. The driver sets the common mode at VDD/2 behind 50 ohm per side, and
-  every level is given at the pins. The terminations follow res_high_po's spread (+-14 % in the
-  design review), so the driver's level is to be set at the pins, not from its EMF into a nominal
-  50 ohm. An AC-coupled driver is not supported, because the precharge would pump its coupling
-  capacitors.
+  every level is given at the pins. The terminations follow res_high_po's spread (+-14 %, worked
+  by hand from the kit's model cards in the design review, not simulated), so the driver's level
+  is to be set at the pins, not from its EMF into a nominal 50 ohm. An AC-coupled driver is not
+  supported, because the precharge would pump its coupling capacitors.
 - Each track start returns the charge of the precharged hold nodes to the driver. At tt the
   driver sinks 0.129 mA on average, 1.37 pC each period, mostly within the first nanosecond
   of the track (`power_split` bench, as under Power). The driver must take this current at the
